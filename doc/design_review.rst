@@ -1,0 +1,139 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn. Each finding below was worked
+through as a concrete case, and the plan was changed to fix it. No limit of the
+specification was eased. The last column names the row, bench or run that covers
+the finding; rows marked *not built yet* are on the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss_cold and 960 MHz a search started at mid-scale reads "early" at
+       8Δ = 1.5T and locks there, so every step is 67.5°.
+     - high
+     - A guard lag stage on leaf 3 is compared with the reference by a second
+       StrongARM. pd_guard high makes the FSM take the trial as too large.
+       The guard holds while Δ < T/4, so Δ at the bottom of the trim span is
+       kept below 240 ps.
+     - pd bench row ``pd_wrap``, stage row ``stage_guard_range``, the
+       ``function`` row at ss_cold, and the fsm bench with the model
+       (not built yet).
+   * - R2
+     - A gate-on-node nfet varactor loads falling edges only, so single-inverter
+       stages alternate steps of about 30° and 15°.
+     - high
+     - Every stage has two inverting nodes per side with half the varactor
+       area on each, so every step holds one rising and one falling transition.
+     - stage row ``stage_rise_fall`` and the per-step printout of top.
+   * - R3
+     - With one cal_clk period to settle, six codes of a 128-code step are
+       still unsettled at ss_cold and the search ends up to 6 LSB off.
+     - high
+     - Each trial is sampled two edges after it is applied. τ ≤ 2.4 ns at
+       ss_cold.
+     - dac row ``dac_settle`` and the code sequence printed by top.
+   * - R4
+     - Keeping the largest code whose step is too small leaves up to one LSB,
+       a wrap error of 0.9° at ss_cold.
+     - high
+     - A half-LSB section of the ladder is switched on at cal_done.
+     - dac row ``dac_half_lsb``, and the fsm bench over a sweep of targets
+       (not built yet).
+   * - R5
+     - An offset common to the replica, reference and StrongARM moves the two
+       wrap steps by 7/8 of it, and the row must hold in all eight samples.
+     - high
+     - The mean is budgeted at 0.8°, with σ(e) ≤ 3.5 ps from upsized detector
+       inputs.
+     - pd row ``pd_offset`` over eight samples, and the ``mismatch_rms`` row.
+   * - R6
+     - Sizes chosen for mismatch put 2.2 pF on vctrl and draw 15.5 mA.
+     - high
+     - Dummy taps are bare inputs, the ladder's output resistance is near
+       0.7 kΩ, and the current budget is 15.0 mA.
+     - ``supply_current``, ``dac_settle`` and ``mismatch_rms``, all on the same
+       sizes.
+   * - R7
+     - At ss_cold no part of the swing inverts the varactors once vctrl is
+       above about 0.81 V, so half the codes are dead.
+     - medium
+     - The DAC's span is set to the varactors' live range.
+     - stage row ``stage_dead_codes`` at every corner.
+   * - R8
+     - A lag edge is slower and adds delay to the next input. The steps stay
+       equal only if the output buffers and detector inputs add the same.
+     - medium
+     - out_buf and each phase_det input begin with a copy of a tree stage
+       under a tree-stage load.
+     - rows ``buf_carry`` and ``pd_carry``.
+   * - R9
+     - Weighting trip-point noise by the time in transition reads two to four
+       times low.
+     - medium
+     - Edge variance is the full-band noise at the trip point over the slew
+       rate squared, with the white part scaled to the band and the flicker
+       part taken in band.
+     - tests/test_jitter.py (white source of known density) and the
+       ``jitter`` row.
+   * - R10
+     - Faults planted on top or mismatch rows would rerun the longest benches
+       and overrun the CI budget.
+     - medium
+     - Circuit faults aim at block-bench rows.
+     - the planted trim_dac fault and the CI time recorded in the README.
+   * - R11
+     - rst_n low for 4 ns never meets a clock edge, so the search starts from
+       code 0.
+     - low
+     - rst_n is held low for three cal_clk periods, and the FSM resets
+       asynchronously to code 256.
+     - top's code sequence, and the fsm reset test (not built yet).
+
+Second review
+-------------
+
+These cases came from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - At power-up the FSM can decide bit 8 before the receiver delivers
+       edges, from the detector latches' power-up state, and never revisit it.
+     - high
+     - The datasheet requires rst_n to stay low until 100 ns after the supply
+       and the LO are valid, which is the ``rx_startup`` limit.
+     - ``startup`` bench for the receiver alone. A top run from the supply
+       ramp is not built yet.
+   * - S2
+     - A half-LSB settling residue after the 128-code step rejects a correct
+       trial, so a part whose ideal code is 128.4 ends at 127.
+     - medium
+     - Bits 7 and 6 get a third cal_clk period each, 23 clocks and 184 LO
+       cycles in all.
+     - ``cal_time`` and the code sequence printed by top.
+   * - S3
+     - The supply budget leaves out the tree-stage copies at the head of the
+       sixteen output buffers and their loads, about 1 mA more.
+     - medium
+     - out_buf is budgeted with its copy, taper and load, and measured.
+       cal_fsm's current from the flow report is to be added to idd_ma.
+     - ``supply_current``. The flow, and so cal_fsm's current, is not built
+       yet.

@@ -1,0 +1,1 @@
+"""Measurements of the 16-phase LO generator's benches."""
