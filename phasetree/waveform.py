@@ -18,8 +18,6 @@ def read_table(path):
     if not lines:
         raise MeasurementError(f"{path}: empty table")
     names = [_plain(name) for name in lines[0].split()]
-    if len(set(names)) != len(names):
-        raise MeasurementError(f"{path}: repeated column name")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
@@ -35,7 +33,13 @@ def read_table(path):
     if len(rows) < 2:
         raise MeasurementError(f"{path}: fewer than two rows")
     data = np.array(rows)
-    return {name: data[:, column] for column, name in enumerate(names)}
+    table = {}
+    for index, name in enumerate(names):
+        # wrdata repeats the scale when it is also asked for by name
+        if name in table and not np.array_equal(table[name], data[:, index]):
+            raise MeasurementError(f"{path}: column {name} twice, with different values")
+        table[name] = data[:, index]
+    return table
 
 
 def column(table, name):

@@ -138,3 +138,12 @@ def test_top_figures_and_short_swing():
     table["ph_n3"] = 0.5 * table["ph_n3"] + 0.4
     with pytest.raises(MeasurementError):
         figures(table, VDD, 960e6)
+
+
+def test_repeated_column_must_repeat_its_values(tmp_path):
+    path = tmp_path / "noise.data"
+    path.write_text("frequency frequency v(a)\n1 1 2\n2 2 3\n")
+    assert list(read_table(path)["frequency"]) == [1.0, 2.0]
+    path.write_text("frequency frequency v(a)\n1 1 2\n2 3 3\n")
+    with pytest.raises(MeasurementError):
+        read_table(path)

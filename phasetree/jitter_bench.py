@@ -1,0 +1,203 @@
+"""Jitter bench: added rms jitter of the worst output, 1 kHz to 100 MHz, from .noise.
+
+The worst output is ph_p7, whose path takes the lag stage at every level, and it is
+taken with vctrl at 0 V, where the varactors slow every edge most. Each node on the
+path is biased at its trip point with its cell alone, its own devices' noise is
+read from .noise, and the slew rate comes from a transient of the whole path.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .edges import crossings
+from .jitter import edge_variance, path_rms_ps
+from .netlist import inverter_chain, own_devices, read_subcircuits
+from .waveform import MeasurementError, column, read_table
+
+LO_PEAK_V = 0.3
+SOURCE_OHM = 50
+SLEW_CYCLES = 7
+MOS_SOURCES = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+TREE_PATH = ["xbranch1_1", "xbranch1_2", "xbranch1_3", "xbranch1_4", "xbranch11_1", "xbranch11_2", "xleaf7"]
+RECEIVER_NETS = ["lo_p", "lo_n", "in_p", "in_n", "vdd", "0"]
+BUFFER_NETS = ["leaf_p7", "ph_p7", "vdd", "0"]
+STAGE_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
+MIXER_LOAD = "sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58"
+
+
+def deck(title, header, netlist, body, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", *body, ".control", "set num_threads=1",
+                      *control, ".endc", ".end", ""])
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+        raise MeasurementError(f"ngspice failed on {name}; see {name}.log")
+
+
+def outer_net(cells, parent, instance, node):
+    """The net that a probe inside an instance reaches: a port becomes the parent's net."""
+    ports = cells[instance[1]][0]
+    if node not in ports:
+        return f"{instance[0]}.{node}"
+    outer = instance[2][ports.index(node)]
+    return outer if parent is None else f"{parent}.{outer}"
+
+
+def slew_rates(folder, header, netlist, vdd, flo, probes):
+    """Smaller of the rising and falling slew rates at vdd/2 of each probed node, in V/s."""
+    loads = []
+    for side in "pn":
+        for leaf in range(8):
+            loads += [f"xbuf_{side}{leaf} leaf_{side}{leaf} ph_{side}{leaf} vdd 0 out_buf",
+                      f"xload_{side}{leaf} 0 ph_{side}{leaf} 0 0 {MIXER_LOAD}"]
+    leaves = " ".join([f"leaf_p{leaf}" for leaf in range(8)] + [f"leaf_n{leaf}" for leaf in range(8)])
+    body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0",
+            f"vlo_p lo_src_p 0 sin(0 {LO_PEAK_V} {flo})", f"vlo_n lo_src_n 0 sin(0 {-LO_PEAK_V} {flo})",
+            f"rlo_p lo_src_p lo_p {SOURCE_OHM}", f"rlo_n lo_src_n lo_n {SOURCE_OHM}",
+            "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
+            f"xtree in_p in_n vctrl {leaves} rep grd ref vdd 0 phase_tree",
+            "xpd rep grd ref pd_early pd_guard vdd 0 phase_det", *loads,
+            f".tran 1p {SLEW_CYCLES / flo}"]
+    names = " ".join(f"v({probe})" for probe in probes)
+    run(folder, "slew", deck("jitter bench: edges of the worst path", header, netlist, body,
+                             ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+                              f"wrdata slew.data {names}"]))
+    table = read_table(folder / "slew.data")
+    time = column(table, "time")
+    late = time > (SLEW_CYCLES - 3) / flo
+    rates = {}
+    for probe in probes:
+        volts = column(table, probe)
+        slope = np.gradient(volts, time)
+        edges = [np.interp(crossings(time[late], volts[late], vdd / 2, rising), time, slope) for rising in (True, False)]
+        if min(len(edge) for edge in edges) < 2:
+            raise MeasurementError(f"{probe} does not switch through vdd/2")
+        rates[probe] = min(np.min(np.abs(edge)) for edge in edges)
+    return rates
+
+
+def node_spectra(folder, name, header, netlist, vdd, body, node, instance, own, bias=True):
+    """White and flicker densities, V^2/Hz, of the node's own devices at its trip point."""
+    search = []
+    if bias:
+        search = [f"dc vin 0 {vdd} 1m", f"meas dc at1 when v({node})={vdd / 2}",
+                  "let low = at1 - 2m", "let high = at1 + 2m", "dc vin $&low $&high 1u",
+                  f"meas dc at2 when v({node})={vdd / 2}",
+                  "let low = at2 - 2u", "let high = at2 + 2u", "dc vin $&low $&high 1n",
+                  f"meas dc at3 when v({node})={vdd / 2}", "alter vin dc = $&at3"]
+    control = ["option noisedetails", *search, "op", f"print v({node})",
+               f"noise v({node}) vin dec 20 100 100g 1",
+               "setplot previous", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+               f"wrdata {name}.data all"]
+    run(folder, name, deck(f"jitter bench: noise of {node}", header, netlist, body, control))
+    table = read_table(folder / f"{name}.data")
+    frequency = column(table, "frequency")
+    white = np.zeros_like(frequency)
+    flicker = np.zeros_like(frequency)
+    prefix = instance
+    used = set()
+    for vector, density in table.items():
+        named = re.match(r"onoise[._][a-z]\.(.+)$", vector)
+        if not named:
+            continue
+        path = named[1]
+        device = next((item for item in own if path.startswith(f"{prefix}.{item}.")), None)
+        if device is None:
+            continue
+        last = path.rsplit(".", 1)[1]
+        if last == "1overf" or last.endswith("_1overf"):
+            flicker += density ** 2
+            used.add(device)
+        elif last in MOS_SOURCES or last.endswith("_thermal"):
+            white += density ** 2
+            used.add(device)
+    if used != set(own):
+        raise MeasurementError(f"no noise read for {sorted(set(own) - used)} at {node}")
+    return frequency, white, flicker
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        flo = float(os.environ["SIGNOFF_FLO_MHZ"]) * 1e6
+    except (KeyError, ValueError) as error:
+        print(f"jitter: environment: {error}", file=sys.stderr)
+        return 1
+    try:
+        cells = read_subcircuits(Path(netlist).read_text())
+        for needed in ("lo_rx", "stage_lag", "stage_lead", "out_buf", "phase_tree", "phase_det"):
+            if needed not in cells:
+                raise MeasurementError(f"the netlist has no {needed}")
+
+        # PATH
+        receiver = ["g_p", *inverter_chain(cells["lo_rx"][1], "lo_p", "out_p")]
+        stage = inverter_chain(cells["stage_lag"][1], "in_p", "out_p")
+        buffer = inverter_chain(cells["out_buf"][1], "in", "out")
+        probes = [f"xrx.{node}" for node in receiver]
+        probes += [f"xtree.{instance}.{node}" for instance in TREE_PATH for node in stage]
+        probes += [f"xbuf_p7.{node}" for node in buffer]
+        tree = {device.name: device for device in cells["phase_tree"][1]}
+        nets = {f"xrx.{node}": outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node) for node in receiver}
+        for instance in TREE_PATH:
+            for node in stage:
+                inner = outer_net(cells, None, (instance, "stage_lag", tree[instance].nodes), node)
+                nets[f"xtree.{instance}.{node}"] = inner if inner in cells["phase_tree"][0] else f"xtree.{inner}"
+        nets |= {f"xbuf_p7.{node}": outer_net(cells, None, ("xbuf_p7", "out_buf", BUFFER_NETS), node) for node in buffer}
+        rates = slew_rates(folder, header, netlist, vdd, flo, sorted(set(nets.values())))
+        slews = {probe: rates[net] for probe, net in nets.items()}
+
+        # NOISE AT THE TRIP POINTS
+        spectra = {}
+        receiver_body = [f"vdd vdd 0 {vdd}", "vin lo_src 0 dc 0 ac 1", f"rlo_p lo_src lo_p {SOURCE_OHM}",
+                         f"rlo_n 0 lo_n {SOURCE_OHM}", "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
+                         "xl1 in_p in_n l1p l1n 0 vdd 0 stage_lead", "xl2 in_p in_n l2p l2n 0 vdd 0 stage_lead"]
+        trip = receiver[:2]
+        for node in trip:
+            spectra[f"xrx.{node}"] = node_spectra(folder, f"noise_rx_{node}", header, netlist, vdd, receiver_body,
+                                                  outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node), "xrx",
+                                                  own_devices(cells["lo_rx"][1], node), bias=False)
+        stage_body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0", "vin in 0 dc 0 ac 1",
+                      f"xs {' '.join(STAGE_NETS)} stage_lag",
+                      "xl1 out_p out_n l1p l1n vctrl vdd 0 stage_lead", "xl2 out_p out_n l2p l2n vctrl vdd 0 stage_lead"]
+        for node in stage:
+            spectrum = node_spectra(folder, f"noise_stage_{node}", header, netlist, vdd, stage_body,
+                                    outer_net(cells, None, ("xs", "stage_lag", STAGE_NETS), node), "xs",
+                                    own_devices(cells["stage_lag"][1], node))
+            for instance in TREE_PATH:
+                spectra[f"xtree.{instance}.{node}"] = spectrum
+        buffer_body = [f"vdd vdd 0 {vdd}", "vin in 0 dc 0 ac 1", "xb in out vdd 0 out_buf", f"xload 0 out 0 0 {MIXER_LOAD}"]
+        for node in buffer:
+            spectra[f"xbuf_p7.{node}"] = node_spectra(folder, f"noise_buf_{node}", header, netlist, vdd, buffer_body,
+                                                      outer_net(cells, None, ("xb", "out_buf", ["in", "out", "vdd", "0"]), node),
+                                                      "xb", own_devices(cells["out_buf"][1], node))
+
+        # SUM
+        variances = []
+        for probe in probes:
+            if probe not in spectra:
+                print(f"{probe}: not at its trip point with the receiver self-biased; left out of the sum")
+                continue
+            variance = edge_variance(*spectra[probe], slews[probe], flo)
+            variances.append(variance)
+            print(f"{probe}: slew {slews[probe] * 1e-9:.2f} V/ns, {np.sqrt(variance) * 1e15:.1f} fs rms")
+        rms = path_rms_ps(variances)
+    except (MeasurementError, OSError) as error:
+        print(f"jitter: {error}", file=sys.stderr)
+        return 1
+    print(f"rms_ps = {rms:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

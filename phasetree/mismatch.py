@@ -1,0 +1,49 @@
+"""Rms step error of the mismatch bench, from the phases at the code its search found."""
+import os
+import sys
+from pathlib import Path
+
+from .edges import crossings, in_window
+from .phases import OUTPUTS, check_swing, cycle_phases, step_error_rms, steps_deg
+from .top import environment
+from .waveform import MeasurementError, column, read_table
+
+SKIP_CYCLES = 3
+WINDOW_CYCLES = 8
+
+
+def figures(table, vdd, flo_hz):
+    period = 1.0 / flo_hz
+    time = column(table, "time")
+    start = SKIP_CYCLES * period
+    if time[-1] < start + (WINDOW_CYCLES + 1) * period:
+        raise MeasurementError("the final run is shorter than its window")
+    inside = time >= start
+    rising = []
+    for name in OUTPUTS:
+        volts = column(table, name)
+        check_swing(name, volts[inside], vdd)
+        rising.append(crossings(time, volts, vdd / 2, True))
+    reference = in_window(rising[0], start, start + period)
+    if len(reference) != 1:
+        raise MeasurementError("no ph_p0 edge opens the window")
+    steps = steps_deg(cycle_phases(rising, period, reference[0], WINDOW_CYCLES))
+    return step_error_rms(steps), steps.mean(axis=0)
+
+
+def main():
+    try:
+        vdd = environment("SIGNOFF_VDD")
+        flo = environment("SIGNOFF_FLO_MHZ") * 1e6
+        table = read_table(Path(os.environ.get("SIGNOFF_DIR", ".")) / "mismatch.data")
+        rms, steps = figures(table, vdd, flo)
+    except MeasurementError as error:
+        print(f"mismatch: {error}", file=sys.stderr)
+        return 1
+    print("steps (deg):", " ".join(f"{step:.2f}" for step in steps))
+    print(f"step_rms_deg = {rms:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
