@@ -46,8 +46,8 @@ set middle = $&middle
 let period = 1/960e6
 let stop = 5 * period
 let sample = 4.9 * period
-let low = period / 2 - 30p
-let high = period / 2 + 30p
+let low = period / 2 - 60p
+let high = period / 2 + 60p
 set stop = $&stop
 set sample = $&sample
 set low = $&low
@@ -55,7 +55,7 @@ set high = $&high
 
 * SEARCH
 * The replica's delay is bisected to where pd_early flips, with the guard a quarter period early.
-repeat 12
+repeat 13
   let trial = ($low + $high) / 2
   set trial = $&trial
   alterparam td_rep = $trial

@@ -11,10 +11,11 @@ xrep_copy rep rep_b rep_copy rep_copy_n vss vdd vss stage_lead
 * 2.6u / 5.2u: the ramp and clock buffers are the copy's two stage-input loads
 xn_rep_ramp rep_fall rep_copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_rep_ramp rep_fall rep_copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-* 1u / 2u into 50 fF: a rising ramp of about 100 ps, so the StrongARM gains current while it decides
-xn_rep_slow ramp_rep rep_fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_rep_slow ramp_rep rep_fall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc_rep_ramp ramp_rep vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* 4u / 8u into 200 fF: a rising ramp of about 100 ps, so the StrongARM gains current while it decides.
+* Wide devices keep the ramp's own mismatch small beside the offset budget.
+xn_rep_slow ramp_rep rep_fall vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_rep_slow ramp_rep rep_fall vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_rep_ramp ramp_rep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xn_rep_clock clock_rep rep_copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_rep_clock clock_rep rep_copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 * 5.2u / 10.4u: two stage inputs on the unused side, as in the tree
@@ -26,9 +27,9 @@ xp_grd_b grd_b grd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xgrd_copy grd grd_b grd_copy grd_copy_n vss vdd vss stage_lead
 xn_grd_ramp grd_fall grd_copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_grd_ramp grd_fall grd_copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_grd_slow ramp_grd grd_fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_grd_slow ramp_grd grd_fall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc_grd_ramp ramp_grd vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xn_grd_slow ramp_grd grd_fall vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_grd_slow ramp_grd grd_fall vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_grd_ramp ramp_grd vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xn_grd_clock clock_grd grd_copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_grd_clock clock_grd grd_copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn_grd_dummy grd_dummy grd_copy_n vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
@@ -39,9 +40,9 @@ xp_ref_b ref_b ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.
 xref_copy ref ref_b ref_copy ref_copy_n vss vdd vss stage_lead
 xn_ref_ramp ref_fall ref_copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_ref_ramp ref_fall ref_copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_ref_slow ramp_ref ref_fall vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp_ref_slow ramp_ref ref_fall vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xc_ref_ramp ramp_ref vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xn_ref_slow ramp_ref ref_fall vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp_ref_slow ramp_ref ref_fall vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xc_ref_ramp ramp_ref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xn_ref_clock clock_ref ref_copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_ref_clock clock_ref ref_copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn_ref_dummy ref_dummy ref_copy_n vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
@@ -85,6 +86,12 @@ xpre1_guard set_guard clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=
 xpre2_guard reset_guard clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre3_guard dl_guard clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpre4_guard dr_guard clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* RAMP LOADS
+* The reference ramp drives an input of both StrongARMs, so the replica and guard ramps each
+* carry one more input gate, and all three ramps see the same load.
+xramp_load_rep vss ramp_rep vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xramp_load_grd vss ramp_grd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * HOLDING LATCHES
 * NAND pairs hold each decision while the StrongARMs precharge

@@ -1,0 +1,48 @@
+# Phasetree
+
+Phasetree is a self-calibrating 16-phase LO generator for an 860 to 960 MHz phased-array receiver, built as transistor-level IP on the SKY130 PDK. One differential LO goes in and eight differential outputs come out, with their sixteen rising edges 22.5° apart. A three-level binary tree of matched delay stages splits the phase. At each node a lead chain and a lag chain differ only in the area of their nfet varactors, and one control voltage trims the unit step. After reset a successive-approximation loop sets that voltage so that eight unit steps equal half an LO period.
+
+```
+lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x16 -> ph_p[7:0], ph_n[7:0]
+                      replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
+                      vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk (f_LO/8), rst_n
+```
+
+| Block | What it does |
+|---|---|
+| lo_rx | AC-coupled inverters self-biased by res_high_po feedback, then squaring inverters |
+| stage_lead, stage_lag | one pseudo-differential stage: two inverters a side, varactors on both inverting nodes, weak keepers between P and N |
+| phase_tree | 24 stages, the replica, guard and reference stages, and dummy inputs so every output sees two stage inputs |
+| phase_det | a tree-stage copy and a ramp on each of replica, guard and reference, two StrongARMs clocked from the reference, NAND latches |
+| trim_dac | 9-bit res_high_po R-2R with inverter switches, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
+| out_buf | a single-sided tree-stage copy, then an inverter that drives the 30 fF mixer switch |
+| cal_fsm | the search in SystemVerilog, run in ngspice through d_cosim with Icarus |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+`signoff` is a tool this project needs. It runs every bench at the corners of the specification and holds each figure to its locked limit. The last line of its report is the verdict, and only `SIGNOFF PASS` is signed off. Until every row is met, the run ends in `SIGNOFF OPEN`, and the open items stand in `signoff/pending`.
+
+Two commands cover the work:
+
+```
+make signoff    # the whole sign-off run, several CPU-hours on 8 cores
+make test       # builds the FSM and runs the measurement unit tests
+```
+
+`.ci/run` installs what it needs, runs `make test`, then `signoff run signoff/phasetree.toml`, and prints the pending list.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, and the wired top `phasetree_analog` |
+| rtl/cal_fsm.sv | calibration FSM |
+| benches/ | ngspice decks, one per bench of the sign-off configuration |
+| phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
+| tests/ | unit tests of the measurements; tests/faults holds the planted faults |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | datasheet, design review, design notes and plots |
