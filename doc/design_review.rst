@@ -120,14 +120,15 @@ These cases came from a second reading of the plan and the specification.
      - high
      - The datasheet requires rst_n to stay low until 100 ns after the supply
        and the LO are valid, which is the ``rx_startup`` limit.
-     - ``startup`` bench for the receiver alone. A top run from the supply
-       ramp is not built yet.
+     - ``startup`` bench for the receiver alone, whose outputs swing fully
+       before the 1 µs supply ramp ends at every corner. A top run from the
+       supply ramp is not built yet.
    * - S2
      - A half-LSB settling residue after the 128-code step rejects a correct
        trial, so a part whose ideal code is 128.4 ends at 127.
      - medium
-     - Bits 7 and 6 get a third cal_clk period each, 23 clocks and 184 LO
-       cycles in all.
+     - Bits 7 and 6 get a third cal_clk period each, so the search takes
+       23 cal_clk edges, about 180 LO cycles from the release.
      - ``cal_time`` and the code sequence printed by top.
    * - S3
      - The supply budget leaves out the tree-stage copies at the head of the
