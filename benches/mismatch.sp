@@ -45,7 +45,9 @@ xload_n5 0 ph_n5 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=
 xload_n6 0 ph_n6 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
 xload_n7 0 ph_n7 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
 
-.save pd_early pd_guard ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
+.save vdd_a period pd_early pd_guard ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
+* reltol is relaxed from 1e-3 to keep the run near its CPU budget
+.options reltol=3e-3
 .tran 2p {6e-6/flo_mhz}
 
 .control

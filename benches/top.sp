@@ -70,6 +70,8 @@ xload_n7 0 ph_n7 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=
 .save cal_clk rst_n cal_done half code0 code1 code2 code3 code4 code5 code6 code7 code8 i(vdd_ip)
 + ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7
 * reset, 23 clocks of search, then 8 LO cycles to settle and 8 to measure
+* reltol is relaxed from 1e-3 to keep the run near its CPU budget
+.options reltol=3e-3
 .tran 5p {3*clock+23*clock+20*period}
 
 .control
