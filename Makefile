@@ -19,7 +19,7 @@ signoff: rtl
 	signoff run $(CONFIG)
 
 plots:
-	$(PYTHON) -m phasetree.plots build/signoff/phasetree.sim.top/spec/top/tt_flo_mhz_960.0 doc/plots
+	$(PYTHON) -m phasetree.plots build/signoff/phasetree/spec/top/tt_flo_mhz_960 doc/plots
 
 clean:
 	rm -rf build

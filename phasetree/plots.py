@@ -9,12 +9,10 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
-from .edges import crossings
 from .phases import OUTPUTS, UNIT_DEG
-from .top import SETTLE_CYCLES, code_sequence, figures
-from .waveform import column, read_table
+from .top import code_sequence, figures
+from .waveform import read_table
 
 
 def main(run, output, vdd=1.8, flo_hz=960e6):

@@ -20,7 +20,23 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x16 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic (no block is drawn yet). The top, mismatch and jitter figures come from `signoff run signoff/phasetree.toml` on commit 31bc35e in a fresh clone. That run was stopped after its top runs and two mismatch samples, so the block figures come from `signoff sim` runs of the same benches on the same cells. The full list of what is unmet, with reasons, is `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, worst step error at 960 MHz | ≤ 11.25° | 1.24° | | | met |
+| function, worst step error, 860 / 960 MHz | ≤ 11.25° | 1.29° / 1.24° | 2.11° / 154° | 1.48° / 1.67° | unmet at ss_cold 960 MHz (false lock) |
+| step_error, 860 / 960 MHz | ≤ 1.0° | 1.29° / 1.24° | 2.11° / 154° | 1.48° / 1.67° | unmet |
+| cal_time | ≤ 200 LO cycles | 180.5 | 180.5 | 180.4 | met |
+| duty at 960 MHz | ≤ 3 % | 0.84 % | 4.03 % | 0.32 % | unmet at ss_cold |
+| supply_current at 960 MHz | ≤ 16 mA | 15.53 mA | | | met (cal_fsm not included) |
+| mismatch_rms, first two of eight samples | ≤ 1.5° | 2.67°, 1.78° | | | unmet |
+| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.32 / 0.31 ps | 0.30 / 0.29 ps | | met on the schematic |
+| rx_stability | ≥ 60° | 91.8° | 88.5° | 96.0° | met |
+| rx_startup | ≤ 100 ns | 0 ns | 0 ns | 0 ns | met |
+| model_agreement, fsm_*, flow_* | | | | | not built |
+
+CPU time of one top run was 46 to 50 minutes at every corner and frequency (45.8 at tt and 960 MHz, 49.9 at tt and 860 MHz), against the 20 budgeted. A whole sign-off run was not completed in one piece and is estimated at about 80 minutes on 8 cores.
 
 ## Sign-off
 

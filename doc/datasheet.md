@@ -23,4 +23,18 @@ After the release the FSM synchronises rst_n in two flops and decides the nine b
 
 ## Parameters
 
-PARAMETER_TABLE
+Figures from the schematic at 960 MHz unless noted, from the top bench of `signoff run` on commit 31bc35e and from `signoff sim` of the block benches.
+
+| Parameter | Conditions | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| Worst step error after calibration | no mismatch, 860 / 960 MHz | 1.29° / 1.24° | 2.11° / 154° | 1.48° / 1.67° | 1.0° |
+| Calibration time | reset release to final code | 180.5 LO cycles | 180.5 | 180.4 | 200 |
+| Duty-cycle error | worst output | 0.84 % | 4.03 % | 0.32 % | 3 % |
+| Supply current | after calibration, without cal_fsm | 15.53 mA | 13.42 mA | 19.81 mA | 16 mA at tt |
+| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0 | 0.31 ps | 0.29 ps | | 0.4 ps |
+| Unit step range | vctrl from vdd/2 to 0 | 43.8 to 99.5 ps | 59.0 to 136.3 ps | 37.0 to 81.4 ps | covers 65 to 73 ps |
+| Receiver loop phase margin | | 91.8° | 88.5° | 96.0° | 60° |
+| trim_dac LSB | | 1.76 mV | 1.58 mV | 1.93 mV | |
+| trim_dac settling to ½ LSB | 128-code step, 2.2 pF load | 8.9 ns | 10.8 ns | 6.8 ns | 13.6 ns |
+
+The ss_cold figure at 960 MHz is a false lock at eight steps of one period, which is open. cal_fsm's own current is not included, since the flow that reports it is not built yet.
