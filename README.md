@@ -20,7 +20,7 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x16 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). The top, mismatch and jitter figures come from `signoff run signoff/phasetree.toml` on commit 31bc35e in a fresh clone. That run was stopped after its top runs and two mismatch samples, so the block figures come from `signoff sim` runs of the same benches on the same cells. The full list of what is unmet, with reasons, is `signoff/pending`.
+All figures are from the schematic (no block is drawn yet). The top, mismatch and jitter figures come from `signoff run signoff/phasetree.toml` on commit 31bc35e in a fresh clone. It ran every bench, but six of the eight mismatch samples were stopped to free cores, so only two mismatch figures stand. It took 74 minutes on 8 cores. The full list of what is unmet, with reasons, is `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -36,7 +36,7 @@ All figures are from the schematic (no block is drawn yet). The top, mismatch an
 | rx_startup | ≤ 100 ns | 0 ns | 0 ns | 0 ns | met |
 | model_agreement, fsm_*, flow_* | | | | | not built |
 
-CPU time of one top run was 46 to 50 minutes at every corner and frequency (45.8 at tt and 960 MHz, 49.9 at tt and 860 MHz), against the 20 budgeted. A whole sign-off run was not completed in one piece and is estimated at about 80 minutes on 8 cores.
+CPU time of one top run was 46 to 50 minutes at every corner and frequency (45.8 at tt and 960 MHz, 49.9 at tt and 860 MHz), against the 20 budgeted. A whole sign-off run with all eight mismatch samples is estimated at about 80 minutes on 8 cores, against the 40 budgeted.
 
 ## Sign-off
 

@@ -23,7 +23,7 @@ After the release the FSM synchronises rst_n in two flops and decides the nine b
 
 ## Parameters
 
-Figures from the schematic at 960 MHz unless noted, from the top bench of `signoff run` on commit 31bc35e and from `signoff sim` of the block benches.
+Figures from the schematic at 960 MHz unless noted, from `signoff run` on commit 31bc35e.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
