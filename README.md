@@ -20,7 +20,7 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x16 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet). The top, mismatch and jitter figures come from `signoff run signoff/phasetree.toml` on commit 31bc35e in a fresh clone. It ran every bench, but six of the eight mismatch samples were stopped to free cores, so only two mismatch figures stand. It took 74 minutes on 8 cores. The full list of what is unmet, with reasons, is `signoff/pending`.
+All figures are from the schematic (no block is drawn yet). The figures come from `signoff run signoff/phasetree.toml` on commit 31bc35e in a fresh clone. It ran every bench, but six of the eight mismatch samples were stopped to free cores, so only two mismatch figures stand. It took 74 minutes on 8 cores. The full list of what is unmet, with reasons, is `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
