@@ -3,8 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from .edges import crossings, in_window
-from .phases import OUTPUTS, check_swing, cycle_phases, step_error_rms, steps_deg
+from .phases import OUTPUTS, step_error_rms, window_steps
 from .top import environment
 from .waveform import MeasurementError, column, read_table
 
@@ -18,16 +17,8 @@ def figures(table, vdd, flo_hz):
     start = SKIP_CYCLES * period
     if time[-1] < start + (WINDOW_CYCLES + 1) * period:
         raise MeasurementError("the final run is shorter than its window")
-    inside = time >= start
-    rising = []
-    for name in OUTPUTS:
-        volts = column(table, name)
-        check_swing(name, volts[inside], vdd)
-        rising.append(crossings(time, volts, vdd / 2, True))
-    reference = in_window(rising[0], start, start + period)
-    if len(reference) != 1:
-        raise MeasurementError("no ph_p0 edge opens the window")
-    steps = steps_deg(cycle_phases(rising, period, reference[0], WINDOW_CYCLES))
+    outputs = {name: column(table, name) for name in OUTPUTS}
+    steps = window_steps(time, outputs, vdd, period, start, WINDOW_CYCLES)
     return step_error_rms(steps), steps.mean(axis=0)
 
 

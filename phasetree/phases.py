@@ -32,6 +32,22 @@ def cycle_phases(rising, period, start, cycles):
     return phases
 
 
+def window_steps(time, outputs, vdd, period, start, cycles, stop=np.inf):
+    """Steps of each cycle after start; outputs maps each name in OUTPUTS to its voltage.
+
+    The swing of each output is checked between start and stop.
+    """
+    inside = (time >= start) & (time <= stop)
+    rising = []
+    for name in OUTPUTS:
+        check_swing(name, outputs[name][inside], vdd)
+        rising.append(crossings(time, outputs[name], vdd / 2, True))
+    reference = in_window(rising[0], start, start + period)
+    if len(reference) != 1:
+        raise MeasurementError("no ph_p0 edge opens the window")
+    return steps_deg(cycle_phases(rising, period, reference[0], cycles))
+
+
 def steps_deg(phases):
     """Adjacent steps of each cycle's phases, the last one wrapping to the first."""
     phases = np.atleast_2d(phases)

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .edges import crossings, in_window
-from .phases import OUTPUTS, check_swing, cycle_phases, duty_error_max_pct, step_error_max, steps_deg
+from .edges import crossings
+from .phases import OUTPUTS, duty_error_max_pct, step_error_max, window_steps
 from .waveform import MeasurementError, column, read_table
 
 CODE_BITS = [f"code{bit}" for bit in range(9)] + ["half"]
@@ -58,17 +58,8 @@ def figures(table, vdd, flo_hz):
     stop = start + WINDOW_CYCLES * period
     if time[-1] < stop + period:
         raise MeasurementError("the run ends before the measurement window does")
-    inside = (time >= start) & (time <= stop + period)
-    rising = []
-    for name in OUTPUTS:
-        volts = column(table, name)
-        check_swing(name, volts[inside], vdd)
-        rising.append(crossings(time, volts, level, True))
-    reference = in_window(rising[0], start, start + period)
-    if len(reference) != 1:
-        raise MeasurementError("no ph_p0 edge opens the window")
-    phases = cycle_phases(rising, period, reference[0], WINDOW_CYCLES)
-    steps = steps_deg(phases)
+    outputs = {name: column(table, name) for name in OUTPUTS}
+    steps = window_steps(time, outputs, vdd, period, start, WINDOW_CYCLES, stop + period)
 
     duty = max(duty_error_max_pct(time, column(table, name), level, start, stop + period) for name in OUTPUTS)
     window = (time >= start) & (time <= stop)
