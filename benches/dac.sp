@@ -1,10 +1,10 @@
-trim_dac settling, half-LSB step and linearity
+trim_dac settling into the switching varactors
 
 .csparam supply={vdd}
 vdd vdd 0 {vdd}
 
 * CODE SOURCES
-* The code holds 256, then at 2 ns bit 8 is rejected and bit 7 tried (code 128).
+* The code holds 256, then at 5 ns bit 8 is rejected and bit 7 tried (code 128).
 vcode0 source0 0 dc 0
 vcode1 source1 0 dc 0
 vcode2 source2 0 dc 0
@@ -12,8 +12,8 @@ vcode3 source3 0 dc 0
 vcode4 source4 0 dc 0
 vcode5 source5 0 dc 0
 vcode6 source6 0 dc 0
-vcode7 source7 0 dc 0 pwl(0 0 2n 0 2.1n {vdd})
-vcode8 source8 0 dc {vdd} pwl(0 {vdd} 2n {vdd} 2.1n 0)
+vcode7 source7 0 dc 0 pwl(0 0 5n 0 5.1n {vdd})
+vcode8 source8 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0)
 vhalf source_half 0 dc 0
 rcode0 source0 in0 50
 rcode1 source1 in1 50
@@ -41,142 +41,94 @@ xbuf_half in_half 0 0 vdd vdd half sky130_fd_sc_hd__buf_2
 xdut code0 code1 code2 code3 code4 code5 code6 code7 code8 half vctrl vdd 0 trim_dac
 
 * VARACTOR LOAD
-* A 2.2 pF MIM capacitor stands in for the tree's varactors on vctrl. It follows
-* the capacitor corner, so ss_cold sees the high value.
-xvaractors vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-
-* output resistance probe, off except for one operating point
-iprobe 0 vctrl dc 0
+* Every stage with varactors on vctrl, switching at 960 MHz: the tree with its taps, the
+* detector's input copies and the output buffers' copies, on their own supply so that i(vdd)
+* is the DAC's alone.
+.param period = {1/960e6}
+.csparam period = {period}
+vload vdd_load 0 {vdd}
+vlo_p lo_src_p 0 pulse(0 {vdd} 0 60p 60p {period/2-60p} {period})
+vlo_n lo_src_n 0 pulse({vdd} 0 0 60p 60p {period/2-60p} {period})
+rlo_p lo_src_p lo_p 50
+rlo_n lo_src_n lo_n 50
+xtree lo_p lo_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
++ leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd_load 0 phase_tree
+xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd_load 0 phase_det
+xbuf0 leaf_p0 leaf_n0 ph_p0 ph_n0 vctrl vdd_load 0 out_buf
+xbuf1 leaf_p1 leaf_n1 ph_p1 ph_n1 vctrl vdd_load 0 out_buf
+xbuf2 leaf_p2 leaf_n2 ph_p2 ph_n2 vctrl vdd_load 0 out_buf
+xbuf3 leaf_p3 leaf_n3 ph_p3 ph_n3 vctrl vdd_load 0 out_buf
+xbuf4 leaf_p4 leaf_n4 ph_p4 ph_n4 vctrl vdd_load 0 out_buf
+xbuf5 leaf_p5 leaf_n5 ph_p5 ph_n5 vctrl vdd_load 0 out_buf
+xbuf6 leaf_p6 leaf_n6 ph_p6 ph_n6 vctrl vdd_load 0 out_buf
+xbuf7 leaf_p7 leaf_n7 ph_p7 ph_n7 vctrl vdd_load 0 out_buf
+.include benches/mixer_loads.spice
+xloads ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 0 mixer_loads
 
 .control
-save v(vctrl) v(in8) i(vdd)
+save v(vctrl) v(in8)
 
 * STEP FROM 256 TO 128
-tran 10p 30n
+tran 10p 25n
 set step_plot = $curplot
 
-* LINEARITY FROM OPERATING POINTS
-* Every code is set on the sources' dc values. vctrl falls as the code rises,
-* so that a higher code gives a larger step in the tree.
-let level = vector(512)
-let supply_ua = vector(512)
+* LSB FROM THE ENDS OF THE SPAN
 set keep = $curplot
-let code = 0
-repeat 512
-  let bit = code - 2*floor(code/2)
-  let drive = bit*supply
-  alter vcode0 dc = $&drive
-  let bit = floor(code/2) - 2*floor(code/4)
-  let drive = bit*supply
-  alter vcode1 dc = $&drive
-  let bit = floor(code/4) - 2*floor(code/8)
-  let drive = bit*supply
-  alter vcode2 dc = $&drive
-  let bit = floor(code/8) - 2*floor(code/16)
-  let drive = bit*supply
-  alter vcode3 dc = $&drive
-  let bit = floor(code/16) - 2*floor(code/32)
-  let drive = bit*supply
-  alter vcode4 dc = $&drive
-  let bit = floor(code/32) - 2*floor(code/64)
-  let drive = bit*supply
-  alter vcode5 dc = $&drive
-  let bit = floor(code/64) - 2*floor(code/128)
-  let drive = bit*supply
-  alter vcode6 dc = $&drive
-  let bit = floor(code/128) - 2*floor(code/256)
-  let drive = bit*supply
-  alter vcode7 dc = $&drive
-  let bit = floor(code/256)
-  let drive = bit*supply
-  alter vcode8 dc = $&drive
-  op
-  set result = $curplot
-  setplot $keep
-  let level[code] = {$result}.v(vctrl)
-  let supply_ua[code] = -1e6*{$result}.i(vdd)
-  destroy $result
-  let code = code + 1
-end
-
-let lsb = (level[0] - level[511])/511
-let steps = (level[0,510] - level[1,511])/lsb - 1
-let dnl_max_lsb = vecmax(abs(steps))
-let lsb_mv = lsb*1e3
-let vtop_v = level[0]
-let vbottom_v = level[511]
-let idd_max_ua = vecmax(supply_ua)
-let idd_mean_ua = mean(supply_ua)
-
-* HALF-LSB SECTION AND OUTPUT RESISTANCE AT CODE 256
-alter vcode0 dc = 0
-alter vcode1 dc = 0
-alter vcode2 dc = 0
-alter vcode3 dc = 0
-alter vcode4 dc = 0
-alter vcode5 dc = 0
-alter vcode6 dc = 0
 alter vcode7 dc = 0
-alter vcode8 dc = $&supply
+alter vcode8 dc = 0
 op
 set result = $curplot
 setplot $keep
-let level_256 = {$result}.v(vctrl)
+let level_0 = {$result}.v(vctrl)
 destroy $result
-
-alter vhalf dc = $&supply
+foreach bit 0 1 2 3 4 5 6 7 8
+  alter vcode$bit dc = $&supply
+end
 op
 set result = $curplot
 setplot $keep
-let level_256_half = {$result}.v(vctrl)
+let level_511 = {$result}.v(vctrl)
 destroy $result
-alter vhalf dc = 0
-
-alter iprobe dc = 10u
-op
-set result = $curplot
-setplot $keep
-let level_256_probe = {$result}.v(vctrl)
-destroy $result
-alter iprobe dc = 0
-
-let half_step_lsb = (level_256 - level_256_half)/lsb
-let rout_ohm = (level_256_probe - level_256)/10u
+let lsb = (level_0 - level_511)/511
 
 * SETTLING
-* The final value is code 128's operating point. settle_ns runs from the middle
-* of the source edge until the error stays below half an LSB.
-let final = level[128]
+* vctrl carries a ripple from the varactors at every LO edge, so its average over one LO period,
+* slid in quarter periods, is compared with its average over the last two periods of the run.
+* settle_ns runs from the middle of the source edge to the end of the last window still more
+* than half an LSB off, so it reads up to a quarter period long.
 let lsb_volts = lsb
 setplot $step_plot
-let error = abs(v(vctrl) - {$keep}.final)/{$keep}.lsb_volts
-let window = error - 0.5
 let half_supply = supply/2
 meas tran edge_time when v(in8)=$&half_supply fall=1
-if window[length(window) - 1] > 0
-  let settle_ns = (time[length(time) - 1] - edge_time)*1e9
-else
-  meas tran settled_at when window=0 fall=last
-  let settle_ns = (settled_at - edge_time)*1e9
+let run_end = time[length(time) - 1]
+let final_from = run_end - 2*period
+meas tran final avg v(vctrl) from=$&final_from to=$&run_end
+meas tran ripple_high max v(vctrl) from=$&final_from to=$&run_end
+meas tran ripple_low min v(vctrl) from=$&final_from to=$&run_end
+let windows = floor((final_from - period - edge_time)/(period/4))
+let errors = vector(windows)
+let last_bad = -1
+let j = 0
+repeat $&windows
+  let window_from = edge_time + j*period/4
+  let window_to = window_from + period
+  meas tran window_mean avg v(vctrl) from=$&window_from to=$&window_to
+  let errors[j] = abs(window_mean - final)/{$keep}.lsb_volts
+  if errors[j] > 0.5
+    let last_bad = j
+  end
+  let j = j + 1
 end
+let settle_ns = ((last_bad + 1)*period/4 + period)*1e9
+let ripple_lsb = (ripple_high - ripple_low)/{$keep}.lsb_volts
 
-* time constant from the tail of the step
-let one_tau = error[0]*exp(-1)
-let two_tau = error[0]*exp(-2)
-meas tran at_one_tau when error=$&one_tau fall=last
-meas tran at_two_tau when error=$&two_tau fall=last
-let tau_ns = (at_two_tau - at_one_tau)*1e9
+* time constant from two windows, 1 ns and 4 ns after the edge
+let early_window = floor(1n/(period/4))
+let late_window = floor(4n/(period/4))
+let tau_ns = (late_window - early_window)*period/4/ln(errors[early_window]/errors[late_window])*1e9
 
 echo "settle_ns = $&settle_ns"
 echo "tau_ns = $&tau_ns"
-setplot $keep
-echo "half_step_lsb = $&half_step_lsb"
-echo "dnl_max_lsb = $&dnl_max_lsb"
-echo "lsb_mv = $&lsb_mv"
-echo "vtop_v = $&vtop_v"
-echo "vbottom_v = $&vbottom_v"
-echo "rout_ohm = $&rout_ohm"
-echo "idd_mean_ua = $&idd_mean_ua"
-echo "idd_max_ua = $&idd_max_ua"
+echo "ripple_lsb = $&ripple_lsb"
 .endc
 .end

@@ -1,4 +1,4 @@
-.subckt phase_tree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7 leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep grd ref vdd vss
+.subckt phase_tree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7 leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss
 
 * LEVEL 1, FOUR STAGES A CHAIN
 xbranch0_1 in_p in_n branch0_1_p branch0_1_n vctrl vdd vss stage_lead
@@ -34,90 +34,49 @@ xleaf7 branch11_2_p branch11_2_n leaf_p7 leaf_n7 vctrl vdd vss stage_lag
 
 * CALIBRATION TAPS
 xreplica leaf_p7 leaf_n7 rep rep_n vctrl vdd vss stage_lag
-xguard leaf_p3 leaf_n3 grd grd_n vctrl vdd vss stage_lag
+* The guard sits on leaf 4, at 5 steps, where no threshold of it meets one of pd_early.
+xguard leaf_p4 leaf_n4 grd grd_n vctrl vdd vss stage_lag
 * The reference takes leaf 0 with P and N swapped, so its rising edge follows the falling edge of leaf_p0.
 xreference leaf_n0 leaf_p0 ref ref_n vctrl vdd vss stage_lead
 
 * DUMMY INPUTS
-* Every stage output carries two stage inputs. Where the tree has fewer, input inverters of the stage's size fill in, with their outputs left open.
-xdummy_n_branch0_1_p dummy_branch0_1_p branch0_1_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch0_1_p dummy_branch0_1_p branch0_1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch0_1_n dummy_branch0_1_n branch0_1_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch0_1_n dummy_branch0_1_n branch0_1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch0_2_p dummy_branch0_2_p branch0_2_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch0_2_p dummy_branch0_2_p branch0_2_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch0_2_n dummy_branch0_2_n branch0_2_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch0_2_n dummy_branch0_2_n branch0_2_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch0_3_p dummy_branch0_3_p branch0_3_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch0_3_p dummy_branch0_3_p branch0_3_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch0_3_n dummy_branch0_3_n branch0_3_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch0_3_n dummy_branch0_3_n branch0_3_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch1_1_p dummy_branch1_1_p branch1_1_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch1_1_p dummy_branch1_1_p branch1_1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch1_1_n dummy_branch1_1_n branch1_1_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch1_1_n dummy_branch1_1_n branch1_1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch1_2_p dummy_branch1_2_p branch1_2_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch1_2_p dummy_branch1_2_p branch1_2_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch1_2_n dummy_branch1_2_n branch1_2_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch1_2_n dummy_branch1_2_n branch1_2_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch1_3_p dummy_branch1_3_p branch1_3_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch1_3_p dummy_branch1_3_p branch1_3_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch1_3_n dummy_branch1_3_n branch1_3_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch1_3_n dummy_branch1_3_n branch1_3_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch00_1_p dummy_branch00_1_p branch00_1_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch00_1_p dummy_branch00_1_p branch00_1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch00_1_n dummy_branch00_1_n branch00_1_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch00_1_n dummy_branch00_1_n branch00_1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch01_1_p dummy_branch01_1_p branch01_1_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch01_1_p dummy_branch01_1_p branch01_1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch01_1_n dummy_branch01_1_n branch01_1_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch01_1_n dummy_branch01_1_n branch01_1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch10_1_p dummy_branch10_1_p branch10_1_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch10_1_p dummy_branch10_1_p branch10_1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch10_1_n dummy_branch10_1_n branch10_1_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch10_1_n dummy_branch10_1_n branch10_1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch11_1_p dummy_branch11_1_p branch11_1_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch11_1_p dummy_branch11_1_p branch11_1_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_branch11_1_n dummy_branch11_1_n branch11_1_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_branch11_1_n dummy_branch11_1_n branch11_1_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_p1 dummy_leaf_p1 leaf_p1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_p1 dummy_leaf_p1 leaf_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_n1 dummy_leaf_n1 leaf_n1 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_n1 dummy_leaf_n1 leaf_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_p2 dummy_leaf_p2 leaf_p2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_p2 dummy_leaf_p2 leaf_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_n2 dummy_leaf_n2 leaf_n2 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_n2 dummy_leaf_n2 leaf_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_p4 dummy_leaf_p4 leaf_p4 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_p4 dummy_leaf_p4 leaf_p4 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_n4 dummy_leaf_n4 leaf_n4 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_n4 dummy_leaf_n4 leaf_n4 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_p5 dummy_leaf_p5 leaf_p5 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_p5 dummy_leaf_p5 leaf_p5 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_n5 dummy_leaf_n5 leaf_n5 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_n5 dummy_leaf_n5 leaf_n5 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_p6 dummy_leaf_p6 leaf_p6 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_p6 dummy_leaf_p6 leaf_p6 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_leaf_n6 dummy_leaf_n6 leaf_n6 vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_leaf_n6 dummy_leaf_n6 leaf_n6 vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_rep dummy_rep rep vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_rep dummy_rep rep vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_rep_n_1 dummy_rep_n_1 rep_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_rep_n_1 dummy_rep_n_1 rep_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_rep_n_2 dummy_rep_n_2 rep_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_rep_n_2 dummy_rep_n_2 rep_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_grd dummy_grd grd vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_grd dummy_grd grd vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_grd_n_1 dummy_grd_n_1 grd_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_grd_n_1 dummy_grd_n_1 grd_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_grd_n_2 dummy_grd_n_2 grd_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_grd_n_2 dummy_grd_n_2 grd_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_ref dummy_ref ref vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_ref dummy_ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_ref_n_1 dummy_ref_n_1 ref_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_ref_n_1 dummy_ref_n_1 ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xdummy_n_ref_n_2 dummy_ref_n_2 ref_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xdummy_p_ref_n_2 dummy_ref_n_2 ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* Every stage output carries two stage inputs. Where the tree has fewer, an input inverter of the stage's size fills in.
+xdummy_branch0_1_p branch0_1_p vdd vss tree_input
+xdummy_branch0_1_n branch0_1_n vdd vss tree_input
+xdummy_branch0_2_p branch0_2_p vdd vss tree_input
+xdummy_branch0_2_n branch0_2_n vdd vss tree_input
+xdummy_branch0_3_p branch0_3_p vdd vss tree_input
+xdummy_branch0_3_n branch0_3_n vdd vss tree_input
+xdummy_branch1_1_p branch1_1_p vdd vss tree_input
+xdummy_branch1_1_n branch1_1_n vdd vss tree_input
+xdummy_branch1_2_p branch1_2_p vdd vss tree_input
+xdummy_branch1_2_n branch1_2_n vdd vss tree_input
+xdummy_branch1_3_p branch1_3_p vdd vss tree_input
+xdummy_branch1_3_n branch1_3_n vdd vss tree_input
+xdummy_branch00_1_p branch00_1_p vdd vss tree_input
+xdummy_branch00_1_n branch00_1_n vdd vss tree_input
+xdummy_branch01_1_p branch01_1_p vdd vss tree_input
+xdummy_branch01_1_n branch01_1_n vdd vss tree_input
+xdummy_branch10_1_p branch10_1_p vdd vss tree_input
+xdummy_branch10_1_n branch10_1_n vdd vss tree_input
+xdummy_branch11_1_p branch11_1_p vdd vss tree_input
+xdummy_branch11_1_n branch11_1_n vdd vss tree_input
+xdummy_leaf1_p leaf_p1 vdd vss tree_input
+xdummy_leaf1_n leaf_n1 vdd vss tree_input
+xdummy_leaf2_p leaf_p2 vdd vss tree_input
+xdummy_leaf2_n leaf_n2 vdd vss tree_input
+xdummy_leaf3_p leaf_p3 vdd vss tree_input
+xdummy_leaf3_n leaf_n3 vdd vss tree_input
+xdummy_leaf5_p leaf_p5 vdd vss tree_input
+xdummy_leaf5_n leaf_n5 vdd vss tree_input
+xdummy_leaf6_p leaf_p6 vdd vss tree_input
+xdummy_leaf6_n leaf_n6 vdd vss tree_input
+xdummy_rep_p rep vdd vss tree_input
+xdummy_rep_n rep_n vdd vss tree_input
+xdummy_grd_p grd vdd vss tree_input
+xdummy_grd_n grd_n vdd vss tree_input
+xdummy_ref_p ref vdd vss tree_input
+xdummy_ref_n ref_n vdd vss tree_input
 
 * WIRE LOADS
 * about 600 um of metal 2 along the stage rows
@@ -155,6 +114,15 @@ cw_leaf_p7 leaf_p7 vss 3f
 cw_leaf_n7 leaf_n7 vss 3f
 * about 100 um to the phase detector inputs
 cw_rep rep vss 10f
+cw_rep_n rep_n vss 10f
 cw_grd grd vss 10f
+cw_grd_n grd_n vss 10f
 cw_ref ref vss 10f
+cw_ref_n ref_n vss 10f
+.ends
+
+* INPUT INVERTER OF A TREE STAGE, OUTPUT OPEN
+.subckt tree_input in vdd vss
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends

@@ -7,27 +7,19 @@ xrx lo_p lo_n in_p in_n vdd vss lo_rx
 
 * TREE
 xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
-+ leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep grd ref vdd vss phase_tree
++ leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss phase_tree
 
 * CALIBRATION
-xpd rep grd ref pd_early pd_guard vdd vss phase_det
+xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd vss phase_det
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 half vctrl vdd vss trim_dac
 
 * OUTPUTS
-xbuf_p0 leaf_p0 ph_p0 vdd vss out_buf
-xbuf_p1 leaf_p1 ph_p1 vdd vss out_buf
-xbuf_p2 leaf_p2 ph_p2 vdd vss out_buf
-xbuf_p3 leaf_p3 ph_p3 vdd vss out_buf
-xbuf_p4 leaf_p4 ph_p4 vdd vss out_buf
-xbuf_p5 leaf_p5 ph_p5 vdd vss out_buf
-xbuf_p6 leaf_p6 ph_p6 vdd vss out_buf
-xbuf_p7 leaf_p7 ph_p7 vdd vss out_buf
-xbuf_n0 leaf_n0 ph_n0 vdd vss out_buf
-xbuf_n1 leaf_n1 ph_n1 vdd vss out_buf
-xbuf_n2 leaf_n2 ph_n2 vdd vss out_buf
-xbuf_n3 leaf_n3 ph_n3 vdd vss out_buf
-xbuf_n4 leaf_n4 ph_n4 vdd vss out_buf
-xbuf_n5 leaf_n5 ph_n5 vdd vss out_buf
-xbuf_n6 leaf_n6 ph_n6 vdd vss out_buf
-xbuf_n7 leaf_n7 ph_n7 vdd vss out_buf
+xbuf0 leaf_p0 leaf_n0 ph_p0 ph_n0 vctrl vdd vss out_buf
+xbuf1 leaf_p1 leaf_n1 ph_p1 ph_n1 vctrl vdd vss out_buf
+xbuf2 leaf_p2 leaf_n2 ph_p2 ph_n2 vctrl vdd vss out_buf
+xbuf3 leaf_p3 leaf_n3 ph_p3 ph_n3 vctrl vdd vss out_buf
+xbuf4 leaf_p4 leaf_n4 ph_p4 ph_n4 vctrl vdd vss out_buf
+xbuf5 leaf_p5 leaf_n5 ph_p5 ph_n5 vctrl vdd vss out_buf
+xbuf6 leaf_p6 leaf_n6 ph_p6 ph_n6 vctrl vdd vss out_buf
+xbuf7 leaf_p7 leaf_n7 ph_p7 ph_n7 vctrl vdd vss out_buf
 .ends

@@ -7,14 +7,13 @@ from .phases import OUTPUTS, step_error_rms, window_steps
 from .top import environment
 from .waveform import MeasurementError, column, read_table
 
-SKIP_CYCLES = 3
 WINDOW_CYCLES = 8
 
 
 def figures(table, vdd, flo_hz):
     period = 1.0 / flo_hz
     time = column(table, "time")
-    start = SKIP_CYCLES * period
+    start = column(table, "window")[0]
     if time[-1] < start + (WINDOW_CYCLES + 1) * period:
         raise MeasurementError("the final run is shorter than its window")
     outputs = {name: column(table, name) for name in OUTPUTS}

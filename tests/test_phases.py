@@ -3,6 +3,7 @@ import pytest
 
 from phasetree.edges import crossings
 from phasetree.phases import cycle_phases, duty_error_max_pct, step_error_max, step_error_rms, steps_deg
+from phasetree.mismatch import figures as mismatch_figures
 from phasetree.top import figures
 from phasetree.waveform import MeasurementError, read_table
 
@@ -120,17 +121,27 @@ def test_garbled_table_fails(tmp_path, body):
         read_table(path)
 
 
-def test_top_figures_and_short_swing():
+NAMES = [f"ph_p{k}" for k in range(8)] + [f"ph_n{k}" for k in range(8)]
+RELEASE = 2e-9
+DONE = 5e-9
+
+
+def top_table(duties=None):
+    """A top-bench table with reset released at 2 ns and cal_done at 5 ns."""
+    duties = duties or {}
     time = np.arange(0, 40 * PERIOD, 2e-12)
-    table = {"time": time, "rst_n": np.where(time > 2e-9, VDD, 0.0), "cal_done": np.where(time > 5e-9, VDD, 0.0),
+    table = {"time": time, "rst_n": np.where(time > RELEASE, VDD, 0.0), "cal_done": np.where(time > DONE, VDD, 0.0),
              "i_vdd_ip": -0.01 * np.ones_like(time)}
     for bit in range(9):
         table[f"code{bit}"] = np.zeros_like(time)
-    table["half"] = np.where(time > 5e-9, VDD, 0.0)
-    delays = known_delays([22.5] * 16)
-    names = [f"ph_p{k}" for k in range(8)] + [f"ph_n{k}" for k in range(8)]
-    for name, delay in zip(names, delays):
-        table[name] = square(time, delay)
+    table["half"] = np.where(time > DONE, VDD, 0.0)
+    for name, delay in zip(NAMES, known_delays([22.5] * 16)):
+        table[name] = square(time, delay, duties.get(name, 0.5))
+    return table
+
+
+def test_top_figures_and_short_swing():
+    table = top_table()
     values, steps = figures(table, VDD, 960e6)
     assert values["step_error_max_deg"] == pytest.approx(0.0, abs=0.02)
     assert values["idd_ma"] == pytest.approx(10.0, rel=1e-6)
@@ -138,6 +149,47 @@ def test_top_figures_and_short_swing():
     table["ph_n3"] = 0.5 * table["ph_n3"] + 0.4
     with pytest.raises(MeasurementError):
         figures(table, VDD, 960e6)
+
+
+@pytest.mark.parametrize("duties", [{"ph_p2": 0.53, "ph_n5": 0.51}, {"ph_p2": 0.51, "ph_n5": 0.53}])
+def test_top_duty_is_the_worst_output_in_both_orders(duties):
+    values, steps = figures(top_table(duties), VDD, 960e6)
+    assert values["duty_error_max_pct"] == pytest.approx(3.0, abs=0.05)
+
+
+def test_top_current_is_taken_inside_the_window_only():
+    table = top_table()
+    start = DONE + 8 * PERIOD
+    stop = start + 8 * PERIOD
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    table["i_vdd_ip"] = np.where(inside, -0.01, -0.03)
+    values, steps = figures(table, VDD, 960e6)
+    assert values["idd_ma"] == pytest.approx(10.0, rel=1e-3)
+
+
+def test_top_calibration_time_runs_to_the_last_code_change():
+    table = top_table()
+    time = table["time"]
+    table["code8"] = np.where((time > 2.5e-9) & (time < 3.5e-9), VDD, 0.0)
+    table["code7"] = np.where(time > 3.5e-9, VDD, 0.0)
+    table["code3"] = np.where((time > 3.9e-9) & (time < 4.2e-9), VDD, 0.0)
+    table["half"] = np.where(time > 4.6e-9, VDD, 0.0)
+    values, steps = figures(table, VDD, 960e6)
+    assert values["cal_cycles"] == pytest.approx((4.6e-9 - RELEASE) * 960e6, rel=1e-3)
+
+
+def test_mismatch_window_starts_where_the_bench_says():
+    table = top_table()
+    table["window"] = np.full_like(table["time"], 20 * PERIOD)
+    delays = known_delays([22.5] * 7 + [23.5, 21.5] + [22.5] * 7)
+    late = table["time"] >= 20 * PERIOD - 0.4 * PERIOD
+    for name, delay in zip(NAMES, delays):
+        table[name] = np.where(late, square(table["time"], delay), table[name])
+    rms, steps = mismatch_figures(table, VDD, 960e6)
+    assert rms == pytest.approx(np.sqrt(2 / 16), abs=0.01)
+    table["window"] = np.full_like(table["time"], 35 * PERIOD)
+    with pytest.raises(MeasurementError):
+        mismatch_figures(table, VDD, 960e6)
 
 
 def test_repeated_column_must_repeat_its_values(tmp_path):
