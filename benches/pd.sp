@@ -1,21 +1,24 @@
-Phase detector: wrap case and carried slew
+Phase detector: decisions over the trim span, offset, latency, carried slew and current
 .param period={1/960e6}
-.param unit={1.5*period/8}
-.param td_ref={period/2}
-.param td_rep={8*unit}
-.param td_grd={4*unit}
 .param edge=100p
+.param td_ref={period}
+.param rep_phase={period}
+.param grd_phase={period}
+
+* SUPPLIES AND CONTROL
+vdd vdd 0 {vdd}
+vdetector vdd_detector 0 {vdd}
+vcopies vdd_copies 0 {vdd}
+vtrim trim 0 {0.25*vdd}
+rtrim trim vctrl 50
 
 * SOURCES
-* Each input comes through a lead stage from a pulse pair, so its edges are tree edges.
-vdd vdd 0 {vdd}
-vmid vmid 0 {vdd/4}
 vref_p ref_src_p 0 pulse(0 {vdd} {td_ref} {edge} {edge} {period/2-edge} {period})
 vref_n ref_src_n 0 pulse({vdd} 0 {td_ref} {edge} {edge} {period/2-edge} {period})
-vrep_p rep_src_p 0 pulse(0 {vdd} {td_rep} {edge} {edge} {period/2-edge} {period})
-vrep_n rep_src_n 0 pulse({vdd} 0 {td_rep} {edge} {edge} {period/2-edge} {period})
-vgrd_p grd_src_p 0 pulse(0 {vdd} {td_grd} {edge} {edge} {period/2-edge} {period})
-vgrd_n grd_src_n 0 pulse({vdd} 0 {td_grd} {edge} {edge} {period/2-edge} {period})
+vrep_p rep_src_p 0 pulse(0 {vdd} {rep_phase} {edge} {edge} {period/2-edge} {period})
+vrep_n rep_src_n 0 pulse({vdd} 0 {rep_phase} {edge} {edge} {period/2-edge} {period})
+vgrd_p grd_src_p 0 pulse(0 {vdd} {grd_phase} {edge} {edge} {period/2-edge} {period})
+vgrd_n grd_src_n 0 pulse({vdd} 0 {grd_phase} {edge} {edge} {period/2-edge} {period})
 rref_p ref_src_p ref_in_p 50
 rref_n ref_src_n ref_in_n 50
 rrep_p rep_src_p rep_in_p 50
@@ -23,73 +26,177 @@ rrep_n rep_src_n rep_in_n 50
 rgrd_p grd_src_p grd_in_p 50
 rgrd_n grd_src_n grd_in_n 50
 
-* DRIVERS
-* For the carry case the replica input comes through a lag stage and the guard input through a lead
-* stage from the same source, each beside a tree stage that takes the same edge.
-xdrive_ref ref_in_p ref_in_n ref ref_n vmid vdd 0 stage_lead
-xdrive_rep rep_in_p rep_in_n rep rep_n vmid vdd 0 stage_lead
-xdrive_grd grd_in_p grd_in_n grd grd_n vmid vdd 0 stage_lead
-xtree_ref ref ref_n tree_ref tree_ref_n vmid vdd 0 stage_lead
-xtree_rep rep rep_n tree_rep tree_rep_n vmid vdd 0 stage_lead
-xtree_grd grd grd_n tree_grd tree_grd_n vmid vdd 0 stage_lead
+* TAP STAGES
+* As in the tree, the replica and guard are lag stages and the reference a lead stage.
+xdrive_rep rep_in_p rep_in_n rep rep_n vctrl vdd 0 stage_lag
+xdrive_grd grd_in_p grd_in_n grd grd_n vctrl vdd 0 stage_lag
+xdrive_ref ref_in_p ref_in_n ref ref_n vctrl vdd 0 stage_lead
 
-xdut rep grd ref pd_early pd_guard vdd 0 phase_det
+* SECOND STAGE INPUT ON EACH TAP
+* A tree stage under two stage inputs. Its output shows each edge as a tree stage sees it,
+* which sets the bench's timing and the carried-slew reference.
+xtree_rep rep rep_n tree_rep tree_rep_n vctrl vdd_copies 0 stage_lead
+xtree_grd grd grd_n tree_grd tree_grd_n vctrl vdd_copies 0 stage_lead
+xtree_ref ref ref_n tree_ref tree_ref_n vctrl vdd_copies 0 stage_lead
+* 5.2u / 10.4u: two stage inputs on each output
+xn_load_tree_rep load_tree_rep tree_rep 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp_load_tree_rep load_tree_rep tree_rep vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xn_load_tree_rep_n load_tree_rep_n tree_rep_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp_load_tree_rep_n load_tree_rep_n tree_rep_n vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xn_load_tree_grd load_tree_grd tree_grd 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp_load_tree_grd load_tree_grd tree_grd vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xn_load_tree_grd_n load_tree_grd_n tree_grd_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp_load_tree_grd_n load_tree_grd_n tree_grd_n vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xn_load_tree_ref load_tree_ref tree_ref 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp_load_tree_ref load_tree_ref tree_ref vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xn_load_tree_ref_n load_tree_ref_n tree_ref_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xp_load_tree_ref_n load_tree_ref_n tree_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
 
-* CARRY CASE
-vc_p c_src_p 0 pulse(0 {vdd} {period/10} {edge} {edge} {period/2-edge} {period})
-vc_n c_src_n 0 pulse({vdd} 0 {period/10} {edge} {edge} {period/2-edge} {period})
-rc_p c_src_p c_in_p 50
-rc_n c_src_n c_in_n 50
-xcarry_lag c_in_p c_in_n c_lag c_lag_n vmid vdd 0 stage_lag
-xcarry_lead c_in_p c_in_n c_lead c_lead_n vmid vdd 0 stage_lead
-xcarry_pd c_lag c_lead ref carry_early carry_guard vdd 0 phase_det
-xtree_lag c_lag c_lag_n tree_lag tree_lag_n vmid vdd 0 stage_lead
-xtree_lead c_lead c_lead_n tree_lead tree_lead_n vmid vdd 0 stage_lead
-* second stage input on each complement, as the tree gives it
-xn_lag_n dummy_lag c_lag_n 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_lag_n dummy_lag c_lag_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_lead_n dummy_lead c_lead_n 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_lead_n dummy_lead c_lead_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xdut rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd_detector 0 phase_det
+
+* FSM INPUT LOADS
 xload_early pd_early 0 0 vdd vdd early_logic sky130_fd_sc_hd__buf_2
 xload_guard pd_guard 0 0 vdd vdd guard_logic sky130_fd_sc_hd__buf_2
 
-.tran 1p {6*period}
+* LATCH START
+* Both decisions start low, so the first reference edge that finds the replica early shows the latency.
+.ic v(xdut.q_early)=0 v(xdut.q_guard)=0 v(xdut.q_spare)=0
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-let middle = supply / 2
-set middle = $&middle
+save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(tree_grd) v(xdut.ref_copy) v(xdut.rep_copy)
++ v(pd_early) v(pd_guard) vdetector#branch vcopies#branch
+
+* Every trial decides on the first reference edge, at one period. The replica and guard phases
+* lie within the period before it, so each decision sees one rising edge of theirs (and, where it
+* matters, the falling edge after it). The latches are read just before the next decision.
 let period = 1/960e6
-let unit = 1.5 * period / 8
-let stop = 6 * period
-let sample = 5.9 * period
-set sample = $&sample
+let stop = 1.95 * period
+let read = 1.9 * period
+let from = 0.95 * period
+set period = $&period
+set stop = $&stop
+set read = $&read
+set from = $&from
 
-* WRAP CASE, 8 STEPS = 1.5 PERIODS
-tran 1p $&stop
-meas tran early_wrap find v(pd_early) at=$sample
-meas tran guard_wrap find v(pd_guard) at=$sample
-let wrap_reads_large = ((guard_wrap gt $middle) + (early_wrap lt $middle)) gt 0
-echo "wrap_reads_large = $&wrap_reads_large"
-
-* CARRIED SLEW
-* A lag and a lead stage take one edge. Each drives a detector input and a tree stage, and the
-* carry is the extra delay after the lag edge, in the detector's copy less that in the tree stage.
-meas tran lag_edge when v(c_lag)=$middle rise=4
-meas tran lead_edge when v(c_lead)=$middle rise=4
-meas tran copy_after_lag when v(xcarry_pd.rep_copy)=$middle rise=4
-meas tran copy_after_lead when v(xcarry_pd.grd_copy)=$middle rise=4
-meas tran tree_after_lag when v(tree_lag)=$middle rise=4
-meas tran tree_after_lead when v(tree_lead)=$middle rise=4
-let carry_pd = (copy_after_lag - lag_edge) - (copy_after_lead - lead_edge)
-let carry_tree = (tree_after_lag - lag_edge) - (tree_after_lead - lead_edge)
+* TIMING REFERENCE
+* All three taps switch together. The copies and the tree stages give the carried slew, and
+* the tree stages give each tap's delay as a tree stage sees it.
+tran 5p $stop
+let middle = v(vdd)[0] / 2
+let settled = 0.9 * v(vdd)[0]
+set middle = $&middle
+set settled = $&settled
+meas tran ref_edge when v(ref)=$middle rise=1
+meas tran rep_edge when v(rep)=$middle rise=1
+meas tran ref_seen when v(tree_ref)=$middle rise=1
+meas tran rep_seen when v(tree_rep)=$middle rise=1
+meas tran grd_seen when v(tree_grd)=$middle rise=1
+meas tran ref_copy when v(xdut.ref_copy)=$middle rise=1
+meas tran rep_copy when v(xdut.rep_copy)=$middle rise=1
+let rep_skew = rep_seen - ref_seen
+let grd_skew = grd_seen - ref_seen
+set rep_skew = $&rep_skew
+set grd_skew = $&grd_skew
+let carry_pd = (rep_copy - rep_edge) - (ref_copy - ref_edge)
+let carry_tree = (rep_seen - rep_edge) - (ref_seen - ref_edge)
 let carry_pd_ps = carry_pd * 1e12
 let carry_tree_ps = carry_tree * 1e12
 let carry_diff_ps = abs(carry_pd - carry_tree) * 1e12
 echo "carry_pd_ps = $&carry_pd_ps"
 echo "carry_tree_ps = $&carry_tree_ps"
 echo "carry_diff_ps = $&carry_diff_ps"
+
+* OFFSET
+* The replica is bisected against the reference, both as a tree stage sees them, with the guard
+* 3T/16 early as at the lock.
+set low = -8e-12
+set high = 8e-12
+let grd_phase = $period - 3 * $period / 16 - $grd_skew
+alterparam grd_phase = $&grd_phase
+repeat 9
+  let trial = ($low + $high) / 2
+  set trial = $&trial
+  let rep_phase = $period + $trial - $rep_skew
+  alterparam rep_phase = $&rep_phase
+  reset
+  tran 5p $stop
+  meas tran early_trial find v(pd_early) at=$read
+  if early_trial gt $middle
+    set low = $trial
+  else
+    set high = $trial
+  end
+end
+let offset_ps = ($low + $high) / 2 * 1e12
+let offset_abs_ps = abs(offset_ps)
+echo "offset_ps = $&offset_ps"
+echo "offset_abs_ps = $&offset_abs_ps"
+
+* SWEEP OF THE UNIT STEP
+* Delta runs from 40 to 260 ps in 10 ps steps, plus the points where one comparator flips inside
+* the other's too-large interval (T/10, T/8, 3T/16, T/5), the edges of the excluded band and the
+* top of the span at T/4 - 0.1 ps. The right decision is too large exactly when Delta > T/16.
+* A band of 1 ps either side of T/16 is left out: it is 8 ps in 8 Delta, 2.3 sigma of the
+* offset row's 3.5 ps limit, and the detector's device noise is far below that. Each trial
+* places the replica at 8 Delta and the guard at 5 Delta behind leaf 0, as a tree stage sees
+* them, modulo one period. The 40 ps trial also gives the latency and the current.
+set wrong_decisions = 0
+set trials = 0
+let threshold = $period / 16
+set threshold = $&threshold
+foreach delta_ps 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180 190 200 210 220 230 240 250 260 64.1042 66.1042 104.1667 130.2083 195.3125 208.3333 260.3167
+  let delta = $delta_ps * 1e-12
+  set delta = $&delta
+  let rep_phase = 8 * delta + $period / 2 - $rep_skew
+  let rep_phase = rep_phase - $period * floor(rep_phase / $period)
+  let grd_phase = 5 * delta + $period / 2 - $grd_skew
+  let grd_phase = grd_phase - $period * floor(grd_phase / $period)
+  alterparam rep_phase = $&rep_phase
+  alterparam grd_phase = $&grd_phase
+  reset
+  tran 5p $stop
+  meas tran early_sample find v(pd_early) at=$read
+  meas tran guard_sample find v(pd_guard) at=$read
+  let too_large = ((early_sample lt $middle) + (guard_sample gt $middle)) gt 0
+  let expected = $delta gt $threshold
+  let outside = abs($delta - $threshold) gt 1e-12
+  let wrong = (too_large ne expected) * outside
+  let wrong_decisions = $wrong_decisions + wrong
+  let trials = $trials + outside
+  set wrong_decisions = $&wrong_decisions
+  set trials = $&trials
+  echo "trial $delta_ps ps: early $&early_sample guard $&guard_sample too_large $&too_large wrong $&wrong"
+  if $delta_ps eq 40
+    meas tran ref_first when v(ref)=$middle rise=1
+    meas tran early_settled when v(pd_early)=$settled rise=1
+    let latency_ns = (early_settled - ref_first) * 1e9
+    echo "latency_ns = $&latency_ns"
+    meas tran detector_current avg vdetector#branch from=$from to=$stop
+    meas tran copies_current avg vcopies#branch from=$from to=$stop
+    let idd_ua = -detector_current * 1e6
+    let copies_ua = -copies_current * 1e6
+    echo "idd_ua = $&idd_ua"
+    echo "copies_ua = $&copies_ua"
+  end
+end
+echo "sweep_trials = $trials"
+echo "wrong_decisions = $wrong_decisions"
+
+* WRAP CASE
+* Eight steps of 1.5 periods (Delta = 3T/16) must read too large.
+let delta = 3 * $period / 16
+let rep_phase = 8 * delta + $period / 2 - $rep_skew
+let rep_phase = rep_phase - $period * floor(rep_phase / $period)
+let grd_phase = 5 * delta + $period / 2 - $grd_skew
+let grd_phase = grd_phase - $period * floor(grd_phase / $period)
+alterparam rep_phase = $&rep_phase
+alterparam grd_phase = $&grd_phase
+reset
+tran 5p $stop
+meas tran early_wrap find v(pd_early) at=$read
+meas tran guard_wrap find v(pd_guard) at=$read
+let wrap_reads_large = ((guard_wrap gt $middle) + (early_wrap lt $middle)) gt 0
+echo "wrap_reads_large = $&wrap_reads_large"
 .endc
 .end
