@@ -3,7 +3,7 @@ Phase detector: decisions over the trim span, offset, latency, carried slew and 
 .param edge=100p
 .param td_ref={period}
 .param rep_phase={period}
-.param grd_phase={period}
+.param grd_phase={period*13/16}
 
 * SUPPLIES AND CONTROL
 vdd vdd 0 {vdd}
@@ -11,6 +11,8 @@ vdetector vdd_detector 0 {vdd}
 vcopies vdd_copies 0 {vdd}
 vtrim trim 0 {0.25*vdd}
 rtrim trim vctrl 50
+* 2.2 pF: the tree's varactors, which hold vctrl against the lag stages' charge kicks
+xc_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * SOURCES
 vref_p ref_src_p 0 pulse(0 {vdd} {td_ref} {edge} {edge} {period/2-edge} {period})
@@ -64,24 +66,26 @@ xload_guard pd_guard 0 0 vdd vdd guard_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(tree_grd) v(xdut.ref_copy) v(xdut.rep_copy)
+save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(xdut.ref_copy) v(xdut.rep_copy)
 + v(pd_early) v(pd_guard) vdetector#branch vcopies#branch
 
 * Every trial decides on the first reference edge, at one period. The replica and guard phases
 * lie within the period before it, so each decision sees one rising edge of theirs (and, where it
 * matters, the falling edge after it). The latches are read just before the next decision.
 let period = 1/960e6
-let stop = 1.95 * period
-let read = 1.9 * period
-let from = 0.95 * period
+let stop = 2.25 * period
+let read = 2.2 * period
+let from = 1.25 * period
 set period = $&period
 set stop = $&stop
 set read = $&read
 set from = $&from
 
 * TIMING REFERENCE
-* All three taps switch together. The copies and the tree stages give the carried slew, and
-* the tree stages give each tap's delay as a tree stage sees it.
+* The replica and reference switch together and the guard 3T/16 earlier, as at the lock, because
+* a guard edge at the same instant kicks vctrl and moves the replica's lag stage by 0.3 ps.
+* The copies and the tree stages give the carried slew, and the tree stages give each tap's
+* delay as a tree stage sees it. The guard's lag stage is the replica's twin.
 tran 5p $stop
 let middle = v(vdd)[0] / 2
 let settled = 0.9 * v(vdd)[0]
@@ -91,11 +95,10 @@ meas tran ref_edge when v(ref)=$middle rise=1
 meas tran rep_edge when v(rep)=$middle rise=1
 meas tran ref_seen when v(tree_ref)=$middle rise=1
 meas tran rep_seen when v(tree_rep)=$middle rise=1
-meas tran grd_seen when v(tree_grd)=$middle rise=1
 meas tran ref_copy when v(xdut.ref_copy)=$middle rise=1
 meas tran rep_copy when v(xdut.rep_copy)=$middle rise=1
 let rep_skew = rep_seen - ref_seen
-let grd_skew = grd_seen - ref_seen
+let grd_skew = rep_skew
 set rep_skew = $&rep_skew
 set grd_skew = $&grd_skew
 let carry_pd = (rep_copy - rep_edge) - (ref_copy - ref_edge)

@@ -3,12 +3,14 @@ Phase detector: timing offset of the replica against the reference
 .param edge=100p
 .param td_ref={period}
 .param rep_phase={period}
-.param grd_phase={period}
+.param grd_phase={period*13/16}
 
 * SUPPLIES AND CONTROL
 vdd vdd 0 {vdd}
 vtrim trim 0 {0.25*vdd}
 rtrim trim vctrl 50
+* 2.2 pF: the tree's varactors, which hold vctrl against the lag stages' charge kicks
+xc_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * SOURCES
 vref_p ref_src_p 0 pulse(0 {vdd} {td_ref} {edge} {edge} {period/2-edge} {period})
@@ -59,15 +61,16 @@ save v(vdd) v(ref) v(rep) v(pd_early)
 
 * Each trial decides on the first reference edge, at one period, and is read before the next.
 let period = 1/960e6
-let stop = 1.95 * period
-let read = 1.9 * period
+let stop = 2.25 * period
+let read = 2.2 * period
 set period = $&period
 set stop = $&stop
 set read = $&read
 
 * SKEW OF THE TAP STAGES
 * The offset is taken between the edges at the detector's inputs, so the tap stages' own
-* delay difference, mismatch included, is measured first with all sources together.
+* delay difference, mismatch included, is measured first with the replica and reference
+* together and the guard 3T/16 early, as in the search.
 tran 5p $stop
 let middle = v(vdd)[0] / 2
 set middle = $&middle
