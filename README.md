@@ -13,7 +13,7 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x16 -> ph_p[7:0], ph_n[7:0]
 | lo_rx | AC-coupled inverters self-biased by res_high_po feedback, then squaring inverters |
 | stage_lead, stage_lag | one pseudo-differential stage: two inverters a side, varactors on both inverting nodes, weak keepers between P and N |
 | phase_tree | 24 stages, the replica, guard and reference stages, and dummy inputs so every output sees two stage inputs |
-| phase_det | a tree-stage copy and a ramp on each of replica, guard and reference, two StrongARMs clocked from the reference, NAND latches |
+| phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters |
 | trim_dac | 9-bit res_high_po R-2R with inverter switches, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
 | out_buf | a single-sided tree-stage copy, then an inverter that drives the 30 fF mixer switch |
 | cal_fsm | the search in SystemVerilog, run in ngspice through d_cosim with Icarus |
