@@ -136,14 +136,15 @@ let offset_abs_ps = abs(offset_ps)
 echo "offset_ps = $&offset_ps"
 echo "offset_abs_ps = $&offset_abs_ps"
 
-* SWEEP OF THE UNIT STEP
+* SWEEP OF THE UNIT STEP AND WRAP CASE
 * Delta runs from 40 to 260 ps in 10 ps steps, plus the points where one comparator flips inside
 * the other's too-large interval (T/10, T/8, 3T/16, T/5), the edges of the excluded band and the
 * top of the span at T/4 - 0.1 ps. The right decision is too large exactly when Delta > T/16.
 * A band of 1 ps either side of T/16 is left out: it is 8 ps in 8 Delta, 2.3 sigma of the
 * offset row's 3.5 ps limit, and the detector's device noise is far below that. Each trial
 * places the replica at 8 Delta and the guard at 5 Delta behind leaf 0, as a tree stage sees
-* them, modulo one period. The 40 ps trial also gives the latency and the current.
+* them, modulo one period. The 40 ps trial also gives the latency and the current, and the
+* 3T/16 trial is the wrap case (eight steps of 1.5 periods), which must read too large.
 set wrong_decisions = 0
 set trials = 0
 let threshold = $period / 16
@@ -170,6 +171,9 @@ foreach delta_ps 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180 190 200 2
   set wrong_decisions = $&wrong_decisions
   set trials = $&trials
   echo "trial $delta_ps ps: early $&early_sample guard $&guard_sample too_large $&too_large wrong $&wrong"
+  if $delta_ps eq 195.3125
+    set wrap_reads_large = $&too_large
+  end
   if $delta_ps eq 40
     meas tran ref_first when v(ref)=$middle rise=1
     meas tran early_settled when v(pd_early)=$settled rise=1
@@ -185,21 +189,7 @@ foreach delta_ps 40 50 60 70 80 90 100 110 120 130 140 150 160 170 180 190 200 2
 end
 echo "sweep_trials = $trials"
 echo "wrong_decisions = $wrong_decisions"
+echo "wrap_reads_large = $wrap_reads_large"
 
-* WRAP CASE
-* Eight steps of 1.5 periods (Delta = 3T/16) must read too large.
-let delta = 3 * $period / 16
-let rep_phase = 8 * delta + $period / 2 - $rep_skew
-let rep_phase = rep_phase - $period * floor(rep_phase / $period)
-let grd_phase = 5 * delta + $period / 2 - $grd_skew
-let grd_phase = grd_phase - $period * floor(grd_phase / $period)
-alterparam rep_phase = $&rep_phase
-alterparam grd_phase = $&grd_phase
-reset
-tran 5p $stop
-meas tran early_wrap find v(pd_early) at=$read
-meas tran guard_wrap find v(pd_guard) at=$read
-let wrap_reads_large = ((guard_wrap gt $middle) + (early_wrap lt $middle)) gt 0
-echo "wrap_reads_large = $&wrap_reads_large"
 .endc
 .end

@@ -35,18 +35,18 @@ xn_ref_dummy2 ref_dummy2 ref_copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15
 xp_ref_dummy2 ref_dummy2 ref_copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
 * RAMPS
-* 8u pull-up into 100 fF: a rising ramp of about 50 ps at tt and 200 ps at ss_cold, so the StrongARM
+* 5.6u pull-up into 70 fF: a rising ramp of about 50 ps at tt and 200 ps at ss_cold, so the StrongARM
 * still sees the ramps apart while it decides, and decides within half a period at ss_cold
-* 12u pull-down: a falling replica or guard edge just ahead of the reference must read as late
-xn_rep_slow ramp_rep rep_fall vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_rep_slow ramp_rep rep_fall vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc_rep_ramp ramp_rep vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xn_grd_slow ramp_grd grd_fall vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_grd_slow ramp_grd grd_fall vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc_grd_ramp ramp_grd vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xn_ref_slow ramp_ref ref_fall vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xp_ref_slow ramp_ref ref_fall vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xc_ref_ramp ramp_ref vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 8.4u pull-down: a falling replica or guard edge just ahead of the reference must read as late
+xn_rep_slow ramp_rep rep_fall vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xp_rep_slow ramp_rep rep_fall vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xc_rep_ramp ramp_rep vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xn_grd_slow ramp_grd grd_fall vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xp_grd_slow ramp_grd grd_fall vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xc_grd_ramp ramp_grd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+xn_ref_slow ramp_ref ref_fall vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xp_ref_slow ramp_ref ref_fall vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xc_ref_ramp ramp_ref vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * SAMPLING CLOCK
 * Only the reference path's buffer drives the StrongARMs. The other two are loaded alike at their inputs.
