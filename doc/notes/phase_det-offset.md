@@ -22,4 +22,6 @@ The first run of the new bench read 0.33 ps at ff_hot, while the same detector w
 | ss_cold | -0.016 | -0.109 |
 | ff_hot | 0.328 | -0.078 |
 
+With the final 70 fF ramps the same bench reads -0.141, -0.141 and -0.047 ps at tt, ss_cold and ff_hot.
+
 The offset is taken between the replica and the reference as a tree stage sees them, so it holds the detector's own offset and the slew that the copies carry unlike a tree stage. The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER` (offset_ps and offset_abs_ps), resolved to 0.03 ps.

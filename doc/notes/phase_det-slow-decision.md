@@ -14,3 +14,5 @@ We halved the ramp capacitors to 100 fF (7 um by 7 um MIM) and kept the pull-ups
 | idd_ua | 1906 | 1678 |
 
 Command: `signoff sim signoff/phasetree.toml pd --corner ss_cold`. A faster ramp also lowers the offset that the StrongARM's own mismatch adds in time.
+
+To save supply current, the ramps then went to 70 fF (6 um by 6 um) with the ramp inverters scaled to 5.6 um up and 8.4 um down, which keeps the ramp speed. At tt the detector's current fell from 1903 uA to 1688 uA, and the pd_offset sigma over eight samples rose from 1.91 ps to 2.09 ps (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8`). At ss_cold the latency stayed at 0.50 ns and the sweep kept zero wrong decisions.
