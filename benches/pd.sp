@@ -1,6 +1,7 @@
 Phase detector: decisions over the trim span, offset, latency, carried slew and current
 .param period={1/960e6}
 .param edge=100p
+.param trim=0.25
 .param td_ref={period}
 .param rep_phase={period}
 .param grd_phase={period*13/16}
@@ -9,7 +10,7 @@ Phase detector: decisions over the trim span, offset, latency, carried slew and 
 vdd vdd 0 {vdd}
 vdetector vdd_detector 0 {vdd}
 vcopies vdd_copies 0 {vdd}
-vtrim trim 0 {0.25*vdd}
+vtrim trim 0 {trim*vdd}
 rtrim trim vctrl 50
 * 2.2 pF: the tree's varactors, which hold vctrl against the lag stages' charge kicks
 xc_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33

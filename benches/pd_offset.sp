@@ -1,13 +1,14 @@
 Phase detector: timing offset of the replica against the reference
 .param period={1/960e6}
 .param edge=100p
+.param trim=0.25
 .param td_ref={period}
 .param rep_phase={period}
 .param grd_phase={period*13/16}
 
 * SUPPLIES AND CONTROL
 vdd vdd 0 {vdd}
-vtrim trim 0 {0.25*vdd}
+vtrim trim 0 {trim*vdd}
 rtrim trim vctrl 50
 * 2.2 pF: the tree's varactors, which hold vctrl against the lag stages' charge kicks
 xc_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
