@@ -138,3 +138,113 @@ These cases came from a second reading of the plan and the specification.
        cal_fsm's current from the flow report is to be added to idd_ma.
      - ``supply_current``. The flow, and so cal_fsm's current, is not built
        yet.
+
+Review of the first circuit
+---------------------------
+
+These cases came from a review of the landed first circuit, with short benches
+run against it and its sign-off run repeated on a clean clone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - At ss_cold and 960 MHz the guard at 4Δ flips where pd_early wraps
+       (8Δ = T), so both read too small in a narrow window and the search
+       locks at steps of 45°.
+     - high
+     - The guard moves to leaf 4 plus a lag stage (5Δ). The combined
+       decision then reads too large over one interval from T/16 to T/4, and
+       each threshold of one comparator lies at least T/80 in Δ inside a
+       too-large interval of the other.
+     - ``pd_sweep`` (wrong decisions over the whole trim span, every corner),
+       ``pd_wrap``, and ``function`` at ss_cold and 960 MHz.
+   * - R13
+     - A lag stage driven by a lag stage is about 2.9 ps longer, a term that
+       does not fold into Δ (steps of 21.5° to 23.7° at tt). The single-sided
+       copies in out_buf and phase_det carry 0.8 to 1.6 ps unlike a tree stage.
+     - high
+     - The stage is redesigned so that Δ does not depend on the driving
+       stage's type. out_buf is one differential buffer per leaf pair, and
+       every detector input pair starts with a differential stage_lead on the
+       live vctrl under a two-input load.
+     - ``stage_driver``, ``buf_carry``, ``pd_carry`` and the steps of top.
+   * - R14
+     - The reference ramp drives two clocked StrongARM inputs, the others
+       one, which gives a nominal offset of +1.71 ps at tt and a wrap step of
+       24.6° at ss_cold and 860 MHz.
+     - high
+     - Every ramp sees the same clocked input structure.
+     - ``pd_offset_nominal`` at every corner, and the wrap steps of top.
+   * - R15
+     - The mismatch bench read its trials and final phases while the
+       receiver's bias was still settling, and with no mismatch ended on code
+       200 against top's 207.5 with 1.29° rms.
+     - high
+     - The search runs as one transient that stops, alters the code and
+       resumes, on a settled receiver.
+     - The mismatch bench with no mismatch against top at tt (design note on
+       the mismatch bench's settling).
+   * - R16
+     - 17 sweep points give 32-code intervals, too coarse for the dead-code
+       and slope rows.
+     - medium
+     - The stage bench sweeps at least 65 points.
+     - ``stage_dead_codes`` and ``stage_slope``.
+   * - R17
+     - With a 1 µs supply ramp the start-up figure reads 0 ns for anything
+       faster than 370 ns and never looks at the bias.
+     - medium
+     - vdd steps in 10 ns, a second case has the LO 200 ns late, and
+       settle_ns runs from valid supply and LO to full swing with the bias
+       within 20 mV, unclamped.
+     - ``rx_startup``.
+   * - R18
+     - The DAC bench loaded vctrl with a capacitor, not with the varactors
+       that switch at f_LO and follow the MOS corner.
+     - medium
+     - The dac bench loads vctrl with the tree, the detector and the output
+       buffers switching at 960 MHz, and judges the per-period average of
+       vctrl. Linearity, span and the half-LSB step move to a static bench.
+     - ``dac_settle``, with the ripple printed.
+   * - R19
+     - The unit tests never fed the worst-of picks or the current window
+       unequal values, nor code bits changing after release.
+     - medium
+     - Tests of unequal duties in both orders through the top figures, a
+       current that differs inside and outside the window, and a calibration
+       time read from the last code change.
+     - ``make test``.
+   * - R20
+     - A top run took 46 to 50 CPU minutes against 20, and CI about 80
+       minutes on 8 cores.
+     - medium
+     - ``.options klu`` at the default reltol, with the 5 ps step cap.
+     - The CPU time of each top run, recorded in the README.
+   * - R21
+     - The detector's latches change at a latency that moves by more than a
+       period over the corners, so no cal_clk phase keeps clear of them.
+     - low
+     - No window is needed, since a latch only toggles within the detector's
+       noise of the lock. The pd bench prints the latency.
+     - The pd bench's latency, and the fsm bench with a random decision near
+       the lock (not built yet).
+   * - R22
+     - The current budget was not redone for the differential copies.
+     - high
+     - The current table is redone from a per-block split measured on the
+       repaired circuit.
+     - ``supply_current`` and the split in the README.
+   * - R23
+     - The top run's budget was set at 960 MHz, and an 860 MHz run is about
+       10 % longer.
+     - medium
+     - The budget is set at 860 MHz, and the run ends 15 LO periods after
+       the last trial, enough for the window.
+     - The CPU time of each top run, recorded in the README.
