@@ -3,21 +3,27 @@
 * P SIDE
 * 2.6u: path mismatch budget
 xn1p mid_p in_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-* 5.2u: balances rising and falling steps
+* 5.2u: a weaker pull-up widens the step's dependence on the driver at ss_cold
 xp1p mid_p in_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn2p out_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp2p out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-* 10.4u: unit step spans 62 to 76 ps at every corner
-xv1p vctrl mid_p vctrl vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.5 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xv2p vctrl out_p vctrl vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.5 ad=3.016 as=3.016 pd=21.38 ps=21.38
+
+* The step is made on the inner node. The output stays loaded almost as in the
+* lead stage, so the next stage sees nearly the same edge whichever type drives it.
+* 9.8 um2: step spans 62 to 76 ps at every corner
+* 3u long: less overlap for the area, which flattens the driver term across the span
+xv1p vctrl mid_p vctrl vss sky130_fd_pr__nfet_01v8 w=3.27 l=3 ad=0.9483 as=0.9483 pd=7.12 ps=7.12
+* The small output varactor cancels the shorter step that a heavy inner node
+* shows after a slow input.
+xv2p vctrl out_p vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * N SIDE
 xn1n mid_n in_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp1n mid_n in_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn2n out_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp2n out_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xv1n vctrl mid_n vctrl vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.5 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xv2n vctrl out_n vctrl vss sky130_fd_pr__nfet_01v8 w=10.4 l=0.5 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xv1n vctrl mid_n vctrl vss sky130_fd_pr__nfet_01v8 w=3.27 l=3 ad=0.9483 as=0.9483 pd=7.12 ps=7.12
+xv2n vctrl out_n vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CROSS-COUPLED KEEPERS
 * 1u: averages the P and N edges
@@ -25,8 +31,10 @@ xkn1 out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xkp1 out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xkn2 out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkp2 out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xkn3 mid_n mid_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp3 mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
-xkn4 mid_p mid_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkp4 mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84
+* 0.7u: the inner varactor loads the falling node more than the rising one, and
+* these keepers hold the rising and falling steps together
+xkn3 mid_n mid_p vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xkp3 mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
+xkn4 mid_p mid_n vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xkp4 mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 .ends
