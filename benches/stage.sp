@@ -85,45 +85,51 @@ let current_lag = vector(points)
 let control = vector(points)
 
 * SWEEP OF THE TRIM SPAN
-* The rising edge is the first one after the operating point and the falling
-* edge follows half a period later. Nodes settle within a half period at
-* every corner, so this is the steady-state edge pair at a third of the cost.
+* Both edges are read at the second LO edge, the falling one on the P side and
+* the rising one on the N side. The first LO edge sets every node as in steady
+* state, and the stage is symmetric, so this pair stands for both edges of a
+* period at half the run length. The first edge after the operating point reads
+* the rising step up to 0.7 ps off.
 let k = 0
 while k < points
   let level = top*k/(points-1)
   alter vtrim dc = $&level
-  save v(vdd) v(trim) v(drive_lead_p) v(drive_lag_p) v(lead_p) v(lag_p) v(lead_next_p) v(lag_next_p) v(lead_far_p) v(lag_far_p) v(lead2_far_p) v(lag2_far_p) i(vmeter_lead) i(vmeter_lag)
+  save v(vdd) v(trim) i(vmeter_lead) i(vmeter_lag)
+  save v(drive_lead_p) v(drive_lag_p) v(lead_p) v(lag_p) v(lead_next_p) v(lag_next_p) v(lead_far_p) v(lag_far_p) v(lead2_far_p) v(lag2_far_p)
+  save v(drive_lead_n) v(drive_lag_n) v(lead_n) v(lag_n) v(lead_next_n) v(lag_next_n) v(lead_far_n) v(lag_far_n) v(lead2_far_n) v(lag2_far_n)
   tran 5p 1.45n
   let half = v(vdd)[0]/2
   let const.control[k] = v(trim)[0]
 
-  meas tran input_rise when v(drive_lead_p)=$&half rise=1
+  meas tran input_rise when v(drive_lead_n)=$&half rise=1
   meas tran input_fall when v(drive_lead_p)=$&half fall=1
-  meas tran input2_rise when v(drive_lag_p)=$&half rise=1
+  meas tran input2_rise when v(drive_lag_n)=$&half rise=1
   meas tran input2_fall when v(drive_lag_p)=$&half fall=1
   let start_rise = input_rise
   let start_fall = input_fall
   let start2_rise = input2_rise
   let start2_fall = input2_fall
-  meas tran lead_rise when v(lead_p)=$&half rise=1 td=$&start_rise
-  meas tran lag_rise when v(lag_p)=$&half rise=1 td=$&start_rise
+  meas tran lead_rise when v(lead_n)=$&half rise=1 td=$&start_rise
+  meas tran lag_rise when v(lag_n)=$&half rise=1 td=$&start_rise
   meas tran lead_fall when v(lead_p)=$&half fall=1 td=$&start_fall
   meas tran lag_fall when v(lag_p)=$&half fall=1 td=$&start_fall
-  meas tran lead_next_rise when v(lead_next_p)=$&half rise=1 td=$&start_rise
-  meas tran lag_next_rise when v(lag_next_p)=$&half rise=1 td=$&start_rise
+  meas tran lead_next_rise when v(lead_next_n)=$&half rise=1 td=$&start_rise
+  meas tran lag_next_rise when v(lag_next_n)=$&half rise=1 td=$&start_rise
   meas tran lead_next_fall when v(lead_next_p)=$&half fall=1 td=$&start_fall
   meas tran lag_next_fall when v(lag_next_p)=$&half fall=1 td=$&start_fall
-  meas tran lead_far_rise when v(lead_far_p)=$&half rise=1 td=$&start_rise
-  meas tran lag_far_rise when v(lag_far_p)=$&half rise=1 td=$&start_rise
+  meas tran lead_far_rise when v(lead_far_n)=$&half rise=1 td=$&start_rise
+  meas tran lag_far_rise when v(lag_far_n)=$&half rise=1 td=$&start_rise
   meas tran lead_far_fall when v(lead_far_p)=$&half fall=1 td=$&start_fall
   meas tran lag_far_fall when v(lag_far_p)=$&half fall=1 td=$&start_fall
-  meas tran lead2_far_rise when v(lead2_far_p)=$&half rise=1 td=$&start2_rise
-  meas tran lag2_far_rise when v(lag2_far_p)=$&half rise=1 td=$&start2_rise
+  meas tran lead2_far_rise when v(lead2_far_n)=$&half rise=1 td=$&start2_rise
+  meas tran lag2_far_rise when v(lag2_far_n)=$&half rise=1 td=$&start2_rise
   meas tran lead2_far_fall when v(lead2_far_p)=$&half fall=1 td=$&start2_fall
   meas tran lag2_far_fall when v(lag2_far_p)=$&half fall=1 td=$&start2_fall
-  let window_end = start_rise + 1/960e6
-  meas tran supply_lead avg i(vmeter_lead) from=$&start_rise to=$&window_end
-  meas tran supply_lag avg i(vmeter_lag) from=$&start_rise to=$&window_end
+  meas tran window_start when v(drive_lead_p)=$&half rise=1
+  let window_begin = window_start
+  let window_end = window_start + 1/960e6
+  meas tran supply_lead avg i(vmeter_lead) from=$&window_begin to=$&window_end
+  meas tran supply_lag avg i(vmeter_lag) from=$&window_begin to=$&window_end
 
 * The step is taken two stages downstream, where the slew carried past the lag stage has settled into the step as the tree sees it.
   let const.step_rise[k] = (lag_far_rise - lead_far_rise)*1e12

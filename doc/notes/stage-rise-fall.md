@@ -16,3 +16,5 @@ We made two changes:
 | ff_hot | 9.7 ps | 0.56 ps |
 
 Both columns come from `signoff sim signoff/phasetree.toml stage` (output_rise_fall_diff_ps and rise_fall_diff_ps). The output-level difference moves into the slew carried into the next stage, which is why out_buf and the phase detector inputs must begin with a tree-stage copy.
+
+The stage was later resized so that its step does not depend on the type of stage that drives it, and the figures above belong to the first sizing. The current sizes and figures are in the note "Stage: step after a lead and a lag driver".
