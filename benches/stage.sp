@@ -8,8 +8,9 @@ vmeter_lead vdd vdd_lead 0
 vmeter_lag vdd vdd_lag 0
 vtrim trim 0 0
 rtrim trim vctrl 50
-* The decoupling stands in for the rest of the tree's varactors, so that the
-* few stages here do not move their own vctrl at each edge.
+* Decoupling keeps the few stages here from moving their own vctrl at each
+* edge, so the figures are the stages' own. The disturbance on the tree's vctrl
+* belongs to the dac bench.
 xdecouple vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * LO SOURCE, 960 MHz
