@@ -1,6 +1,6 @@
 .subckt stage_lead in_p in_n out_p out_n vctrl vdd vss
-* vctrl is left unconnected. The lead stage carries no varactor, because the
-* step is the lag stage's own, and the lead's supply current stays at the first cut's.
+* vctrl is unused. The step is the lag stage's own, and without varactors the
+* lead stage draws less than the first cut did.
 
 * P SIDE
 * 2.6u: path mismatch budget
