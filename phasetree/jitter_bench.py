@@ -24,7 +24,8 @@ SLEW_CYCLES = 7
 MOS_SOURCES = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 TREE_PATH = ["xbranch1_1", "xbranch1_2", "xbranch1_3", "xbranch1_4", "xbranch11_1", "xbranch11_2", "xleaf7"]
 RECEIVER_NETS = ["lo_p", "lo_n", "in_p", "in_n", "vdd", "0"]
-BUFFER_NETS = ["leaf_p7", "ph_p7", "vdd", "0"]
+BUFFER_NETS = ["leaf_p7", "leaf_n7", "ph_p7", "ph_n7", "vctrl", "vdd", "0"]
+BUFFER_BIAS_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
 STAGE_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
 MIXER_LOAD = "sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58"
 
@@ -54,18 +55,15 @@ def outer_net(cells, parent, instance, node):
 
 def slew_rates(folder, header, netlist, vdd, flo, probes):
     """Smaller of the rising and falling slew rates at vdd/2 of each probed node, in V/s."""
-    loads = []
-    for side in "pn":
-        for leaf in range(8):
-            loads += [f"xbuf_{side}{leaf} leaf_{side}{leaf} ph_{side}{leaf} vdd 0 out_buf",
-                      f"xload_{side}{leaf} 0 ph_{side}{leaf} 0 0 {MIXER_LOAD}"]
+    loads = [f"xbuf{leaf} leaf_p{leaf} leaf_n{leaf} ph_p{leaf} ph_n{leaf} vctrl vdd 0 out_buf" for leaf in range(8)]
+    loads += [f"xload_{side}{leaf} 0 ph_{side}{leaf} 0 0 {MIXER_LOAD}" for side in "pn" for leaf in range(8)]
     leaves = " ".join([f"leaf_p{leaf}" for leaf in range(8)] + [f"leaf_n{leaf}" for leaf in range(8)])
     body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0",
             f"vlo_p lo_src_p 0 sin(0 {LO_PEAK_V} {flo})", f"vlo_n lo_src_n 0 sin(0 {-LO_PEAK_V} {flo})",
             f"rlo_p lo_src_p lo_p {SOURCE_OHM}", f"rlo_n lo_src_n lo_n {SOURCE_OHM}",
             "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
-            f"xtree in_p in_n vctrl {leaves} rep grd ref vdd 0 phase_tree",
-            "xpd rep grd ref pd_early pd_guard vdd 0 phase_det", *loads,
+            f"xtree in_p in_n vctrl {leaves} rep rep_n grd grd_n ref ref_n vdd 0 phase_tree",
+            "xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd 0 phase_det", *loads,
             f".tran 1p {SLEW_CYCLES / flo}"]
     names = " ".join(f"v({probe})" for probe in probes)
     run(folder, "slew", deck("jitter bench: edges of the worst path", header, netlist, body,
@@ -143,17 +141,25 @@ def main():
         # PATH
         receiver = ["g_p", *inverter_chain(cells["lo_rx"][1], "lo_p", "out_p")]
         stage = inverter_chain(cells["stage_lag"][1], "in_p", "out_p")
-        buffer = inverter_chain(cells["out_buf"][1], "in", "out")
+        copy = inverter_chain(cells["stage_lead"][1], "in_p", "out_p")
+        buffer_copy = next(device for device in cells["out_buf"][1] if device.model == "stage_lead")
+        copy_out = outer_net(cells, None, (buffer_copy.name, "stage_lead", buffer_copy.nodes), "out_p")
+        buffer = inverter_chain(cells["out_buf"][1], copy_out, "out_p")
         probes = [f"xrx.{node}" for node in receiver]
         probes += [f"xtree.{instance}.{node}" for instance in TREE_PATH for node in stage]
-        probes += [f"xbuf_p7.{node}" for node in buffer]
+        probes += [f"xbuf7.{buffer_copy.name}.{node}" for node in copy]
+        probes += [f"xbuf7.{node}" for node in buffer]
         tree = {device.name: device for device in cells["phase_tree"][1]}
         nets = {f"xrx.{node}": outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node) for node in receiver}
         for instance in TREE_PATH:
             for node in stage:
                 inner = outer_net(cells, None, (instance, "stage_lag", tree[instance].nodes), node)
                 nets[f"xtree.{instance}.{node}"] = inner if inner in cells["phase_tree"][0] else f"xtree.{inner}"
-        nets |= {f"xbuf_p7.{node}": outer_net(cells, None, ("xbuf_p7", "out_buf", BUFFER_NETS), node) for node in buffer}
+        for node in copy:
+            inner = outer_net(cells, None, (buffer_copy.name, "stage_lead", buffer_copy.nodes), node)
+            nets[f"xbuf7.{buffer_copy.name}.{node}"] = outer_net(cells, None, ("xbuf7", "out_buf", BUFFER_NETS), inner) \
+                if inner in cells["out_buf"][0] else f"xbuf7.{inner}"
+        nets |= {f"xbuf7.{node}": outer_net(cells, None, ("xbuf7", "out_buf", BUFFER_NETS), node) for node in buffer}
         rates = slew_rates(folder, header, netlist, vdd, flo, sorted(set(nets.values())))
         slews = {probe: rates[net] for probe, net in nets.items()}
 
@@ -176,11 +182,20 @@ def main():
                                     own_devices(cells["stage_lag"][1], node))
             for instance in TREE_PATH:
                 spectra[f"xtree.{instance}.{node}"] = spectrum
-        buffer_body = [f"vdd vdd 0 {vdd}", "vin in 0 dc 0 ac 1", "xb in out vdd 0 out_buf", f"xload 0 out 0 0 {MIXER_LOAD}"]
+        buffer_body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0", "vin in 0 dc 0 ac 1",
+                       f"xb {' '.join(BUFFER_BIAS_NETS)} out_buf",
+                       f"xload_p 0 out_p 0 0 {MIXER_LOAD}", f"xload_n 0 out_n 0 0 {MIXER_LOAD}"]
+        for node in copy:
+            inner = outer_net(cells, None, (buffer_copy.name, "stage_lead", buffer_copy.nodes), node)
+            net = outer_net(cells, None, ("xb", "out_buf", BUFFER_BIAS_NETS), inner) \
+                if inner in cells["out_buf"][0] else f"xb.{inner}"
+            spectra[f"xbuf7.{buffer_copy.name}.{node}"] = node_spectra(
+                folder, f"noise_copy_{node}", header, netlist, vdd, buffer_body, net, f"xb.{buffer_copy.name}",
+                own_devices(cells["stage_lead"][1], node))
         for node in buffer:
-            spectra[f"xbuf_p7.{node}"] = node_spectra(folder, f"noise_buf_{node}", header, netlist, vdd, buffer_body,
-                                                      outer_net(cells, None, ("xb", "out_buf", ["in", "out", "vdd", "0"]), node),
-                                                      "xb", own_devices(cells["out_buf"][1], node))
+            spectra[f"xbuf7.{node}"] = node_spectra(folder, f"noise_buf_{node}", header, netlist, vdd, buffer_body,
+                                                    outer_net(cells, None, ("xb", "out_buf", BUFFER_BIAS_NETS), node),
+                                                    "xb", own_devices(cells["out_buf"][1], node))
 
         # SUM
         variances = []
