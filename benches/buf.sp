@@ -24,42 +24,42 @@ xlead drive_p drive_n lead_p lead_n vctrl vdd 0 stage_lead
 xlag drive_p drive_n lag_p lag_n vctrl vdd 0 stage_lag
 
 * BUFFERS ON THE LEAVES
-xbuffer_lead_p lead_p buffer_lead_p vdd_buffer 0 out_buf
-xbuffer_lead_n lead_n buffer_lead_n vdd 0 out_buf
-xbuffer_lag_p lag_p buffer_lag_p vdd 0 out_buf
-xbuffer_lag_n lag_n buffer_lag_n vdd 0 out_buf
+* The lead leaf's buffer has its own supply for the current figure.
+xbuffer_lead lead_p lead_n buffer_lead_p buffer_lead_n vctrl vdd_buffer 0 out_buf
+xbuffer_lag lag_p lag_n buffer_lag_p buffer_lag_n vctrl vdd 0 out_buf
+
+* TREE STAGES ON THE SAME LEAVES, THEN BUFFERS
+* Each leaf drives its buffer and a tree stage. The carry into the tree stage is read at a buffer
+* output too, so both carries include what a buffer adds after them.
+xlead_next lead_p lead_n lead_next_p lead_next_n vctrl vdd 0 stage_lead
+xlag_next lag_p lag_n lag_next_p lag_next_n vctrl vdd 0 stage_lead
+xbuffer_lead_next lead_next_p lead_next_n buffer_lead_next_p buffer_lead_next_n vctrl vdd 0 out_buf
+xbuffer_lag_next lag_next_p lag_next_n buffer_lag_next_p buffer_lag_next_n vctrl vdd 0 out_buf
+xlead_load lead_next_p lead_next_n spare2_p spare2_n vctrl vdd 0 stage_lead
+xlag_load lag_next_p lag_next_n spare3_p spare3_n vctrl vdd 0 stage_lead
 
 * MIXER-SWITCH LOADS
 * 23.5u x 0.15u takes 30 fF of gate charge over the swing at tt
-xmixer_lead_p 0 buffer_lead_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-xmixer_lead_n 0 buffer_lead_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-xmixer_lag_p 0 buffer_lag_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-xmixer_lag_n 0 buffer_lag_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-
-* TREE STAGES ON THE SAME LEAVES, THEN BUFFERS
-* The carry into a tree stage is read at a buffer output too, so both carries include what the buffer adds after them.
-xlead_next lead_p lead_n lead_next_p lead_next_n vctrl vdd 0 stage_lead
-xlag_next lag_p lag_n lag_next_p lag_next_n vctrl vdd 0 stage_lead
-xbuffer_lead_next_p lead_next_p buffer_lead_next_p vdd 0 out_buf
-xbuffer_lead_next_n lead_next_n buffer_lead_next_n vdd 0 out_buf
-xbuffer_lag_next_p lag_next_p buffer_lag_next_p vdd 0 out_buf
-xbuffer_lag_next_n lag_next_n buffer_lag_next_n vdd 0 out_buf
-xlead_load lead_next_p lead_next_n spare2_p spare2_n vctrl vdd 0 stage_lead
-xlag_load lag_next_p lag_next_n spare3_p spare3_n vctrl vdd 0 stage_lead
-xmixer_lead_next_p 0 buffer_lead_next_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-xmixer_lead_next_n 0 buffer_lead_next_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-xmixer_lag_next_p 0 buffer_lag_next_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
-xmixer_lag_next_n 0 buffer_lag_next_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer1 0 buffer_lead_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer2 0 buffer_lead_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer3 0 buffer_lag_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer4 0 buffer_lag_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer5 0 buffer_lead_next_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer6 0 buffer_lead_next_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer7 0 buffer_lag_next_p 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
+xmixer8 0 buffer_lag_next_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 as=6.815 pd=47.58 ps=47.58
 
 .control
 set num_threads=1
-save v(vdd) v(drive_p) v(lead_p) v(lag_p) v(buffer_lead_next_p) v(buffer_lag_next_p) v(buffer_lead_p) v(buffer_lag_p) vbuffer#branch
-tran 2p 6.5n 2.5n
+save v(vdd) v(drive_p) v(lead_p) v(lead_n) v(lag_p) v(lag_n) v(buffer_lead_p) v(buffer_lead_n)
++ v(buffer_lag_p) v(buffer_lag_n) v(buffer_lead_next_p) v(buffer_lag_next_p) vbuffer#branch
+tran 2p 7.5n 2.5n
 let half = v(vdd)[0]/2
+let period = 1/960e6
 
 * EDGE TIMES
-meas tran input_rise when v(drive_p)=$&half rise=1 td=3n
-meas tran input_fall when v(drive_p)=$&half fall=1 td=3n
+meas tran input_rise when v(drive_p)=$&half rise=1 td=4n
+meas tran input_fall when v(drive_p)=$&half fall=1 td=4n
 let start_rise = input_rise
 let start_fall = input_fall
 meas tran lead_rise when v(lead_p)=$&half rise=1 td=$&start_rise
@@ -75,29 +75,66 @@ meas tran next_lag_rise when v(buffer_lag_next_p)=$&half rise=1 td=$&start_rise
 meas tran next_lead_fall when v(buffer_lead_next_p)=$&half fall=1 td=$&start_fall
 meas tran next_lag_fall when v(buffer_lag_next_p)=$&half fall=1 td=$&start_fall
 
-* DUTY CYCLE AND CURRENT OF ONE BUFFER
-let rise_time = buffer_lead_rise
-meas tran high_end when v(buffer_lead_p)=$&half fall=1 td=$&rise_time
-meas tran next_rise when v(buffer_lead_p)=$&half rise=1 td=$&high_end
-meas tran buffer_current avg vbuffer#branch from=3n to=6.125n
+* DUTY CYCLES
+* Each output's high time over the period that starts at its first rising edge after 4 ns.
+meas tran lead_p_up when v(buffer_lead_p)=$&half rise=1 td=4n
+meas tran lead_p_down when v(buffer_lead_p)=$&half fall=1 td=$&lead_p_up
+meas tran lead_p_again when v(buffer_lead_p)=$&half rise=1 td=$&lead_p_down
+meas tran lead_n_up when v(buffer_lead_n)=$&half rise=1 td=4n
+meas tran lead_n_down when v(buffer_lead_n)=$&half fall=1 td=$&lead_n_up
+meas tran lead_n_again when v(buffer_lead_n)=$&half rise=1 td=$&lead_n_down
+meas tran lag_p_up when v(buffer_lag_p)=$&half rise=1 td=4n
+meas tran lag_p_down when v(buffer_lag_p)=$&half fall=1 td=$&lag_p_up
+meas tran lag_p_again when v(buffer_lag_p)=$&half rise=1 td=$&lag_p_down
+meas tran lag_n_up when v(buffer_lag_n)=$&half rise=1 td=4n
+meas tran lag_n_down when v(buffer_lag_n)=$&half fall=1 td=$&lag_n_up
+meas tran lag_n_again when v(buffer_lag_n)=$&half rise=1 td=$&lag_n_down
+meas tran lead_leaf_up when v(lead_p)=$&half rise=1 td=4n
+meas tran lead_leaf_down when v(lead_p)=$&half fall=1 td=$&lead_leaf_up
+meas tran lead_leaf_again when v(lead_p)=$&half rise=1 td=$&lead_leaf_down
+meas tran lag_leaf_up when v(lag_p)=$&half rise=1 td=4n
+meas tran lag_leaf_down when v(lag_p)=$&half fall=1 td=$&lag_leaf_up
+meas tran lag_leaf_again when v(lag_p)=$&half rise=1 td=$&lag_leaf_down
+let duty_lead_p = 100*(lead_p_down - lead_p_up)/(lead_p_again - lead_p_up) - 50
+let duty_lead_n = 100*(lead_n_down - lead_n_up)/(lead_n_again - lead_n_up) - 50
+let duty_lag_p = 100*(lag_p_down - lag_p_up)/(lag_p_again - lag_p_up) - 50
+let duty_lag_n = 100*(lag_n_down - lag_n_up)/(lag_n_again - lag_n_up) - 50
+let duty_lead_leaf = 100*(lead_leaf_down - lead_leaf_up)/(lead_leaf_again - lead_leaf_up) - 50
+let duty_lag_leaf = 100*(lag_leaf_down - lag_leaf_up)/(lag_leaf_again - lag_leaf_up) - 50
+let duty_error = max(max(abs(duty_lead_p), abs(duty_lead_n)), max(abs(duty_lag_p), abs(duty_lag_n)))
+let duty_leaf_error = max(abs(duty_lead_leaf), abs(duty_lag_leaf))
+
+* The driving stages already bend the duty cycle at the leaves, so the buffer's own share is
+* the growth of the error from its leaf to its outputs, negative where the buffer reduces it.
+let added_lead = max(abs(duty_lead_p), abs(duty_lead_n)) - abs(duty_lead_leaf)
+let added_lag = max(abs(duty_lag_p), abs(duty_lag_n)) - abs(duty_lag_leaf)
+let duty_added = max(added_lead, added_lag)
+
+* CURRENT OF ONE BUFFER
+* Averaged over exactly three periods.
+let window_end = 4n + 3*period
+meas tran buffer_current avg vbuffer#branch from=4n to=$&window_end
 
 * FIGURES
 let carry_buffer_rise = (buffer_lag_rise - lag_rise) - (buffer_lead_rise - lead_rise)
 let carry_stage_rise = (next_lag_rise - lag_rise) - (next_lead_rise - lead_rise)
 let carry_buffer_fall = (buffer_lag_fall - lag_fall) - (buffer_lead_fall - lead_fall)
 let carry_stage_fall = (next_lag_fall - lag_fall) - (next_lead_fall - lead_fall)
-let carry_diff = abs(carry_buffer_rise - carry_stage_rise)*1e12
+let carry_diff_rise = abs(carry_buffer_rise - carry_stage_rise)*1e12
 let carry_diff_fall = abs(carry_buffer_fall - carry_stage_fall)*1e12
+let carry_diff = max(carry_diff_rise, carry_diff_fall)
 let carry_buffer = carry_buffer_rise*1e12
 let carry_stage = carry_stage_rise*1e12
-let duty_error = abs(100*(high_end - rise_time)/(next_rise - rise_time) - 50)
 let idd = -buffer_current*1e6
 
 echo "carry_diff_ps = $&carry_diff"
+echo "carry_diff_rise_ps = $&carry_diff_rise"
 echo "carry_diff_fall_ps = $&carry_diff_fall"
 echo "carry_buffer_ps = $&carry_buffer"
 echo "carry_stage_ps = $&carry_stage"
 echo "duty_error_pct = $&duty_error"
+echo "duty_leaf_error_pct = $&duty_leaf_error"
+echo "duty_added_pct = $&duty_added"
 echo "idd_ua = $&idd"
 .endc
 

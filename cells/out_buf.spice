@@ -1,24 +1,40 @@
-.subckt out_buf in out vdd vss
+.subckt out_buf in_p in_n out_p out_n vctrl vdd vss
 
 * TREE-STAGE COPY
-* 2.6u and 5.2u: the input side of a tree stage, so a lag edge is carried as in the tree
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn2 copy mid vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp2 copy mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-* 2.1u, not the lead stage's 0.5u: the copy has no N side and no keepers, and this load brings its carry
-* closest to a tree stage's over the corners
-xv1 vss mid vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xv2 vss copy vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.5 ad=0.609 as=0.609 pd=4.78 ps=4.78
+* A whole lead stage with its keepers and its varactors on the live vctrl, so a lag leaf's slow
+* edge is carried here as it is into the next tree stage.
+xcopy in_p in_n copy_p copy_n vctrl vdd vss stage_lead
 
-* TREE-STAGE LOAD ON THE COPY
-xn3 drive copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp3 drive copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_dummy open copy vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_dummy open copy vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* COPY LOAD
+* 2.6u / 5.2u: each copy output sees two stage inputs, the driver and a dummy, as in the tree
+xn_drive_p drive_p copy_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_drive_p drive_p copy_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_dummy_p dummy_p copy_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_dummy_p dummy_p copy_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_drive_n drive_n copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_drive_n drive_n copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_dummy_n dummy_n copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_dummy_n dummy_n copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
-* OUTPUT DRIVER
-* 2.6u and 5.2u: about 40 ps edges into the 30 fF mixer switch at the least current
-xn4 out drive vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp4 out drive vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* DRIVER CROSS-COUPLING
+* A tree stage passes the small slew left by a lag edge on to the stage after it, and the drivers
+* alone pass on about half as much. This pair and the one at the outputs make up the rest.
+* 0.42u / 0.84u: falling edges, 1u / 2u below: rising edges
+xn_drive_cross_p drive_n drive_p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_drive_cross_p drive_n drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn_drive_cross_n drive_p drive_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_drive_cross_n drive_p drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* OUTPUT DRIVERS
+* 2.6u / 5.2u: edges near 40 ps into the 30 fF mixer switch
+xn_out_p out_p drive_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_out_p out_p drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_out_n out_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_out_n out_n drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+
+* OUTPUT CROSS-COUPLING
+xn_cross_p out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_cross_p out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn_cross_n out_p out_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp_cross_n out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends
