@@ -26,11 +26,12 @@ xn_drive_cross_n drive_p drive_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 a
 xp_drive_cross_n drive_p drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * OUTPUT DRIVERS
-* 2.6u / 5.2u: edges near 40 ps into the 30 fF mixer switch
-xn_out_p out_p drive_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_out_p out_p drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_out_n out_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_out_n out_n drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* 2.3u / 5.8u: edges near 40 ps into the 30 fF mixer switch. The pfet is wide against the nfet
+* to lift the duty cycle that the tree stages leave low at ss_cold.
+xn_out_p out_p drive_p vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xp_out_p out_p drive_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
+xn_out_n out_n drive_n vss vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18
+xp_out_n out_n drive_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.8 l=0.15 ad=1.682 as=1.682 pd=12.18 ps=12.18
 
 * OUTPUT CROSS-COUPLING
 xn_cross_p out_n out_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
