@@ -30,6 +30,8 @@ The self-bias does not cancel the first inverter's own offset. With the LO runni
 | first inverter 8x, second 4x, third and driver 2x | not run | 1.27 mA, duty error 1.2 % |
 | 4x wide, driver nfet 3.1 um, resistor 21 kohm (kept) | 1.44 ps | 753 uA, duty error 0.11 % |
 
+The wider inverters moved the receiver's output duty cycle. The output nfet went from 2.6 um to 3.1 um to centre it at tt, but the duty error now reads 0.11 %, 0.80 % and 0.35 % at tt, ss_cold and ff_hot, against 0.28 %, 0.12 % and 0.12 % with the first cut. An nfet of 3.6 um gives 0.19 % at tt and 0.51 % at ss_cold, with the rising edge at ss_cold 3 ps slower than the first cut's 72.6 ps; it was not kept because its mismatch run was not made. The receiver draws 753 uA at tt, 411 uA at ss_cold and 2.2 mA at ff_hot, where the first cut drew 310 uA, 211 uA and 668 uA.
+
 The row is unmet at 1.44 ps. Halving it again by area needs the first inverter near 16 times its first-cut area at 0.15 um, which pushes the receiver toward 1.5 mA and loads the input further. A longer channel raises the first inverter's gain, which lowers the bias loop's phase margin below 60 degrees unless the feedback time constant grows. A larger LO swing at the gates, from a larger coupling capacitor, is the remaining lever and has not been tried.
 
 The figures come from `signoff sim signoff/phasetree.toml rx_skew --corner tt` with its eight samples, about 47 CPU seconds each.

@@ -21,4 +21,18 @@ The feedback resistor is now 21 kohm (res_high_po, 0.35 um by 20 um), which halv
 
 The first column was run with the first cut's inverter sizes. The phase margin over the corners and crossings stays at 73 degrees or more. At 860 MHz the receiver still switches fully, with a duty error of 0.28 % and the same edges.
 
-The figures come from `signoff sim signoff/phasetree.toml BENCH --corner tt`. The startup testbench takes about 100 CPU seconds per corner.
+## Corners and crossings
+
+| Case | settle_ns (running, late LO) | bias within 1 mV (running, late LO) | phase margin |
+|---|---|---|---|
+| tt | 9.8 (9.8, 2.2) | 22.2, 16.7 ns | 88.2 degrees |
+| ss_cold | 9.8 (9.8, 0.1) | 21.2, 12.6 ns | 76.1 degrees |
+| ff_hot | 6.6 (6.6, 2.2) | 16.0, 12.6 ns | 95.7 degrees |
+| ss_cold, vdd 1.98 V | 11.8 (11.8, 3.2) | 26.4, 18.8 ns | 82.0 degrees |
+| ss_cold, 85 C | 12.9 (12.9, 0.1) | 31.6, 18.8 ns | 77.9 degrees |
+| ff_hot, vdd 1.62 V | 7.7 (7.7, 1.1) | 18.1, 13.6 ns | 93.6 degrees |
+| ff_hot, -40 C | 6.6 (6.6, 3.2) | 15.0, 12.6 ns | 94.4 degrees |
+| ff, res and cap high | 13.9 (13.9, 2.2) | 30.6, 19.8 ns | 96.4 degrees |
+| ss, res and cap low | 4.6 (4.6, 1.1) | 10.8, 8.4 ns | 73.3 degrees |
+
+The figures come from `signoff sim signoff/phasetree.toml BENCH --corner CORNER`, with `--at vdd=...` or `--at temp=...` for the crossings and a scratch configuration with the two passive corners. The startup testbench takes 75 to 105 CPU seconds per corner and rx_loop about 2.
