@@ -20,7 +20,7 @@ from .waveform import MeasurementError, column, read_table
 
 LO_PEAK_V = 0.3
 SOURCE_OHM = 50
-SLEW_CYCLES = 7
+SLEW_CYCLES = 5
 MOS_SOURCES = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 TREE_PATH = ["xbranch1_1", "xbranch1_2", "xbranch1_3", "xbranch1_4", "xbranch11_1", "xbranch11_2", "xleaf7"]
 RECEIVER_NETS = ["lo_p", "lo_n", "in_p", "in_n", "vdd", "0"]
@@ -64,7 +64,7 @@ def slew_rates(folder, header, netlist, vdd, flo, probes):
             "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
             f"xtree in_p in_n vctrl {leaves} rep rep_n grd grd_n ref ref_n vdd 0 phase_tree",
             "xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd 0 phase_det", *loads,
-            f".tran 1p {SLEW_CYCLES / flo}"]
+            f".tran 2p {SLEW_CYCLES / flo}"]
     names = " ".join(f"v({probe})" for probe in probes)
     run(folder, "slew", deck("jitter bench: edges of the worst path", header, netlist, body,
                              ["run", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
