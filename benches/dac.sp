@@ -53,7 +53,7 @@ rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 xtree lo_p lo_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
 + leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd_load 0 phase_tree
-xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd_load 0 phase_det
+xpd rep rep_n grd grd_n ref ref_n vctrl 0 pd_early pd_guard vdd_load 0 phase_det
 xbuf0 leaf_p0 leaf_n0 ph_p0 ph_n0 vctrl vdd_load 0 out_buf
 xbuf1 leaf_p1 leaf_n1 ph_p1 ph_n1 vctrl vdd_load 0 out_buf
 xbuf2 leaf_p2 leaf_n2 ph_p2 ph_n2 vctrl vdd_load 0 out_buf

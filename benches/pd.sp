@@ -55,7 +55,9 @@ xp_load_tree_ref load_tree_ref tree_ref vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l
 xn_load_tree_ref_n load_tree_ref_n tree_ref_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xp_load_tree_ref_n load_tree_ref_n tree_ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
 
-xdut rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd_detector 0 phase_det
+* half stays low through the search and rises at the end of calibration
+vhalf half 0 dc 0
+xdut rep rep_n grd grd_n ref ref_n vctrl half pd_early pd_guard vdd_detector 0 phase_det
 
 * FSM INPUT LOADS
 xload_early pd_early 0 0 vdd vdd early_logic sky130_fd_sc_hd__buf_2
@@ -191,6 +193,15 @@ end
 echo "sweep_trials = $trials"
 echo "wrong_decisions = $wrong_decisions"
 echo "wrap_reads_large = $wrap_reads_large"
+
+* CURRENT AFTER CALIBRATION
+let supply = v(vdd)[0]
+reset
+alter vhalf dc = $&supply
+tran 5p $stop
+meas tran stopped_current avg vdetector#branch from=$from to=$stop
+let idd_stopped_ua = -stopped_current * 1e6
+echo "idd_stopped_ua = $&idd_stopped_ua"
 
 .endc
 .end

@@ -47,7 +47,8 @@ xp_load_ref load_ref ref vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 a
 xn_load_ref_n load_ref_n ref_n 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp_load_ref_n load_ref_n ref_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 
-xdut rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd 0 phase_det
+vhalf half 0 dc 0
+xdut rep rep_n grd grd_n ref ref_n vctrl half pd_early pd_guard vdd 0 phase_det
 
 * FSM INPUT LOADS
 xload_early pd_early 0 0 vdd vdd early_logic sky130_fd_sc_hd__buf_2

@@ -1,4 +1,4 @@
-.subckt phase_det rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd vss
+.subckt phase_det rep rep_n grd grd_n ref ref_n vctrl half pd_early pd_guard vdd vss
 
 * INPUT COPIES
 * Each tap pair enters a tree stage on the live vctrl, and each copy output carries two stage inputs,
@@ -37,25 +37,39 @@ xp_ref_dummy2 ref_dummy2 ref_copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15
 * RAMPS
 * 5.6u pull-up into 70 fF: a rising ramp of about 50 ps at tt and 200 ps at ss_cold, so the StrongARM
 * still sees the ramps apart while it decides, and decides within half a period at ss_cold
-* 8.4u pull-down: a falling replica or guard edge just ahead of the reference must read as late
-xn_rep_slow ramp_rep rep_fall vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+* 10.5u pull-down over a 42u foot: about the strength of one 8.4u device, so a falling replica or
+* guard edge just ahead of the reference reads as late
+* The feet open once half is set at the end of calibration, so the ramps and the StrongARMs stop
+* while the input copies keep switching and the taps stay loaded as during the search.
+xn_rep_slow ramp_rep rep_fall foot_rep vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xn_rep_foot foot_rep run vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
 xp_rep_slow ramp_rep rep_fall vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xc_rep_ramp ramp_rep vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xn_grd_slow ramp_grd grd_fall vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xn_grd_slow ramp_grd grd_fall foot_grd vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xn_grd_foot foot_grd run vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
 xp_grd_slow ramp_grd grd_fall vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xc_grd_ramp ramp_grd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-xn_ref_slow ramp_ref ref_fall vss vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.436 as=2.436 pd=17.38 ps=17.38
+xn_ref_slow ramp_ref ref_fall foot_ref vss sky130_fd_pr__nfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58
+xn_ref_foot foot_ref run vss vss sky130_fd_pr__nfet_01v8 w=42 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
 xp_ref_slow ramp_ref ref_fall vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=0.15 ad=1.624 as=1.624 pd=11.78 ps=11.78
 xc_ref_ramp ramp_ref vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
+* RUN ENABLE
+xn_run run half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xp_run run half vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
 * SAMPLING CLOCK
 * Only the reference path's buffer drives the StrongARMs. The other two are loaded alike at their inputs.
-* 3u / 6u: three tails and twelve precharge devices
-xn_rep_clock2 rep_clock_spare rep_clock_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 3u / 6u: three tails and twelve precharge devices. The 6u foot holds clk high after calibration,
+* with every StrongARM resolved and drawing no current.
+xn_rep_clock2 rep_clock_spare rep_clock_b clock_foot_rep vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_rep_clock_foot clock_foot_rep run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp_rep_clock2 rep_clock_spare rep_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn_grd_clock2 grd_clock_spare grd_clock_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_grd_clock2 grd_clock_spare grd_clock_b clock_foot_grd vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_grd_clock_foot clock_foot_grd run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp_grd_clock2 grd_clock_spare grd_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xn_ref_clock2 clk ref_clock_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_ref_clock2 clk ref_clock_b clock_foot_ref vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xn_ref_clock_foot clock_foot_ref run vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xp_ref_clock2 clk ref_clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * STRONGARMS

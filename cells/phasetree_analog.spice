@@ -10,7 +10,7 @@ xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 le
 + leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss phase_tree
 
 * CALIBRATION
-xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd vss phase_det
+xpd rep rep_n grd grd_n ref ref_n vctrl half pd_early pd_guard vdd vss phase_det
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 half vctrl vdd vss trim_dac
 
 * OUTPUTS

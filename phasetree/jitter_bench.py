@@ -63,7 +63,7 @@ def slew_rates(folder, header, netlist, vdd, flo, probes):
             f"rlo_p lo_src_p lo_p {SOURCE_OHM}", f"rlo_n lo_src_n lo_n {SOURCE_OHM}",
             "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
             f"xtree in_p in_n vctrl {leaves} rep rep_n grd grd_n ref ref_n vdd 0 phase_tree",
-            "xpd rep rep_n grd grd_n ref ref_n vctrl pd_early pd_guard vdd 0 phase_det", *loads,
+            "xpd rep rep_n grd grd_n ref ref_n vctrl 0 pd_early pd_guard vdd 0 phase_det", *loads,
             f".tran 2p {SLEW_CYCLES / flo}"]
     names = " ".join(f"v({probe})" for probe in probes)
     run(folder, "slew", deck("jitter bench: edges of the worst path", header, netlist, body,
