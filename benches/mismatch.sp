@@ -13,6 +13,12 @@ vlo_n lo_src_n 0 sin(0 -0.3 {flo_mhz*1e6})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
+* DEVICE UNDER TEST
+* The DUT comes first, so a sample's mismatch draws fall on the same devices in top and mismatch.
+.include cells/phasetree_analog.spice
+xdut lo_p lo_n code0 code1 code2 code3 code4 code5 code6 code7 code8 half pd_early pd_guard
++ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 vdd_a 0 phasetree_analog
+
 * TRIM CODE
 * The search alters these sources at stops of one transient, so the receiver's bias and vctrl carry
 * over from trial to trial as they do under the FSM.
@@ -47,11 +53,6 @@ xcode7 code_in7 0 0 vdd_d vdd_d code7 sky130_fd_sc_hd__buf_2
 xcode8 code_in8 0 0 vdd_d vdd_d code8 sky130_fd_sc_hd__buf_2
 xhalf code_in9 0 0 vdd_d vdd_d half sky130_fd_sc_hd__buf_2
 
-* DEVICE UNDER TEST
-.include cells/phasetree_analog.spice
-xdut lo_p lo_n code0 code1 code2 code3 code4 code5 code6 code7 code8 half pd_early pd_guard
-+ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 vdd_a 0 phasetree_analog
-
 * MIXER-SWITCH LOADS
 .include benches/mixer_loads.spice
 xloads ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 0 mixer_loads
@@ -65,10 +66,11 @@ let middle = supply/2
 set high = $&supply
 
 * SCHEDULE
-* The receiver's bias settles first. Bit b then has 5 + b LO periods, enough for vctrl to come
+* The receiver gets 15 LO periods, and its bias (tau near 11 ns) settles on through the early bits,
+* whose margins are wide. Bit b then has 5 + b LO periods, enough for vctrl to come
 * within an eighth of an LSB of its step and for the detector to take two reference edges.
 * After the half-LSB section turns on, 8 periods settle and 8 more are measured.
-let lead_in = 30
+let lead_in = 15
 let stop_at = lead_in*period
 stop when time = $&stop_at
 foreach bit 8 7 6 5 4 3 2 1 0

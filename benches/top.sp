@@ -13,6 +13,12 @@ vlo_n lo_src_n 0 sin(0 -0.3 {flo_mhz*1e6})
 rlo_p lo_src_p lo_p 50
 rlo_n lo_src_n lo_n 50
 
+* DEVICE UNDER TEST
+* The DUT comes first, so a sample's mismatch draws fall on the same devices in top and mismatch.
+.include cells/phasetree_analog.spice
+xdut lo_p lo_n code0 code1 code2 code3 code4 code5 code6 code7 code8 half pd_early pd_guard
++ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 vdd_a 0 phasetree_analog
+
 * CLOCK AND RESET
 * rst_n is held low for three cal_clk periods.
 vclk clk_src 0 pulse(0 {vdd} {clock/2} 100p 100p {clock/2-100p} {clock})
@@ -43,11 +49,6 @@ xcode7 code7_bridge 0 0 vdd_d vdd_d code7 sky130_fd_sc_hd__buf_2
 xcode8 code8_bridge 0 0 vdd_d vdd_d code8 sky130_fd_sc_hd__buf_2
 xhalf half_bridge 0 0 vdd_d vdd_d half sky130_fd_sc_hd__buf_2
 xdone done_bridge 0 0 vdd_d vdd_d cal_done sky130_fd_sc_hd__buf_2
-
-* DEVICE UNDER TEST
-.include cells/phasetree_analog.spice
-xdut lo_p lo_n code0 code1 code2 code3 code4 code5 code6 code7 code8 half pd_early pd_guard
-+ ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 vdd_a 0 phasetree_analog
 
 * MIXER-SWITCH LOADS
 .include benches/mixer_loads.spice
