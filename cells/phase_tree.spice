@@ -78,47 +78,6 @@ xdummy_grd_n grd_n vdd vss tree_input
 xdummy_ref_p ref vdd vss tree_input
 xdummy_ref_n ref_n vdd vss tree_input
 
-* WIRE LOADS
-* about 600 um of metal 2 along the stage rows
-cw_vctrl vctrl vss 60f
-* about 100 um from each level-1 chain to its level-2 pair
-cw_branch0_4_p branch0_4_p vss 10f
-cw_branch0_4_n branch0_4_n vss 10f
-cw_branch1_4_p branch1_4_p vss 10f
-cw_branch1_4_n branch1_4_n vss 10f
-* about 50 um from each level-2 chain to its level-3 pair
-cw_branch00_2_p branch00_2_p vss 5f
-cw_branch00_2_n branch00_2_n vss 5f
-cw_branch01_2_p branch01_2_p vss 5f
-cw_branch01_2_n branch01_2_n vss 5f
-cw_branch10_2_p branch10_2_p vss 5f
-cw_branch10_2_n branch10_2_n vss 5f
-cw_branch11_2_p branch11_2_p vss 5f
-cw_branch11_2_n branch11_2_n vss 5f
-* about 30 um from each leaf to its output buffer
-cw_leaf_p0 leaf_p0 vss 3f
-cw_leaf_n0 leaf_n0 vss 3f
-cw_leaf_p1 leaf_p1 vss 3f
-cw_leaf_n1 leaf_n1 vss 3f
-cw_leaf_p2 leaf_p2 vss 3f
-cw_leaf_n2 leaf_n2 vss 3f
-cw_leaf_p3 leaf_p3 vss 3f
-cw_leaf_n3 leaf_n3 vss 3f
-cw_leaf_p4 leaf_p4 vss 3f
-cw_leaf_n4 leaf_n4 vss 3f
-cw_leaf_p5 leaf_p5 vss 3f
-cw_leaf_n5 leaf_n5 vss 3f
-cw_leaf_p6 leaf_p6 vss 3f
-cw_leaf_n6 leaf_n6 vss 3f
-cw_leaf_p7 leaf_p7 vss 3f
-cw_leaf_n7 leaf_n7 vss 3f
-* about 100 um to the phase detector inputs
-cw_rep rep vss 10f
-cw_rep_n rep_n vss 10f
-cw_grd grd vss 10f
-cw_grd_n grd_n vss 10f
-cw_ref ref vss 10f
-cw_ref_n ref_n vss 10f
 .ends
 
 * INPUT INVERTER OF A TREE STAGE, OUTPUT OPEN
