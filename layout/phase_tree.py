@@ -34,8 +34,6 @@ TRACK = 0.3           # met2 track, encloses via2 by 0.045 as Magic asks
 TRACK_PITCH = 0.44
 RISER = 0.4
 RISER_PITCH = 0.8
-P_EDGE = 4.0          # channel-side edge of the pfet row
-ROW_HEIGHT = 0.0      # set once the tallest pfet is known
 BLOCK_GAP = 1.0
 
 
@@ -71,34 +69,6 @@ def read_subckts(*paths):
     return subckts
 
 
-def stage_columns(subckt, prefix, mapping):
-    def net(local):
-        return mapping.get(local, prefix + "/" + local)
-
-    nfets, pfets, varactors = [], [], []
-    for device in subckt["devices"]:
-        drain, gate, source, body = device["nets"]
-        if drain == source:
-            varactors.append({"name": prefix + "/" + device["name"], "gate": net(gate),
-                              "sd": net(drain), "w": device["w"], "l": device["l"]})
-        elif "pfet" in device["model"]:
-            pfets.append(device)
-        else:
-            nfets.append(device)
-
-    columns = []
-    for n in nfets:
-        match = [p for p in pfets if p["nets"][:2] == n["nets"][:2]]
-        if len(match) != 1 or n["nets"][2] != "vss" or match[0]["nets"][2] != "vdd":
-            sys.exit("layout: %s is not one half of an inverter" % n["name"])
-        pfets.remove(match[0])
-        columns.append({"kind": "inverter", "gate": net(n["nets"][1]), "drain": net(n["nets"][0]),
-                        "n": (n["w"], n["l"]), "p": (match[0]["w"], match[0]["l"])})
-    if pfets:
-        sys.exit("layout: pfets without an nfet partner")
-    return columns, varactors
-
-
 def varactor_units(varactors, tallest):
     """Split each varactor into units and order them so that every device's units share one centroid."""
     pairs, singles = [], []
@@ -111,7 +81,7 @@ def varactor_units(varactors, tallest):
     for unit, count in pairs:
         left += [unit] * (count // 2)
     middle = [unit for unit, count in singles]
-    return [dict(u, kind="varactor") for u in left + middle + left[::-1]]
+    return [dict(unit, kind="varactor") for unit in left + middle + left[::-1]]
 
 
 # DRAWING
@@ -197,20 +167,71 @@ def via2(lay, x, y):
     lay.square(VIA2, x, y, 0.2)
 
 
+# STAGES
+# Local track order of one stage, mirrored about vctrl so that the P and N
+# nets of a stage see the same neighbours.
+ROLES = ["out_p", "mid_p", "in_p", "vctrl", "in_n", "mid_n", "out_n"]
+DEPTH = {"in": 0, "mid": 1, "out": 2}
+
+
+def side(role):
+    return role.rsplit("_", 1)[1]
+
+
+def stage_columns(subckt, slot):
+    """Inverter columns of one stage, P side rising into the middle and N side mirrored, and its varactors."""
+    ports = subckt["ports"]
+    nfets, pfets, varactors = [], [], []
+    for device in subckt["devices"]:
+        drain, gate, source, body = device["nets"]
+        if drain == source:
+            varactors.append({"kind": "varactor", "gate": (slot, gate), "sd": (slot, drain),
+                              "w": device["w"], "l": device["l"]})
+        elif "pfet" in device["model"]:
+            pfets.append(device)
+        else:
+            nfets.append(device)
+
+    columns = []
+    for n in nfets:
+        match = [p for p in pfets if p["nets"][:2] == n["nets"][:2]]
+        if len(match) != 1 or n["nets"][2] != "vss" or match[0]["nets"][2] != "vdd":
+            sys.exit("layout: %s is not one half of an inverter" % n["name"])
+        pfets.remove(match[0])
+        drain, gate = n["nets"][:2]
+        columns.append({"kind": "inverter", "gate": (slot, gate), "drain": (slot, drain),
+                        "n": (n["w"], n["l"]), "p": (match[0]["w"], match[0]["l"])})
+    if pfets:
+        sys.exit("layout: pfets without an nfet partner")
+    for key in [c["gate"][1] for c in columns] + [c["drain"][1] for c in columns] + [v["gate"][1] for v in varactors]:
+        if key not in ROLES:
+            sys.exit("layout: no track for net " + key)
+
+    def rank(column):
+        gate, drain = column["gate"][1], column["drain"][1]
+        return DEPTH[drain.split("_")[0]], side(gate) != side(drain)
+
+    p_side = sorted([c for c in columns if side(c["drain"][1]) == "p"], key=rank)
+    n_side = sorted([c for c in columns if side(c["drain"][1]) == "n"], key=rank, reverse=True)
+    return p_side, [dict(c, flip=True) for c in n_side], varactors, ports
+
+
 # FLOORPLAN
-# Each block holds a lead and lag pair of the tree, or a lag stage alone. Row 0
-# holds the level-1 chains and row 1 the rest, ordered so that every leaf sits
-# beside the stage that it drives.
+# Each block holds a lead and lag pair, or a lag stage alone. Row 0 holds the
+# level-1 chains. In row 1 every level-2 pair sits between the two leaf pairs
+# that it drives, lead output to the left, and the tap pair sits between the
+# leaves 7 and 0 that feed it.
 ROWS = [
     [("xbranch0_1", "xbranch1_1"), ("xbranch0_2", "xbranch1_2"),
      ("xbranch0_3", "xbranch1_3"), ("xbranch0_4", "xbranch1_4")],
-    [("xbranch00_1", "xbranch01_1"), ("xleaf2", "xleaf3"), ("xbranch00_2", "xbranch01_2"),
-     ("xleaf0", "xleaf1"), ("xreference", "xreplica"), ("xleaf6", "xleaf7"),
-     ("xbranch10_2", "xbranch11_2"), ("xleaf4", "xleaf5"), (None, "xguard"),
-     ("xbranch10_1", "xbranch11_1")],
+    [(None, "xguard"), ("xbranch10_1", "xbranch11_1"), ("xleaf4", "xleaf5"),
+     ("xbranch10_2", "xbranch11_2"), ("xleaf6", "xleaf7"), ("xreference", "xreplica"),
+     ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3"),
+     ("xbranch00_1", "xbranch01_1")],
 ]
 TRACK_BASE = 0.3      # lowest local track above the nfet row's edge
 CHANNEL_MARGIN = 0.4
+MARGIN = 2.4
 
 
 def column_pitch(column):
@@ -219,14 +240,18 @@ def column_pitch(column):
     return 2 * max(diff_half(column["n"][1]), diff_half(column["p"][1])) + DIFF_SPACE
 
 
-def column_nets(column):
+def column_vias(column):
+    x = column["x"]
     if column["kind"] == "varactor":
-        return [column["gate"], column["sd"]]
+        c = contact_offset(column["l"])
+        return [(column["gate"], x), (column["sd"], x - c), (column["sd"], x + c)]
+    if column["kind"] == "dummy":
+        return []
+    vias = [(column["gate"], x)]
     if column["kind"] == "inverter":
-        return [column["gate"], column["drain"]]
-    if column["kind"] == "load":
-        return [column["gate"]]
-    return []
+        c = contact_offset(column["n"][1])
+        vias.append((column["drain"], x - c if column.get("flip") else x + c))
+    return vias
 
 
 class Frame:
@@ -242,6 +267,17 @@ class Frame:
         self.top = self.p_top + 1.0
 
 
+def twin(net, nets):
+    for a, b in (("_p", "_n"), ("_n", "_p")):
+        if a in net and net.replace(a, b, 1) in nets:
+            return net.replace(a, b, 1)
+    if net + "_n" in nets:
+        return net + "_n"
+    if net.endswith("_n") and net[:-2] in nets:
+        return net[:-2]
+    return None
+
+
 def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     subckts = read_subckts(os.path.join(ROOT, netlist),
                            os.path.join(ROOT, "cells", "phase_tree.spice"),
@@ -249,165 +285,211 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
     tree = subckts[top_name]
     stages = {d["name"]: d for d in tree["devices"] if d["model"] in ("stage_lead", "stage_lag")}
-    loads = [d for d in tree["devices"] if d["model"] == "tree_input"]
+    loads = {d["nets"][0]: d for d in tree["devices"] if d["model"] == "tree_input"}
     load_n, load_p = [(d["w"], d["l"]) for d in subckts["tree_input"]["devices"]]
     ports = tree["ports"]
 
-    driver = {}
-    for name, stage in stages.items():
-        driver[stage["nets"][2]] = name
-        driver[stage["nets"][3]] = name
-
     # COLUMNS OF EVERY BLOCK
     tallest_n, tallest_p = load_n[0], load_p[0]
+    for model in ("stage_lead", "stage_lag"):
+        p_side, n_side, varactors, _ = stage_columns(subckts[model], 0)
+        tallest_n = max([tallest_n] + [c["n"][0] for c in p_side + n_side])
+        tallest_p = max([tallest_p] + [c["p"][0] for c in p_side + n_side])
+    frame = Frame(tallest_n, tallest_p)
+
     row_blocks = []
     for row in rows:
         blocks = []
         for pair in row:
-            sides, units = [], []
-            for name in pair:
-                side = []
-                if name is not None:
-                    stage = stages[name]
-                    mapping = dict(zip(subckts[stage["model"]]["ports"], stage["nets"]))
-                    columns, varactors = stage_columns(subckts[stage["model"]], name, mapping)
-                    side += columns
-                    units += varactors
-                    for load in loads:
-                        if driver.get(load["nets"][0]) == name:
-                            side.append({"kind": "load", "gate": load["nets"][0],
-                                         "drain": load["name"] + "/open", "n": load_n, "p": load_p})
-                sides.append(side)
-            for column in sides[0] + sides[1]:
-                tallest_n = max(tallest_n, column["n"][0])
-                tallest_p = max(tallest_p, column["p"][0])
-            blocks.append(sides[0] + varactor_units(units, tallest_n) + sides[1][::-1])
+            halves, units, nets = [], [], {}
+            for slot, name in enumerate(pair):
+                if name is None:
+                    halves.append([])
+                    continue
+                stage = stages[name]
+                p_side, n_side, varactors, stage_ports = stage_columns(subckts[stage["model"]], slot)
+                mapping = dict(zip(stage_ports, stage["nets"]))
+                for role in ROLES:
+                    nets[(slot, role)] = mapping.get(role, name + "/" + role)
+                # the second input on each output: a tree_input where the tree asks
+                # for one, else the same inverter tied off, so that every block is alike
+                ends = []
+                for role, flip in (("out_p", False), ("out_n", True)):
+                    kind = "load" if nets[(slot, role)] in loads else "tie"
+                    ends.append({"kind": kind, "gate": (slot, role), "n": load_n, "p": load_p, "flip": flip,
+                                 "open": loads[nets[(slot, role)]]["name"] + "/open" if kind == "load" else None})
+                half = [ends[0]] + p_side + n_side + [ends[1]]
+                if slot == 1:
+                    half = [dict(c, flip=not c.get("flip", False)) for c in half[::-1]]
+                halves.append(half)
+                units += varactors
+            blocks.append({"columns": halves[0] + varactor_units(units, tallest_n) + halves[1],
+                           "nets": nets, "pair": pair})
         row_blocks.append(blocks)
-    frame = Frame(tallest_n, tallest_p)
 
     # X PLACEMENT
     dummy = {"kind": "dummy", "n": load_n, "p": load_p}
-    widths = [sum(column_pitch(c) for b in blocks for c in b) + BLOCK_GAP * (len(blocks) - 1)
-              + 2 * column_pitch(dummy) for blocks in row_blocks]
-    span = snap(max(widths) + 2 * 2.4)
-    rows_placed = []
-    for blocks, width in zip(row_blocks, widths):
-        x = (span - width) / 2
-        placed = {"ends": [], "blocks": []}
-        placed["ends"].append(dict(dummy, x=snap(x + column_pitch(dummy) / 2)))
-        x += column_pitch(dummy)
-        for columns in blocks:
-            block = []
-            for column in columns:
+    for blocks in row_blocks:
+        x = 0.0
+        for block in blocks:
+            block["x0"] = x
+            for column in block["columns"]:
                 pitch = column_pitch(column)
-                block.append(dict(column, x=snap(x + pitch / 2)))
+                column["x"] = x + pitch / 2
                 x += pitch
-            placed["blocks"].append(block)
+            block["x1"] = x
             x += BLOCK_GAP
-        x -= BLOCK_GAP
-        placed["ends"].append(dict(dummy, x=snap(x + column_pitch(dummy) / 2)))
-        rows_placed.append(placed)
+    # Row 0 is shifted so that its last block sits midway between the two blocks that it feeds.
+    for upper in range(1, len(row_blocks)):
+        lower = row_blocks[upper - 1]
+        driven = {net for net in lower[-1]["nets"].values()}
+        fed = [b for b in row_blocks[upper] if any(n in driven for n in b["nets"].values())]
+        if fed:
+            target = sum((b["x0"] + b["x1"]) / 2 for b in fed) / len(fed)
+            shift = target - (lower[-1]["x0"] + lower[-1]["x1"]) / 2
+            for block in lower:
+                block["x0"] += shift
+                block["x1"] += shift
+                for column in block["columns"]:
+                    column["x"] += shift
+    low = min(b["x0"] for blocks in row_blocks for b in blocks) - column_pitch(dummy) - MARGIN
+    high = max(b["x1"] for blocks in row_blocks for b in blocks) + column_pitch(dummy) + MARGIN
+    span = snap(high - low)
+    ends = []
+    for blocks in row_blocks:
+        for block in blocks:
+            block["x0"] -= low
+            block["x1"] -= low
+            for column in block["columns"]:
+                column["x"] = snap(column["x"] - low)
+        ends.append([dict(dummy, x=snap(blocks[0]["x0"] - column_pitch(dummy) / 2)),
+                     dict(dummy, x=snap(blocks[-1]["x1"] + column_pitch(dummy) / 2))])
 
-    # LOCAL TRACKS AND RISERS
+    # LOCAL TRACKS
     users = {}
-    for r, placed in enumerate(rows_placed):
-        for b, block in enumerate(placed["blocks"]):
-            nets = []
-            for column in block:
-                for net in column_nets(column):
-                    if net not in nets:
-                        nets.append(net)
-            placed.setdefault("nets", []).append(nets)
-            for net in nets:
-                users.setdefault(net, []).append((r, b))
-    global_nets = [net for net, where in users.items() if len(where) > 1]
+    for r, blocks in enumerate(row_blocks):
+        for b, block in enumerate(blocks):
+            block["vias"], block["reach"] = {}, {}
+            for column in block["columns"]:
+                for key, x in column_vias(column):
+                    block["reach"].setdefault(key, []).append(x)
+                    if column["kind"] != "tie":
+                        block["vias"].setdefault(key, []).append(x)
+            for key in block["vias"]:
+                users.setdefault(block["nets"][key], []).append((r, b, key))
+    global_nets = {net for net, where in users.items() if len(where) > 1}
+
+    # RISERS
     taken = []
     risers = {}
-    for r, placed in enumerate(rows_placed):
-        for b, block in enumerate(placed["blocks"]):
-            for net in placed["nets"][b]:
-                if net not in global_nets:
+    for r, blocks in enumerate(row_blocks):
+        for b, block in enumerate(blocks):
+            for key, xs in block["vias"].items():
+                if block["nets"][key] not in global_nets:
                     continue
-                xs = [c["x"] for c in block if net in column_nets(c)]
                 want = sum(xs) / len(xs)
                 for step in range(4000):
                     x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
                     if all(abs(x - other) >= RISER_PITCH for other in taken):
                         break
                 else:
-                    sys.exit("layout: no room for a riser of " + net)
+                    sys.exit("layout: no room for a riser of " + block["nets"][key])
                 taken.append(x)
-                risers[(r, b, net)] = x
+                risers[(r, b, key)] = x
 
-    # GLOBAL TRACKS, LEFT EDGE FIRST
+    # GLOBAL TRACKS
+    # A P net and its N twin take two adjacent tracks, and an empty track
+    # separates each pair from the next, so both see the same neighbours.
     spans = {}
-    for (r, b, net), x in risers.items():
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), max(high, x))
-    levels = []
-    track_of = {}
-    for net in sorted(spans, key=lambda n: spans[n][0]):
-        low, high = spans[net]
-        for level, right in enumerate(levels):
-            if low - 0.2 > right + 0.2 + 0.5:
-                levels[level] = high
-                track_of[net] = level
+    for (r, b, key), x in risers.items():
+        net = row_blocks[r][b]["nets"][key]
+        lo, hi = spans.get(net, (x, x))
+        spans[net] = (min(lo, x), max(hi, x))
+    groups = []
+    for net in sorted(spans):
+        other = twin(net, spans)
+        if other is None:
+            groups.append([net])
+        elif net < other:
+            first, second = (net, other) if "_p" in net or other.endswith("_n") else (other, net)
+            groups.append([first, second])
+    lanes = []
+    level_of = {}
+    for group in sorted(groups, key=lambda g: min(spans[n][0] for n in g)):
+        lo = min(spans[n][0] for n in group)
+        hi = max(spans[n][1] for n in group)
+        for lane, right in enumerate(lanes):
+            if lo - right > 1.4:
+                lanes[lane] = hi
                 break
         else:
-            levels.append(high)
-            track_of[net] = len(levels) - 1
-
-    row_base = [0.0]
+            lanes.append(hi)
+            lane = len(lanes) - 1
+        for offset, net in enumerate(group):
+            level_of[net] = 3 * lane + offset
     channel = frame.top + CHANNEL_MARGIN + TRACK / 2
-    for placed in rows_placed[1:]:
-        row_base.append(snap(channel + len(levels) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
+    row_base = [0.0]
+    for _ in row_blocks[1:]:
+        row_base.append(snap(channel + (3 * len(lanes) - 1) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
 
+    # DRAWING
     lay = Layout(top_name)
     labelled = set()
-    for r, placed in enumerate(rows_placed):
+    for r, blocks in enumerate(row_blocks):
         base = row_base[r]
         draw_row_frame(lay, frame, base, span)
-        for column in placed["ends"]:
+        for column in ends[r]:
             draw_column(lay, frame, base, column, {})
-        for b, block in enumerate(placed["blocks"]):
-            nets = placed["nets"][b]
-            track_y = {net: snap(base + TRACK_BASE + TRACK / 2 + i * TRACK_PITCH) for i, net in enumerate(nets)}
-            anchor = base + TRACK_BASE + len(nets) * TRACK_PITCH + 0.3
-            reach = {net: [] for net in nets}
-            for column in block:
-                for x, net in draw_column(lay, frame, base, column, track_y, anchor):
-                    reach[net].append(x)
-            for net in nets:
-                xs = reach[net]
-                if (r, b, net) in risers:
-                    x = risers[(r, b, net)]
-                    xs = xs + [x]
-                    via2(lay, x, track_y[net])
-                    top = snap(channel + track_of[net] * TRACK_PITCH)
+        for b, block in enumerate(blocks):
+            track_y = {key: snap(base + TRACK_BASE + TRACK / 2 + (2 * ROLES.index(key[1]) + key[0]) * TRACK_PITCH)
+                       for key in block["reach"]}
+            anchor = base + TRACK_BASE + 2 * len(ROLES) * TRACK_PITCH + 0.3
+            for column in block["columns"]:
+                draw_column(lay, frame, base, column, track_y, anchor)
+            extent = {}
+            for key, xs in block["reach"].items():
+                xs = list(xs)
+                if (r, b, key) in risers:
+                    x = risers[(r, b, key)]
+                    xs.append(x)
+                    top = snap(channel + level_of[block["nets"][key]] * TRACK_PITCH)
+                    via2(lay, x, track_y[key])
                     via2(lay, x, top)
-                    lay.box(MET3, x - RISER / 2, min(top, track_y[net]) - 0.2,
-                            x + RISER / 2, max(top, track_y[net]) + 0.2)
-                lay.box(MET2, min(xs) - 0.2, track_y[net] - TRACK / 2, max(xs) + 0.2, track_y[net] + TRACK / 2)
+                    lay.box(MET3, x - RISER / 2, min(top, track_y[key]) - 0.2,
+                            x + RISER / 2, max(top, track_y[key]) + 0.2)
+                extent[key] = [min(xs) - 0.2, max(xs) + 0.2]
+            # twins are drawn at one length
+            middle = (block["x0"] + block["x1"]) / 2
+            for key in extent:
+                other = (key[0], twin(key[1], ROLES))
+                if other in extent:
+                    length = max(extent[k][1] - extent[k][0] for k in (key, other))
+                    if sum(extent[key]) / 2 > middle:
+                        extent[key][1] = extent[key][0] + length
+                    else:
+                        extent[key][0] = extent[key][1] - length
+            for key, (x0, x1) in extent.items():
+                lay.box(MET2, x0, track_y[key] - TRACK / 2, x1, track_y[key] + TRACK / 2)
+                net = block["nets"][key]
                 if net in ports and net not in global_nets and net not in labelled:
-                    lay.label(MET2, min(xs), track_y[net], net)
+                    lay.label(MET2, x0 + 0.2, track_y[key], net)
                     labelled.add(net)
 
-    for net, level in track_of.items():
+    for net, level in level_of.items():
         y = snap(channel + level * TRACK_PITCH)
-        low, high = spans[net]
-        lay.box(MET2, low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
+        lo, hi = spans[net]
+        lay.box(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
         if net in ports:
-            lay.label(MET2, low, y, net)
+            lay.label(MET2, lo, y, net)
             labelled.add(net)
 
     # SUPPLY STRAPS BETWEEN THE ROWS
-    for x, rail in ((0.6, "vss"), (1.5, "vdd"), (span - 0.6, "vss"), (span - 1.5, "vdd")):
-        if len(row_base) < 2:
-            break
-        ys = [base + sum(getattr(frame, rail)) / 2 for base in row_base]
-        for y in ys:
-            via2(lay, x, y)
-        lay.box(MET3, x - RISER / 2, min(ys) - 0.25, x + RISER / 2, max(ys) + 0.25)
+    if len(row_base) > 1:
+        for x, rail in ((0.6, "vss"), (1.5, "vdd"), (span - 0.6, "vss"), (span - 1.5, "vdd")):
+            ys = [base + sum(getattr(frame, rail)) / 2 for base in row_base]
+            for y in ys:
+                via2(lay, x, y)
+            lay.box(MET3, x - RISER / 2, min(ys) - 0.25, x + RISER / 2, max(ys) + 0.25)
     lay.label(MET1, 2.0, sum(frame.vss) / 2, "vss")
     lay.label(MET1, 2.0, sum(frame.vdd) / 2, "vdd")
     labelled |= {"vss", "vdd"}
@@ -446,17 +528,14 @@ def draw_row_frame(lay, frame, base, span):
 
 
 def draw_column(lay, frame, base, column, track_y, anchor=None):
-    """Draw one column; returns (x, net) of every via onto a local track."""
     x = column["x"]
     vss = base + sum(frame.vss) / 2
     vdd = base + sum(frame.vdd) / 2
-    vias = []
 
-    def tie(xs, span, net):
-        y = track_y[net]
+    def tie(xs, span, key):
+        y = track_y[key]
         via1(lay, xs, y)
         stub(lay, xs, min(span[0], y - 0.16), max(span[1], y + 0.16))
-        vias.append((xs, net))
 
     if column["kind"] == "varactor":
         c = contact_offset(column["l"])
@@ -464,35 +543,36 @@ def draw_column(lay, frame, base, column, track_y, anchor=None):
         tie(x, device["gate"], column["gate"])
         tie(x - c, device["sd"], column["sd"])
         tie(x + c, device["sd"], column["sd"])
-        return vias
+        return
 
     wn, ln = column["n"]
     wp, lp = column["p"]
     n = mos(lay, x, base, wn, ln, True)
     p = mos(lay, x, base + frame.p_edge + wp, wp, lp, False)
-    cn, cp = contact_offset(ln), contact_offset(lp)
-    if cn != cp:
+    c = contact_offset(ln)
+    if contact_offset(lp) != c:
         sys.exit("layout: an inverter column needs one length")
-    stub(lay, x - cn, vss, n["sd"][1])
-    stub(lay, x - cp, p["sd"][0], vdd)
-    if column["kind"] == "dummy":
+    drain = x - c if column.get("flip") else x + c
+    source = x + c if column.get("flip") else x - c
+    stub(lay, source, vss, n["sd"][1])
+    stub(lay, source, p["sd"][0], vdd)
+    if column["kind"] in ("dummy", "tie"):
         stub(lay, x, vss, n["gate"][1])
-        stub(lay, x + cn, vss, n["sd"][1])
+        stub(lay, drain, vss, n["sd"][1])
         stub(lay, x, p["gate"][0], vdd)
-        stub(lay, x + cp, p["sd"][0], vdd)
-        return vias
+        stub(lay, drain, p["sd"][0], vdd)
+        return
 
     tie(x, (n["gate"][0], p["gate"][1]), column["gate"])
     if column["kind"] == "inverter":
-        tie(x + cn, (n["sd"][0], p["sd"][1]), column["drain"])
-    else:
-        # the open drain of a load still needs a via, which the metal rules ask of every met1 piece
-        stub(lay, x + cn, n["sd"][0], p["sd"][1])
-        if not n["sd"][0] + 0.16 < anchor < p["sd"][1] - 0.16:
-            sys.exit("layout: no room for an anchor")
-        via1(lay, x + cn, anchor)
-        lay.box(MET2, x + cn - 0.13, anchor - 0.16, x + cn + 0.13, anchor + 0.16)
-    return vias
+        tie(drain, (n["sd"][0], p["sd"][1]), column["drain"])
+        return
+    # The open drain of a load still takes a via, since the metal rules ask one of every met1 piece.
+    stub(lay, drain, n["sd"][0], p["sd"][1])
+    if not n["sd"][0] + 0.16 < anchor < p["sd"][1] - 0.16:
+        sys.exit("layout: no room for the via of an open drain")
+    via1(lay, drain, anchor)
+    lay.box(MET2, drain - 0.13, anchor - 0.16, drain + 0.13, anchor + 0.16)
 
 
 def main():
