@@ -109,10 +109,12 @@ let steps[13] = n6 - n5
 let steps[14] = n7 - n6
 let steps[15] = (rep_n_edge - n7) - (ref_n_edge - p0)
 let steps_ps = steps*1e12
+let pn = vecmax(abs(steps_ps[0,7] - steps_ps[8,15]))
 let spread = vecmax(steps_ps) - vecmin(steps_ps)
 let step_mean = mean(steps_ps)
 let step_low = vecmin(steps_ps)
 let step_high = vecmax(steps_ps)
+echo "pn_step_diff_ps = $&pn"
 echo "spread_ps = $&spread"
 echo "step_mean_ps = $&step_mean"
 echo "step_min_ps = $&step_low"

@@ -174,6 +174,16 @@ ROLES = ["out_p", "mid_p", "in_p", "vctrl", "in_n", "mid_n", "out_n"]
 DEPTH = {"in": 0, "mid": 1, "out": 2}
 
 
+def track_level(key):
+    """Lead and lag tracks alternate, and the N half mirrors the P half, lead for lead."""
+    slot, role = key
+    rank = ROLES.index(role)
+    half = len(ROLES) // 2
+    if rank <= half:
+        return 2 * rank + slot
+    return 2 * len(ROLES) - 1 - (2 * (2 * half - rank) + slot)
+
+
 def side(role):
     return role.rsplit("_", 1)[1]
 
@@ -229,9 +239,9 @@ ROWS = [
      ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3"),
      ("xbranch00_1", "xbranch01_1")],
 ]
-TRACK_BASE = 0.3      # lowest local track above the nfet row's edge
-CHANNEL_MARGIN = 0.4
+CHANNEL_MARGIN = 1.17  # rail to the first track centre, as far as one lane from the next
 MARGIN = 2.4
+LANE = 5              # tracks of the global channel taken by one P and N pair
 
 
 def column_pitch(column):
@@ -265,6 +275,13 @@ class Frame:
         self.vdd = (self.p_top + 0.20, self.p_top + 0.90)
         self.bottom = -0.90
         self.top = self.p_top + 1.0
+        # The local tracks are centred between the device rows, and a vdd
+        # strip mirrors the vss rail about their centre, so that a P track
+        # and its N twin see the same metal below and above.
+        self.middle = (self.n_top + self.p_edge) / 2
+        self.first_track = snap(self.middle - (2 * len(ROLES) - 1) / 2 * TRACK_PITCH)
+        self.shield = (2 * self.middle - self.vss[1], 2 * self.middle - self.vss[0])
+        self.anchor = self.shield[1] + 0.45
 
 
 def twin(net, nets):
@@ -398,13 +415,18 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                 risers[(r, b, key)] = x
 
     # GLOBAL TRACKS
-    # A P net and its N twin take two adjacent tracks, and an empty track
-    # separates each pair from the next, so both see the same neighbours.
+    # A P net and its N twin take one lane, one track apart, and two empty
+    # tracks separate each lane from the next, so that neither couples to
+    # another net much more than its twin does.
     spans = {}
     for (r, b, key), x in risers.items():
         net = row_blocks[r][b]["nets"][key]
         lo, hi = spans.get(net, (x, x))
         spans[net] = (min(lo, x), max(hi, x))
+    for net in list(spans):
+        other = twin(net, spans)
+        if other:
+            spans[net] = (min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1]))
     groups = []
     for net in sorted(spans):
         other = twin(net, spans)
@@ -426,11 +448,11 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
             lanes.append(hi)
             lane = len(lanes) - 1
         for offset, net in enumerate(group):
-            level_of[net] = 3 * lane + offset
-    channel = frame.top + CHANNEL_MARGIN + TRACK / 2
+            level_of[net] = LANE * lane + 2 * offset
+    channel = frame.top - 0.1 + CHANNEL_MARGIN
     row_base = [0.0]
     for _ in row_blocks[1:]:
-        row_base.append(snap(channel + (3 * len(lanes) - 1) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
+        row_base.append(snap(channel + (LANE * len(lanes) - 3) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
 
     # DRAWING
     lay = Layout(top_name)
@@ -441,9 +463,9 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
         for column in ends[r]:
             draw_column(lay, frame, base, column, {})
         for b, block in enumerate(blocks):
-            track_y = {key: snap(base + TRACK_BASE + TRACK / 2 + (2 * ROLES.index(key[1]) + key[0]) * TRACK_PITCH)
+            track_y = {key: snap(base + frame.first_track + track_level(key) * TRACK_PITCH)
                        for key in block["reach"]}
-            anchor = base + TRACK_BASE + 2 * len(ROLES) * TRACK_PITCH + 0.3
+            anchor = base + frame.anchor
             for column in block["columns"]:
                 draw_column(lay, frame, base, column, track_y, anchor)
             extent = {}
@@ -458,16 +480,19 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                     lay.box(MET3, x - RISER / 2, min(top, track_y[key]) - 0.2,
                             x + RISER / 2, max(top, track_y[key]) + 0.2)
                 extent[key] = [min(xs) - 0.2, max(xs) + 0.2]
-            # twins are drawn at one length
+            # P and N twins share one extent, and the lead's tracks mirror the
+            # lag's about the block centre, so that both stages and both sides
+            # carry the same wire whatever the varactors ask of the lag.
             middle = (block["x0"] + block["x1"]) / 2
-            for key in extent:
-                other = (key[0], twin(key[1], ROLES))
-                if other in extent:
-                    length = max(extent[k][1] - extent[k][0] for k in (key, other))
-                    if sum(extent[key]) / 2 > middle:
-                        extent[key][1] = extent[key][0] + length
-                    else:
-                        extent[key][0] = extent[key][1] - length
+            for _ in range(2):
+                for key in extent:
+                    other = (key[0], twin(key[1], ROLES))
+                    mirror = (1 - key[0], key[1])
+                    if other in extent:
+                        extent[key] = [min(extent[key][0], extent[other][0]), max(extent[key][1], extent[other][1])]
+                    if mirror in extent and None not in block["pair"]:
+                        low, high = 2 * middle - extent[mirror][1], 2 * middle - extent[mirror][0]
+                        extent[key] = [min(extent[key][0], low), max(extent[key][1], high)]
             for key, (x0, x1) in extent.items():
                 lay.box(MET2, x0, track_y[key] - TRACK / 2, x1, track_y[key] + TRACK / 2)
                 net = block["nets"][key]
@@ -520,6 +545,7 @@ def draw_row_frame(lay, frame, base, span):
             lay.square(LICON, x, y, CUT)
         for x in cuts(0.3 + 0.06, span - 0.3 - 0.06, MCON_PITCH, CUT):
             lay.square(MCON, x, y, CUT)
+    lay.box(MET2, 0.0, base + frame.shield[0], span, base + frame.shield[1])
     for low, high in (frame.vss, frame.vdd):
         lay.box(MET1, 0.0, base + low, span, base + high)
         lay.box(MET2, 0.0, base + low, span, base + high)
@@ -539,7 +565,7 @@ def draw_column(lay, frame, base, column, track_y, anchor=None):
 
     if column["kind"] == "varactor":
         c = contact_offset(column["l"])
-        device = mos(lay, x, base, column["w"], column["l"], True)
+        device = mos(lay, x, base + frame.n_top - column["w"], column["w"], column["l"], True)
         tie(x, device["gate"], column["gate"])
         tie(x - c, device["sd"], column["sd"])
         tie(x + c, device["sd"], column["sd"])
@@ -547,7 +573,7 @@ def draw_column(lay, frame, base, column, track_y, anchor=None):
 
     wn, ln = column["n"]
     wp, lp = column["p"]
-    n = mos(lay, x, base, wn, ln, True)
+    n = mos(lay, x, base + frame.n_top - wn, wn, ln, True)
     p = mos(lay, x, base + frame.p_edge + wp, wp, lp, False)
     c = contact_offset(ln)
     if contact_offset(lp) != c:
@@ -556,6 +582,7 @@ def draw_column(lay, frame, base, column, track_y, anchor=None):
     source = x + c if column.get("flip") else x - c
     stub(lay, source, vss, n["sd"][1])
     stub(lay, source, p["sd"][0], vdd)
+    via1(lay, source, base + sum(frame.shield) / 2)
     if column["kind"] in ("dummy", "tie"):
         stub(lay, x, vss, n["gate"][1])
         stub(lay, drain, vss, n["sd"][1])
