@@ -185,7 +185,7 @@ def track_level(key):
 
 
 def side(role):
-    return role.rsplit("_", 1)[1]
+    return role.rsplit("_", 1)[-1]
 
 
 def stage_columns(subckt, slot):
@@ -239,9 +239,9 @@ ROWS = [
      ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3"),
      ("xbranch00_1", "xbranch01_1")],
 ]
-CHANNEL_MARGIN = 1.17  # rail to the first track centre, as far as one lane from the next
+CHANNEL_MARGIN = 0.6   # rail to the first shield centre
 MARGIN = 2.4
-LANE = 5              # tracks of the global channel taken by one P and N pair
+LANE = 6              # tracks of the global channel taken by one P and N pair and its shield
 
 
 def column_pitch(column):
@@ -338,7 +338,7 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                 half = [ends[0]] + p_side + n_side + [ends[1]]
                 if slot == 1:
                     half = [dict(c, flip=not c.get("flip", False)) for c in half[::-1]]
-                halves.append(half)
+                halves.append([dict(c, slot=slot) for c in half])
                 units += varactors
             blocks.append({"columns": halves[0] + varactor_units(units, tallest_n) + halves[1],
                            "nets": nets, "pair": pair})
@@ -397,27 +397,73 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     global_nets = {net for net, where in users.items() if len(where) > 1}
 
     # RISERS
-    taken = []
+    # Each P riser is placed first, its N twin at the mirror image about the
+    # stage centre, and the lag's at the mirror image of the lead's about the
+    # block centre, so that every riser has mirrored neighbours. Risers of
+    # different rows meet only where both nets run between the rows.
+    rows_of = {}
+    for net, where in users.items():
+        rows_of[net] = {r for r, b, key in where}
+    mixed = {net for net in global_nets if len(rows_of[net]) > 1}
+    taken = {r: [] for r in range(len(row_blocks))}
     risers = {}
+
+    def free(x, r, net):
+        others = taken[r] + [t for q in taken if q != r for t, n in risers_by_row[q] if n in mixed] \
+            if net in mixed else taken[r]
+        return all(abs(x - other) >= RISER_PITCH for other in others)
+
+    risers_by_row = {r: [] for r in range(len(row_blocks))}
     for r, blocks in enumerate(row_blocks):
         for b, block in enumerate(blocks):
-            for key, xs in block["vias"].items():
-                if block["nets"][key] not in global_nets:
-                    continue
-                want = sum(xs) / len(xs)
-                for step in range(4000):
-                    x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
-                    if all(abs(x - other) >= RISER_PITCH for other in taken):
-                        break
-                else:
-                    sys.exit("layout: no room for a riser of " + block["nets"][key])
-                taken.append(x)
+            centre = {}
+            for slot in (0, 1):
+                xs = [c["x"] for c in block["columns"] if c.get("slot") == slot]
+                if xs:
+                    centre[slot] = (min(xs) + max(xs)) / 2
+            middle = (block["x0"] + block["x1"]) / 2
+            keys = sorted((key for key in block["vias"] if block["nets"][key] in global_nets),
+                          key=lambda k: (k[0], (1 - k[0], k[1]) not in block["vias"],
+                                         {"p": 0, "n": 1}.get(side(k[1]), 2), ROLES.index(k[1])))
+
+            def place(key, x):
+                taken[r].append(x)
+                risers_by_row[r].append((x, block["nets"][key]))
                 risers[(r, b, key)] = x
 
+            for key in keys:
+                if (r, b, key) in risers:
+                    continue
+                net = block["nets"][key]
+                partner = (key[0], twin(key[1], ROLES))
+                paired = partner in block["vias"] and block["nets"][partner] in global_nets
+                image = (1 - key[0], key[1])
+                if key[0] == 1 and (r, b, image) in risers:
+                    x = snap(2 * middle - risers[(r, b, image)])
+                    if free(x, r, net):
+                        place(key, x)
+                        continue
+                own = [x for c in block["columns"] if c.get("slot") == key[0]
+                       for k, x in column_vias(c) if k == key] or block["vias"][key]
+                want = sum(own) / len(own)
+                for step in range(4000):
+                    x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+                    if not free(x, r, net):
+                        continue
+                    if not paired:
+                        place(key, x)
+                        break
+                    other = snap(2 * centre[key[0]] - x)
+                    if abs(other - x) >= RISER_PITCH and free(other, r, block["nets"][partner]):
+                        place(key, x)
+                        place(partner, other)
+                        break
+                else:
+                    sys.exit("layout: no room for a riser of " + net)
+
     # GLOBAL TRACKS
-    # A P net and its N twin take one lane, one track apart, and two empty
-    # tracks separate each lane from the next, so that neither couples to
-    # another net much more than its twin does.
+    # A P net and its N twin take one lane, one track apart, between two vss
+    # shields one track away, so that both see the same metal beside them.
     spans = {}
     for (r, b, key), x in risers.items():
         net = row_blocks[r][b]["nets"][key]
@@ -435,24 +481,29 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
         elif net < other:
             first, second = (net, other) if "_p" in net or other.endswith("_n") else (other, net)
             groups.append([first, second])
+    # Nets of row 0 alone take the lower lanes, nets of the last row alone the upper ones.
+    def category(group):
+        where = set().union(*(rows_of[n] for n in group))
+        return 1 if len(where) > 1 else (0 if where == {0} else 2)
+
     lanes = []
     level_of = {}
-    for group in sorted(groups, key=lambda g: min(spans[n][0] for n in g)):
+    for group in sorted(groups, key=lambda g: (category(g), min(spans[n][0] for n in g))):
         lo = min(spans[n][0] for n in group)
         hi = max(spans[n][1] for n in group)
-        for lane, right in enumerate(lanes):
-            if lo - right > 1.4:
-                lanes[lane] = hi
+        for lane, (right, kind) in enumerate(lanes):
+            if kind == category(group) and lo - right > 1.4:
+                lanes[lane] = (hi, kind)
                 break
         else:
-            lanes.append(hi)
+            lanes.append((hi, category(group)))
             lane = len(lanes) - 1
         for offset, net in enumerate(group):
-            level_of[net] = LANE * lane + 2 * offset
+            level_of[net] = LANE * lane + 2 + 2 * offset
     channel = frame.top - 0.1 + CHANNEL_MARGIN
     row_base = [0.0]
     for _ in row_blocks[1:]:
-        row_base.append(snap(channel + (LANE * len(lanes) - 3) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
+        row_base.append(snap(channel + LANE * len(lanes) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
 
     # DRAWING
     lay = Layout(top_name)
@@ -477,8 +528,10 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                     top = snap(channel + level_of[block["nets"][key]] * TRACK_PITCH)
                     via2(lay, x, track_y[key])
                     via2(lay, x, top)
-                    lay.box(MET3, x - RISER / 2, min(top, track_y[key]) - 0.2,
-                            x + RISER / 2, max(top, track_y[key]) + 0.2)
+                    # A riser crosses the whole band, whichever track it leaves, so
+                    # that a P net and its N twin cross the same tracks.
+                    band = (base + frame.first_track, base + frame.first_track + (2 * len(ROLES) - 1) * TRACK_PITCH)
+                    lay.box(MET3, x - RISER / 2, min(top, band[0]) - 0.2, x + RISER / 2, max(top, band[1]) + 0.2)
                 extent[key] = [min(xs) - 0.2, max(xs) + 0.2]
             # P and N twins share one extent, and the lead's tracks mirror the
             # lag's about the block centre, so that both stages and both sides
@@ -508,8 +561,13 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
             lay.label(MET2, lo, y, net)
             labelled.add(net)
 
-    # SUPPLY STRAPS BETWEEN THE ROWS
+    # SUPPLY STRAPS BETWEEN THE ROWS, AND THE SHIELDS OF THE CHANNEL
     if len(row_base) > 1:
+        for lane in range(len(lanes) + 1):
+            y = snap(channel + LANE * lane * TRACK_PITCH)
+            lay.box(MET2, 0.0, y - TRACK / 2, span, y + TRACK / 2)
+            via2(lay, 0.6, y)
+            via2(lay, span - 0.6, y)
         for x, rail in ((0.6, "vss"), (1.5, "vdd"), (span - 0.6, "vss"), (span - 1.5, "vdd")):
             ys = [base + sum(getattr(frame, rail)) / 2 for base in row_base]
             for y in ys:
@@ -523,6 +581,7 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     if missing:
         sys.exit("layout: ports without a label: " + " ".join(missing))
     lay.size = (span, row_base[-1] + frame.top - frame.bottom)
+    lay.risers, lay.blocks = risers, row_blocks
     return lay
 
 
@@ -564,11 +623,14 @@ def draw_column(lay, frame, base, column, track_y, anchor=None):
         stub(lay, xs, min(span[0], y - 0.16), max(span[1], y + 0.16))
 
     if column["kind"] == "varactor":
+        # Every stub of a unit crosses the whole band, so that the P and N
+        # tracks above and below vctrl pass over the same metal.
         c = contact_offset(column["l"])
         device = mos(lay, x, base + frame.n_top - column["w"], column["w"], column["l"], True)
-        tie(x, device["gate"], column["gate"])
-        tie(x - c, device["sd"], column["sd"])
-        tie(x + c, device["sd"], column["sd"])
+        band = (base + frame.first_track - 0.16, base + frame.first_track + (2 * len(ROLES) - 1) * TRACK_PITCH + 0.16)
+        tie(x, (min(device["gate"][0], band[0]), max(device["gate"][1], band[1])), column["gate"])
+        for offset in (-c, c):
+            tie(x + offset, (min(device["sd"][0], band[0]), max(device["sd"][1], band[1])), column["sd"])
         return
 
     wn, ln = column["n"]
