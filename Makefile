@@ -23,3 +23,16 @@ plots:
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# klayout.db comes with the EDA Python; python3 is used only where it has the module too.
+LAYOUT_PYTHON := $(shell if [ -n "$$PYTHON_EXE" ]; then echo "$$PYTHON_EXE"; elif python3 -c "import klayout.db" 2>/dev/null; then echo python3; fi)
+
+.PHONY: layout layout-plot
+
+layout:
+	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no Python with klayout.db (set PYTHON_EXE)"; exit 1; }
+	$(LAYOUT_PYTHON) layout/phase_tree.py
+
+layout-plot: layout
+	$(LAYOUT_PYTHON) layout/plot.py build/gds/phase_tree.gds doc/plots/layout.png
