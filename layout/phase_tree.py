@@ -392,6 +392,14 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                     block["reach"].setdefault(key, []).append(x)
                     if column["kind"] != "tie":
                         block["vias"].setdefault(key, []).append(x)
+            # vctrl takes the track of both stages wherever either has varactors,
+            # so that the input tracks on either side of it see the same neighbour
+            for key in [k for k in block["reach"] if k[1] == "vctrl"]:
+                other = (1 - key[0], "vctrl")
+                if other not in block["reach"] and None not in block["pair"]:
+                    block["reach"][other] = list(block["reach"][key])
+                    block["vias"][other] = list(block["vias"][key])
+                    block["nets"][other] = block["nets"][key]
             for key in block["vias"]:
                 users.setdefault(block["nets"][key], []).append((r, b, key))
     global_nets = {net for net, where in users.items() if len(where) > 1}
@@ -631,6 +639,9 @@ def draw_column(lay, frame, base, column, track_y, anchor=None):
         tie(x, (min(device["gate"][0], band[0]), max(device["gate"][1], band[1])), column["gate"])
         for offset in (-c, c):
             tie(x + offset, (min(device["sd"][0], band[0]), max(device["sd"][1], band[1])), column["sd"])
+            other = (1 - column["sd"][0], column["sd"][1])
+            if other in track_y:
+                via1(lay, x + offset, track_y[other])
         return
 
     wn, ln = column["n"]
