@@ -555,7 +555,7 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                         low, high = 2 * middle - extent[mirror][1], 2 * middle - extent[mirror][0]
                         extent[key] = [min(extent[key][0], low), max(extent[key][1], high)]
             for key, (x0, x1) in extent.items():
-                lay.box(MET2, x0, track_y[key] - TRACK / 2, x1, track_y[key] + TRACK / 2)
+                lay.box(MET2, snap(x0), track_y[key] - TRACK / 2, snap(x1), track_y[key] + TRACK / 2)
                 net = block["nets"][key]
                 if net in ports and net not in global_nets and net not in labelled:
                     lay.label(MET2, x0 + 0.2, track_y[key], net)
@@ -589,7 +589,6 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     if missing:
         sys.exit("layout: ports without a label: " + " ".join(missing))
     lay.size = (span, row_base[-1] + frame.top - frame.bottom)
-    lay.risers, lay.blocks = risers, row_blocks
     return lay
 
 
