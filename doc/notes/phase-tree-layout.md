@@ -32,14 +32,21 @@ A step that differs between the P and N sides cannot be calibrated out, because 
 
 ## Results
 
-`signoff run signoff/phase_tree.toml` on the extracted netlist (capacitance only):
+`signoff run signoff/phase_tree.toml` passes. The layout has no errors in the KLayout deck or in Magic's rules, LVS matches, and the row holds on the extracted netlist (capacitance only) at every corner. The planted fault is caught at 9.9 to 24.0 ps.
 
-| Check | tt | ss_cold | ff_hot |
+| Corner | tree_pn_step (max 0.72 ps) | Mean leaf step at mid-span | Bench CPU time |
 |---|---|---|---|
-| DRC, KLayout deck and Magic | 0 errors | | |
-| LVS | match | | |
-| tree_pn_step (max 0.72 ps) | 0.664 ps | 0.676 ps | 0.596 ps |
-| mean leaf step at mid-span | 71.6 ps | 90.9 ps | 60.8 ps |
+| tt | 0.664 ps | 71.6 ps | 40 s |
+| ss_cold | 0.676 ps | 90.9 ps | 38 s |
+| ff_hot | 0.596 ps | 60.8 ps | 46 s |
+
+The tree bench was also run once at the crossings, with a scratch configuration that adds the corners to signoff/phase_tree.toml. The row holds at all three.
+
+| Crossing | tree_pn_step |
+|---|---|
+| ff, 1.62 V, 85 C, res and cap low | 0.646 ps |
+| ff, 1.98 V, 85 C, res and cap high | 0.596 ps |
+| ss, 1.62 V, -40 C, res and cap low | 0.693 ps |
 
 The plain spread of the sixteen steps is not a row. It reaches about 47 ps at tt on the extracted tree, against 5.8 ps on the schematic, because leaves 0, 4 and 7 carry the wire to the reference, guard and replica stages and the other leaves do not, and because the three levels see different wire. The schematic's own spread is 19 ps at ss_cold.
 
