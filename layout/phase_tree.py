@@ -227,15 +227,15 @@ def stage_columns(subckt, slot):
 
 
 # FLOORPLAN
-# Each block holds a lead and lag pair, or a lag stage alone. Row 0 holds the
-# level-1 chains. In row 1 every level-2 pair sits between the two leaf pairs
-# that it drives, lead output to the left, and the tap pair sits between the
-# leaves 7 and 0 that feed it.
+# Each block holds a pair of stages, left and right, or one stage alone. Row 0
+# holds the level-1 chains. In row 1 every level-2 pair sits between the two
+# leaf pairs that it drives, lead output to the left, and the tap pair sits
+# between leaves 7 and 0, each tap stage beside the leaf that feeds it.
 ROWS = [
     [("xbranch0_1", "xbranch1_1"), ("xbranch0_2", "xbranch1_2"),
      ("xbranch0_3", "xbranch1_3"), ("xbranch0_4", "xbranch1_4")],
     [(None, "xguard"), ("xbranch10_1", "xbranch11_1"), ("xleaf4", "xleaf5"),
-     ("xbranch10_2", "xbranch11_2"), ("xleaf6", "xleaf7"), ("xreference", "xreplica"),
+     ("xbranch10_2", "xbranch11_2"), ("xleaf6", "xleaf7"), ("xreplica", "xreference"),
      ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3"),
      ("xbranch00_1", "xbranch01_1")],
 ]
