@@ -11,9 +11,9 @@ A block holds one lead and lag pair of the tree. The lead's columns sit on the l
 | Row | Blocks, left to right |
 |---|---|
 | 0 | branch0_1/branch1_1 to branch0_4/branch1_4 |
-| 1 | guard, branch10_1/11_1, leaf4/5, branch10_2/11_2, leaf6/7, reference/replica, leaf0/1, branch00_2/01_2, leaf2/3, branch00_1/01_1 |
+| 1 | guard, branch10_1/11_1, leaf4/5, branch10_2/11_2, leaf6/7, replica/reference, leaf0/1, branch00_2/01_2, leaf2/3, branch00_1/01_1 |
 
-Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the reference and replica pair sits between leaf 7 and leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 49.7 um (23,122 um2).
+Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 49.7 um (23,122 um2).
 
 ## Common-centroid varactors
 
@@ -32,23 +32,25 @@ A step that differs between the P and N sides cannot be calibrated out, because 
 
 ## Results
 
-`signoff run signoff/phase_tree.toml` passes. The layout has no errors in the KLayout deck or in Magic's rules, LVS matches, and the row holds on the extracted netlist (capacitance only) at every corner. The planted fault is caught at 9.9 to 24.0 ps.
+`signoff run signoff/phase_tree.toml` passes. The layout has no errors in the KLayout deck or in Magic's rules, LVS matches, and the row holds on the extracted netlist (capacitance only) at every corner. The planted fault is caught at 9.8 to 23.4 ps.
 
 | Corner | tree_pn_step (max 0.72 ps) | Mean leaf step at mid-span | Bench CPU time |
 |---|---|---|---|
-| tt | 0.664 ps | 71.6 ps | 40 s |
-| ss_cold | 0.676 ps | 90.9 ps | 38 s |
-| ff_hot | 0.596 ps | 60.8 ps | 46 s |
+| tt | 0.558 ps | 71.7 ps | 38 s |
+| ss_cold | 0.667 ps | 91.4 ps | 37 s |
+| ff_hot | 0.319 ps | 60.9 ps | 38 s |
 
 The tree bench was also run once at the crossings, with a scratch configuration that adds the corners to signoff/phase_tree.toml. The row holds at all three.
 
 | Crossing | tree_pn_step |
 |---|---|
-| ff, 1.62 V, 85 C, res and cap low | 0.646 ps |
-| ff, 1.98 V, 85 C, res and cap high | 0.596 ps |
-| ss, 1.62 V, -40 C, res and cap low | 0.693 ps |
+| ff, 1.62 V, 85 C, res and cap low | 0.625 ps |
+| ff, 1.98 V, 85 C, res and cap high | 0.315 ps |
+| ss, 1.62 V, -40 C, res and cap low | 0.639 ps |
 
-The plain spread of the sixteen steps is not a row. It reaches about 47 ps at tt on the extracted tree, against 5.8 ps on the schematic, because leaves 0, 4 and 7 carry the wire to the reference, guard and replica stages and the other leaves do not, and because the three levels see different wire. The schematic's own spread is 19 ps at ss_cold.
+The bench CPU time includes signoff's own steps around ngspice.
+
+The plain spread of the sixteen steps is not a row, and it is the open problem of this layout. It reaches 45 ps at tt on the extracted tree, against 5.8 ps on the schematic, whose own spread is 19 ps at ss_cold. Leaves 0 and 7 are about 13 ps late and leaf 4 about 25 ps late at tt, because they carry the risers and channel wire to the reference, replica and guard stages, while the other leaves end in their own block. The three levels also see different wire. The tree's steps at tt are 53.4, 83.3, 67.4, 86.3, 41.9, 87.0, 80.4 and 73.7 ps on the P side, and the N side follows within the row's figure. The fix is to give every leaf the same wire, with each tap stage's inputs drawn where the leaf's second input would be, and to match the level-1 and level-2 wire. That was not done here.
 
 ## Failures met
 
@@ -64,5 +66,7 @@ Each line gives the P to N figure at tt after the change, from `signoff sim sign
 - Risers extended to both lane tracks of their twin: 1.06 ps at ss_cold, dropped.
 - Inner varactors in four units each, placed ABBA BAAB so that P mirrors N: 3.82 ps at ss_cold, dropped, because the wider zone lengthened every track and the layout grew to 619 um.
 - vctrl on both centre tracks: 0.664, 0.676 and 0.596 ps at tt, ss_cold and ff_hot, kept.
+- The tap pair turned, so that the replica sits beside leaf 7 and the reference beside leaf 0: leaves 0 and 7 went from about 21 to 13 ps late, and the row from 0.664 to 0.558 ps at tt, kept.
+- The guard moved into row 0, below leaf 4: leaf 4 went from 25 to 16 ps late, but the row rose to 0.779 ps at ss_cold, dropped.
 
 A planted fault (tests/faults/leaf_detour.patch) runs leaf_p3 150 um the long way round through the channel. LVS cannot see it, and the tree_pn_step row must catch it.
