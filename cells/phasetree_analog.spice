@@ -9,6 +9,36 @@ xrx lo_p lo_n in_p in_n vdd vss lo_rx
 xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
 + leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss phase_tree
 
+* TREE WIRE LOADS
+* Estimates of the wires between the tree and the blocks it drives. The tree's inner wires
+* come only with its extracted netlist.
+* about 600 um of metal 2 along the stage rows
+cw_vctrl vctrl vss 60f
+* about 30 um from each leaf to its output buffer
+cw_leaf_p0 leaf_p0 vss 3f
+cw_leaf_n0 leaf_n0 vss 3f
+cw_leaf_p1 leaf_p1 vss 3f
+cw_leaf_n1 leaf_n1 vss 3f
+cw_leaf_p2 leaf_p2 vss 3f
+cw_leaf_n2 leaf_n2 vss 3f
+cw_leaf_p3 leaf_p3 vss 3f
+cw_leaf_n3 leaf_n3 vss 3f
+cw_leaf_p4 leaf_p4 vss 3f
+cw_leaf_n4 leaf_n4 vss 3f
+cw_leaf_p5 leaf_p5 vss 3f
+cw_leaf_n5 leaf_n5 vss 3f
+cw_leaf_p6 leaf_p6 vss 3f
+cw_leaf_n6 leaf_n6 vss 3f
+cw_leaf_p7 leaf_p7 vss 3f
+cw_leaf_n7 leaf_n7 vss 3f
+* about 100 um to the detector inputs
+cw_rep rep vss 10f
+cw_rep_n rep_n vss 10f
+cw_grd grd vss 10f
+cw_grd_n grd_n vss 10f
+cw_ref ref vss 10f
+cw_ref_n ref_n vss 10f
+
 * CALIBRATION
 xpd rep rep_n grd grd_n ref ref_n vctrl half pd_early pd_guard vdd vss phase_det
 xdac code0 code1 code2 code3 code4 code5 code6 code7 code8 half vctrl vdd vss trim_dac

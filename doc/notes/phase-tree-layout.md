@@ -32,7 +32,7 @@ A step that differs between the P and N sides cannot be calibrated out, because 
 
 ## Results
 
-`signoff run signoff/phase_tree.toml` passes. The layout has no errors in the KLayout deck or in Magic's rules, LVS matches, and the row holds on the extracted netlist (capacitance only) at every corner. The planted fault is caught at 9.8 to 23.4 ps.
+`signoff run signoff/phase_tree.toml` passed before the spread row was added, which it misses (below). The layout has no errors in the KLayout deck or in Magic's rules, LVS matches, and the row holds on the extracted netlist (capacitance only) at every corner. The planted fault is caught at 9.8 to 23.4 ps.
 
 | Corner | tree_pn_step (max 0.72 ps) | Mean leaf step at mid-span | Bench CPU time |
 |---|---|---|---|
@@ -50,7 +50,7 @@ The tree bench was also run once at the crossings, with a scratch configuration 
 
 The bench CPU time includes signoff's own steps around ngspice.
 
-The plain spread of the sixteen steps is not a row, and it is the open problem of this layout. It reaches 45 ps at tt on the extracted tree, against 5.8 ps on the schematic, whose own spread is 19 ps at ss_cold. Leaves 0 and 7 are about 13 ps late and leaf 4 about 25 ps late at tt, because they carry the risers and channel wire to the reference, replica and guard stages, while the other leaves end in their own block. The three levels also see different wire. The tree's steps at tt are 53.4, 83.3, 67.4, 86.3, 41.9, 87.0, 80.4 and 73.7 ps on the P side, and the N side follows within the row's figure. The fix is to give every leaf the same wire, with each tap stage's inputs drawn where the leaf's second input would be, and to match the level-1 and level-2 wire. That was not done here.
+The plain spread of the sixteen steps is the row tree_step_spread (at most 2.9 ps), which is unmet, and it is the open problem of this layout. It reaches 45 ps at tt on the extracted tree, against 5.8 ps on the schematic, whose own spread is 19 ps at ss_cold. Leaves 0 and 7 are about 13 ps late and leaf 4 about 25 ps late at tt, because they carry the risers and channel wire to the reference, replica and guard stages, while the other leaves end in their own block. The three levels also see different wire. The tree's steps at tt are 53.4, 83.3, 67.4, 86.3, 41.9, 87.0, 80.4 and 73.7 ps on the P side, and the N side follows within the row's figure. The fix is to give every leaf the same wire, with each tap stage's inputs drawn where the leaf's second input would be, and to match the level-1 and level-2 wire. That was not done here.
 
 ## Failures met
 
