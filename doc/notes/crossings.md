@@ -1,0 +1,57 @@
+# Crossings of the specification's ranges
+
+The three sign-off corners hold process, supply, temperature and the passives together: slow, cold and low (ss_cold), and fast, hot and high (ff_hot). We ran each block's shortest testbench once more at the crossings that those corners leave out, on the schematic, with `signoff sim signoff/phasetree.toml BENCH --corner ss_cold|ff_hot --at vdd=...|temp=...`. The passives against the transistors came from a scratch configuration, not committed, that adds corners of ff with res and cap high and of ss with them low.
+
+| Crossing | Process | Supply | Temperature | res, cap |
+|---|---|---|---|---|
+| A | ss | 1.98 V | −40 °C | high |
+| B | ss | 1.62 V | 85 °C | high |
+| C | ff | 1.62 V | 85 °C | low |
+| D | ff | 1.98 V | −40 °C | low |
+| E | ff | 1.98 V | 85 °C | high |
+| F | ss | 1.62 V | −40 °C | low |
+
+## Delay stage
+
+| Figure | Row | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|
+| delta_min_ps | ≤ 62 | 35.4 | 53.6 | 41.2 | 28.5 | 32.6 | 50.4 |
+| delta_max_ps | ≥ 76, ≤ 240 | 92.3 | 132.0 | 100.1 | **73.4** | 79.4 | 133.0 |
+| rise_fall_diff_ps | ≤ 2 | 0.70 | 1.03 | 0.59 | 0.41 | 0.18 | 1.57 |
+| dead_code_pct | ≤ 1 | 0 | 0 | 0 | 0 | 0 | 0 |
+| slope_ratio | ≤ 1.3 | 1.21 | 1.12 | 1.13 | 1.22 | 1.13 | 1.25 |
+| driver_diff_ps | ≤ 0.3 | **0.36** | 0.25 | **0.31** | 0.24 | 0.25 | **0.44** |
+
+At D the bottom of the trim span gives 73.4 ps, still above T/16 at 860 MHz (72.7 ps), so a lock exists there with 0.7 ps to spare, but the row's 76 ps is missed. About 4 % more inner varactor area would restore it, at roughly 10 uA more per lag stage. Both misses are listed in signoff/pending. The stage carries no resistor or capacitor, so E and F repeat ff_hot and ss_cold apart from the testbench's decoupling capacitor.
+
+## Phase detector
+
+| Figure | Row | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|
+| wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset_ps | abs ≤ 0.33 | −0.078 | −0.234 | −0.141 | −0.016 | −0.047 | −0.078 |
+| carry_diff_ps | ≤ 0.3 | 0.006 | 0.018 | 0.007 | 0.009 | 0.034 | 0.033 |
+| wrap_reads_large | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| latency_ns | | 0.333 | 0.510 | 0.358 | 0.247 | 0.275 | 0.491 |
+
+These were run with the first-cut stage cells inside the detector's copies and before the detector's stop after calibration. With the redesigned stage the nominal offset at ss_cold reads 0.609 ps, and the crossings were not run again.
+
+## Output buffer and receiver
+
+| Figure | Row | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|
+| buf carry_diff_ps | ≤ 0.3 | 0.138 | 0.216 | 0.178 | 0.129 | 0.211 | 0.032 |
+| buffer duty error, % | | 0.23 | 0.87 | 0.77 | 0.05 | 0.62 | 0.91 |
+| startup settle_ns, worse case | ≤ 100 | 11.8 | 12.9 | 7.7 | 6.6 | 13.9 | 4.6 |
+| bias within 1 mV, ns | | 26.4 | 31.6 | 18.1 | 15.0 | 30.6 | 10.8 |
+| rx_loop phase_margin_deg | ≥ 60 | 82.0 | 77.9 | 93.6 | 94.4 | 96.4 | 73.3 |
+
+Nothing failed at these crossings.
+
+## Drawn tree
+
+The tree's P to N row (at most 0.72 ps) read 0.625 ps at C with res and cap low, 0.315 ps at E and 0.639 ps at F, from a scratch configuration that includes signoff/phase_tree.toml.
+
+## Not run
+
+trim_dac's testbenches (dac and dac_static), the top testbench and the jitter estimate were not run at the crossings.
