@@ -41,26 +41,28 @@ xreference leaf_n0 leaf_p0 ref ref_n vctrl vdd vss stage_lead
 
 * DUMMY INPUTS
 * Every stage output carries two stage inputs. Where the tree has fewer, an input inverter of the stage's size fills in.
+* A lag stage's input draws less Miller charge than a lead stage's, because its inner node moves slowly,
+* so inside a lag chain the dummy is wider and each chain node carries the load of its lead twin.
 xdummy_branch0_1_p branch0_1_p vdd vss tree_input
 xdummy_branch0_1_n branch0_1_n vdd vss tree_input
 xdummy_branch0_2_p branch0_2_p vdd vss tree_input
 xdummy_branch0_2_n branch0_2_n vdd vss tree_input
 xdummy_branch0_3_p branch0_3_p vdd vss tree_input
 xdummy_branch0_3_n branch0_3_n vdd vss tree_input
-xdummy_branch1_1_p branch1_1_p vdd vss tree_input
-xdummy_branch1_1_n branch1_1_n vdd vss tree_input
-xdummy_branch1_2_p branch1_2_p vdd vss tree_input
-xdummy_branch1_2_n branch1_2_n vdd vss tree_input
-xdummy_branch1_3_p branch1_3_p vdd vss tree_input
-xdummy_branch1_3_n branch1_3_n vdd vss tree_input
+xdummy_branch1_1_p branch1_1_p vdd vss tree_input_level1
+xdummy_branch1_1_n branch1_1_n vdd vss tree_input_level1
+xdummy_branch1_2_p branch1_2_p vdd vss tree_input_level1
+xdummy_branch1_2_n branch1_2_n vdd vss tree_input_level1
+xdummy_branch1_3_p branch1_3_p vdd vss tree_input_level1
+xdummy_branch1_3_n branch1_3_n vdd vss tree_input_level1
 xdummy_branch00_1_p branch00_1_p vdd vss tree_input
 xdummy_branch00_1_n branch00_1_n vdd vss tree_input
-xdummy_branch01_1_p branch01_1_p vdd vss tree_input
-xdummy_branch01_1_n branch01_1_n vdd vss tree_input
+xdummy_branch01_1_p branch01_1_p vdd vss tree_input_level2
+xdummy_branch01_1_n branch01_1_n vdd vss tree_input_level2
 xdummy_branch10_1_p branch10_1_p vdd vss tree_input
 xdummy_branch10_1_n branch10_1_n vdd vss tree_input
-xdummy_branch11_1_p branch11_1_p vdd vss tree_input
-xdummy_branch11_1_n branch11_1_n vdd vss tree_input
+xdummy_branch11_1_p branch11_1_p vdd vss tree_input_level2
+xdummy_branch11_1_n branch11_1_n vdd vss tree_input_level2
 xdummy_leaf1_p leaf_p1 vdd vss tree_input
 xdummy_leaf1_n leaf_n1 vdd vss tree_input
 xdummy_leaf2_p leaf_p2 vdd vss tree_input
@@ -84,4 +86,16 @@ xdummy_ref_n ref_n vdd vss tree_input
 .subckt tree_input in vdd vss
 xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+.ends
+
+* 1.12 times wider, on a 10 nm grid for the layout: the level-1 lag chain, three lag-driven nodes in a row, fitted at tt, ss_cold and ff_hot
+.subckt tree_input_level1 in vdd vss
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.84 l=0.15 ad=1.6936 as=1.6936 pd=12.26 ps=12.26
+.ends
+
+* 1.036 times wider, on a 10 nm grid for the layout: the level-2 lag chains, fitted at tt, ss_cold and ff_hot
+.subckt tree_input_level2 in vdd vss
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.69 l=0.15 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.38 l=0.15 ad=1.5602 as=1.5602 pd=11.34 ps=11.34
 .ends

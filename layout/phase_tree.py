@@ -302,12 +302,15 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
     tree = subckts[top_name]
     stages = {d["name"]: d for d in tree["devices"] if d["model"] in ("stage_lead", "stage_lag")}
-    loads = {d["nets"][0]: d for d in tree["devices"] if d["model"] == "tree_input"}
-    load_n, load_p = [(d["w"], d["l"]) for d in subckts["tree_input"]["devices"]]
+    loads = {d["nets"][0]: d for d in tree["devices"] if d["model"].startswith("tree_input")}
+    load_sizes = {model: [(d["w"], d["l"]) for d in cell["devices"]]
+                  for model, cell in subckts.items() if model.startswith("tree_input")}
+    load_n, load_p = load_sizes["tree_input"]
     ports = tree["ports"]
 
     # COLUMNS OF EVERY BLOCK
-    tallest_n, tallest_p = load_n[0], load_p[0]
+    tallest_n = max(size[0][0] for size in load_sizes.values())
+    tallest_p = max(size[1][0] for size in load_sizes.values())
     for model in ("stage_lead", "stage_lag"):
         p_side, n_side, varactors, _ = stage_columns(subckts[model], 0)
         tallest_n = max([tallest_n] + [c["n"][0] for c in p_side + n_side])
@@ -333,7 +336,8 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                 ends = []
                 for role, flip in (("out_p", False), ("out_n", True)):
                     kind = "load" if nets[(slot, role)] in loads else "tie"
-                    ends.append({"kind": kind, "gate": (slot, role), "n": load_n, "p": load_p, "flip": flip,
+                    size_n, size_p = load_sizes[loads[nets[(slot, role)]]["model"]] if kind == "load" else (load_n, load_p)
+                    ends.append({"kind": kind, "gate": (slot, role), "n": size_n, "p": size_p, "flip": flip,
                                  "open": loads[nets[(slot, role)]]["name"] + "/open" if kind == "load" else None})
                 half = [ends[0]] + p_side + n_side + [ends[1]]
                 if slot == 1:

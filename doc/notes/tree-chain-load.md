@@ -1,0 +1,24 @@
+# Tree: lag chains load their drivers less
+
+With the redesigned stage, top at ss_cold and 960 MHz locked correctly (code 131.5) but read a worst step of 2.12°, all of it on the step from ph_p3 to ph_p4 (20.39°). That step is the only one that crosses level 1, where leaf 4 takes four lag stages in a row and leaf 3 four lead stages.
+
+## Cause
+
+A lag stage's first inverter drives a heavily loaded inner node, which barely moves while the input edge passes, so the input sees little Miller charge. A lead stage's inner node follows quickly and its input draws more. Inside a lead chain every stage output therefore carries one lead input and one dummy, and inside a lag chain one lag input and one dummy, which is lighter. The level-1 lag chain has three such nodes and each level-2 lag chain one, so level-1 lag stages were about 2.5 ps short each at ss_cold.
+
+We ran the whole tree with the output buffers and the detector at each corner's lock code, with vctrl held by a large capacitor so that its ripple could not take part. This was a scratch copy of the dac testbench, not committed. The leaf-to-leaf steps on the P side (ps) were:
+
+| Corner | Dummies | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold | all alike | 65.38 | 63.83 | 64.74 | 57.45 | 65.96 | 64.04 | 63.18 |
+| ss_cold | widened in lag chains | 65.38 | 64.62 | 64.75 | 64.63 | 65.89 | 64.89 | 63.13 |
+| tt | all alike | 65.00 | 63.69 | 64.29 | 58.74 | 65.27 | 63.69 | 63.10 |
+| tt | widened in lag chains | 65.00 | 64.30 | 64.29 | 64.26 | 65.26 | 64.30 | 63.10 |
+| ff_hot | all alike | 64.68 | 63.81 | 64.35 | 60.39 | 64.91 | 64.01 | 63.50 |
+| ff_hot | widened in lag chains | 64.68 | 64.32 | 64.34 | 64.85 | 64.92 | 64.56 | 63.50 |
+
+## Fix
+
+The dummy inputs inside the lag chains are widened so that each lag-chain node carries the load of its lead twin: 1.12 times the stage input on the three level-1 nodes (tree_input_level1) and 1.036 times on the two level-2 nodes (tree_input_level2). Widening by 1.25 overshot by about 5 ps a node at ss_cold, which fixed the ratios. The same widths hold at all three corners, and the drawn tree stays clean in DRC and LVS with them.
+
+vctrl's ripple, which the large capacitor removed here, moves single steps by up to 2 ps at ss_cold (80 mV peak to peak in the same run with the real filter).
