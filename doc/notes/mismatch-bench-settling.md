@@ -12,3 +12,14 @@ We now run the whole search as one transient. The deck stops at fixed times, alt
 | mismatch, as now | 207 + half | 21.80 22.71 22.71 22.11 21.93 23.67 22.25 22.81 | 22.80 |
 
 Both runs used the tree with the guard on leaf 4 and the first-cut stages, phase_det and out_buf (single-sided, wrapped to the differential ports). They came from `signoff sim` of top at tt and 960 MHz and of a scratch copy of the mismatch bench without samples. Every step agrees within 0.02°. The mismatch run took 13.2 CPU minutes and the top run 26.2.
+
+## One sample against top
+
+With the repaired circuit (redesigned stage, differential copies, detector stop), the mismatch bench and a top run were given the same two mismatch samples at tt and 960 MHz. Both decks place the device under test first, so a sample's draws land on the same devices. The runs came from `signoff sim` on a scratch configuration, outside CI, that adds a top bench with a samples row.
+
+| Sample | top final code | mismatch final code | Largest step difference | top step_error_max_deg | mismatch step_rms_deg |
+|---|---|---|---|---|---|
+| 1 | 264.5 | 264 + half | 0.05° | 1.44 | 0.797 |
+| 2 | 255.5 | 255 + half | 0.03° | 1.92 | 1.06 |
+
+The top runs took 29 CPU minutes each and the mismatch runs about 13. These runs used the tree before its lag-chain dummies were widened.
