@@ -15,7 +15,8 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/phase_tree.toml
 	signoff run $(CONFIG)
 
 plots:

@@ -1,21 +1,21 @@
 # Phasetree
 
-Phasetree is a self-calibrating 16-phase LO generator for an 860 to 960 MHz phased-array receiver, built as transistor-level IP on the SKY130 PDK. One differential LO goes in and eight differential outputs come out, with their sixteen rising edges 22.5° apart. A three-level binary tree of matched delay stages splits the phase. At each node a lead chain and a lag chain differ only in the area of their nfet varactors, and one control voltage trims the unit step. After reset a successive-approximation loop sets that voltage so that eight unit steps equal half an LO period.
+Phasetree is a self-calibrating 16-phase LO generator for an 860 to 960 MHz phased-array receiver, built as transistor-level IP on the SKY130 PDK. One differential LO goes in and eight differential outputs come out, with their sixteen rising edges 22.5° apart. A three-level binary tree of matched delay stages splits the phase. At each node a lead chain and a lag chain differ only in their nfet varactors. The lag stages carry them on their inner nodes and the lead stages carry none, so the unit step is the lag stages' own, and one control voltage trims it. After reset a successive-approximation loop sets that voltage so that eight unit steps equal half an LO period.
 
 ```
-lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x16 -> ph_p[7:0], ph_n[7:0]
+lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
                       replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
                       vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk (f_LO/8), rst_n
 ```
 
 | Block | What it does |
 |---|---|
-| lo_rx | AC-coupled inverters self-biased by res_high_po feedback, then squaring inverters |
-| stage_lead, stage_lag | one pseudo-differential stage: two inverters a side, varactors on both inverting nodes, weak keepers between P and N |
-| phase_tree | 24 stages, the replica, guard and reference stages, and dummy inputs so every output sees two stage inputs |
-| phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters |
+| lo_rx | AC-coupled inverters self-biased by 21 kΩ of res_high_po feedback, then squaring inverters and drivers |
+| stage_lead, stage_lag | one pseudo-differential stage: two inverters a side and keepers between P and N on both nodes; the lag stage adds a long varactor on its inner node and a small one on its output |
+| phase_tree | 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every output sees two stage inputs, wider inside the lag chains; drawn by layout/phase_tree.py |
+| phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters; the ramps and StrongARMs stop once half is set |
 | trim_dac | 9-bit res_high_po R-2R with inverter switches, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
-| out_buf | a single-sided tree-stage copy, then an inverter that drives the 30 fF mixer switch |
+| out_buf | one per leaf pair: a differential stage_lead copy under a two-input load, then drivers on both sides with weak P/N cross-coupled pairs, each output into a 30 fF mixer switch |
 | cal_fsm | the search in SystemVerilog, run in ngspice through d_cosim with Icarus |
 
 ## Results
@@ -45,11 +45,11 @@ CPU time of one top run was 46 to 50 minutes at every corner and frequency (45.8
 Two commands cover the work:
 
 ```
-make signoff    # the whole sign-off run, several CPU-hours on 8 cores
+make signoff    # draws the tree, then the whole sign-off of both configurations, about an hour on 8 cores
 make test       # builds the FSM and runs the measurement unit tests
 ```
 
-`.ci/run` installs what it needs, runs `make test`, then `signoff run signoff/phasetree.toml`, and prints the pending list.
+`.ci/run` installs what it needs, runs `make test`, draws the tree with `make layout`, then runs `signoff run` on signoff/phase_tree.toml (the drawn tree alone, kind analog) and on signoff/phasetree.toml (every locked row), and prints the pending list.
 
 ## Files
 
@@ -60,5 +60,6 @@ make test       # builds the FSM and runs the measurement unit tests
 | benches/ | ngspice decks, one per bench of the sign-off configuration |
 | phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
 | tests/ | unit tests of the measurements; tests/faults holds the planted faults |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| layout/ | the tree's layout generator and its plot |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
