@@ -170,18 +170,23 @@ run against it and its sign-off run repeated on a clean clone.
        does not fold into Δ (steps of 21.5° to 23.7° at tt). The single-sided
        copies in out_buf and phase_det carry 0.8 to 1.6 ps unlike a tree stage.
      - high
-     - The stage is redesigned so that Δ does not depend on the driving
-       stage's type. out_buf is one differential buffer per leaf pair, and
-       every detector input pair starts with a differential stage_lead on the
-       live vctrl under a two-input load.
-     - ``stage_driver``, ``buf_carry``, ``pd_carry`` and the steps of top.
+     - The lag stage makes its step on its inner node, with a small
+       varactor on its output, and the lead stage carries none. Inside the
+       lag chains the dummy inputs are wider, because a lag stage's input
+       draws less Miller charge than a lead stage's. out_buf is one
+       differential buffer per leaf pair, and every detector input pair
+       starts with a differential stage_lead under a two-input load.
+     - ``stage_driver`` (unmet at ss_cold, 0.42 ps), ``buf_carry``,
+       ``pd_carry`` and the steps of top.
    * - R14
      - The reference ramp drives two clocked StrongARM inputs, the others
        one, which gives a nominal offset of +1.71 ps at tt and a wrap step of
        24.6° at ss_cold and 860 MHz.
      - high
-     - Every ramp sees the same clocked input structure.
-     - ``pd_offset_nominal`` at every corner, and the wrap steps of top.
+     - Three StrongARMs in a ring, so every ramp drives one left and one
+       right clocked input.
+     - ``pd_offset_nominal`` at every corner (unmet at ss_cold with the
+       redesigned stage, 0.61 ps), and the wrap steps of top.
    * - R15
      - The mismatch bench read its trials and final phases while the
        receiver's bias was still settling, and with no mismatch ended on code
@@ -189,8 +194,9 @@ run against it and its sign-off run repeated on a clean clone.
      - high
      - The search runs as one transient that stops, alters the code and
        resumes, on a settled receiver.
-     - The mismatch bench with no mismatch against top at tt (design note on
-       the mismatch bench's settling).
+     - The mismatch bench against top at tt, with no mismatch and on two
+       samples with the same seeds (design note on the mismatch bench's
+       settling).
    * - R16
      - 17 sweep points give 32-code intervals, too coarse for the dead-code
        and slope rows.
@@ -238,8 +244,9 @@ run against it and its sign-off run repeated on a clean clone.
    * - R22
      - The current budget was not redone for the differential copies.
      - high
-     - The current table is redone from a per-block split measured on the
-       repaired circuit.
+     - The detector's ramps and StrongARMs stop once half is set, which
+       saves 0.84 mA at tt, and the current table is redone from a
+       per-block split measured on the repaired circuit.
      - ``supply_current`` and the split in the README.
    * - R23
      - The top run's budget was set at 960 MHz, and an 860 MHz run is about
