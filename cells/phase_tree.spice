@@ -42,7 +42,8 @@ xreference leaf_n0 leaf_p0 ref ref_n vctrl vdd vss stage_lead
 * DUMMY INPUTS
 * Every stage output carries two stage inputs. Where the tree has fewer, an input inverter of the stage's size fills in.
 * A lag stage's input draws less Miller charge than a lead stage's, because its inner node moves slowly,
-* so inside a lag chain the dummy is wider and each chain node carries the load of its lead twin.
+* so inside a lag chain the dummy is wider. The widths split the level-1 step's error between tt,
+* where vctrl's ripple makes up part of the deficit, and ss_cold, where it does not.
 xdummy_branch0_1_p branch0_1_p vdd vss tree_input
 xdummy_branch0_1_n branch0_1_n vdd vss tree_input
 xdummy_branch0_2_p branch0_2_p vdd vss tree_input
@@ -88,14 +89,14 @@ xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends
 
-* 1.12 times wider, on a 10 nm grid for the layout: the level-1 lag chain, three lag-driven nodes in a row, fitted at tt, ss_cold and ff_hot
+* 1.06 times wider, on a 10 nm grid for the layout: the level-1 lag chain, three lag-driven nodes in a row
 .subckt tree_input_level1 in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.92 l=0.15 ad=0.8468 as=0.8468 pd=6.42 ps=6.42
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.84 l=0.15 ad=1.6936 as=1.6936 pd=12.26 ps=12.26
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.76 l=0.15 ad=0.8004 as=0.8004 pd=6.1 ps=6.1
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=0.15 ad=1.5979 as=1.5979 pd=11.6 ps=11.6
 .ends
 
-* 1.036 times wider, on a 10 nm grid for the layout: the level-2 lag chains, fitted at tt, ss_cold and ff_hot
+* 1.018 times wider: the level-2 lag chains
 .subckt tree_input_level2 in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.69 l=0.15 ad=0.7801 as=0.7801 pd=5.96 ps=5.96
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.38 l=0.15 ad=1.5602 as=1.5602 pd=11.34 ps=11.34
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.29 l=0.15 ad=1.5341 as=1.5341 pd=11.16 ps=11.16
 .ends

@@ -19,6 +19,15 @@ We ran the whole tree with the output buffers and the detector at each corner's 
 
 ## Fix
 
-The dummy inputs inside the lag chains are widened so that each lag-chain node carries the load of its lead twin: 1.12 times the stage input on the three level-1 nodes (tree_input_level1) and 1.036 times on the two level-2 nodes (tree_input_level2). Widening by 1.25 overshot by about 5 ps a node at ss_cold, which fixed the ratios. The same widths hold at all three corners, and the drawn tree stays clean in DRC and LVS with them.
+The dummy inputs inside the lag chains are made wider, so that a lag-chain node carries more nearly the load of its lead twin.
 
-vctrl's ripple, which the large capacitor removed here, moves single steps by up to 2 ps at ss_cold (80 mV peak to peak in the same run with the real filter).
+Widths fitted on the run above (1.12 times the stage input on the three level-1 nodes, 1.036 times on the two level-2 nodes) levelled every corner there, but overshot in top, where vctrl's ripple (80 mV peak to peak at ss_cold with the real filter) makes up part of the deficit at tt. The level-1 step (ph_p3 to ph_p4) read, in top at 960 MHz:
+
+| Dummies in the lag chains | tt | ss_cold |
+|---|---|---|
+| as the stage input | 21.79° | 20.39° |
+| 1.12 and 1.036 times wider | 24.33° | 23.64° |
+
+Those top runs came from `signoff sim signoff/phasetree.toml top` and from a sign-off run of the whole configuration. The error moves by 2.54° at tt and 3.25° at ss_cold over that change, so we took about half of it, 1.06 times on level 1 (tree_input_level1) and 1.018 times on level 2 (tree_input_level2), where the two corners' errors are expected near ±0.5°. The figures of that choice are in the README's results. The drawn tree stays clean in DRC and LVS with these widths.
+
+A lasting fix must cut vctrl's ripple, or make the lag stage's input load match the lead's by construction, so that one width holds at every corner.
