@@ -48,7 +48,7 @@ The tree bench was also run once at the crossings, with a scratch configuration 
 | ff, 1.98 V, 85 C, res and cap high | 0.315 ps |
 | ss, 1.62 V, -40 C, res and cap low | 0.639 ps |
 
-The bench CPU time includes signoff's own steps around ngspice.
+The bench CPU time includes signoff's own steps around ngspice. These figures and the crossings were taken with equal dummy inputs throughout the tree. With the wider dummies inside the lag chains (design note on the tree's lag-chain load), the sign-off run of this configuration in a fresh clone read tree_pn_step 0.521, 0.698 and 0.306 ps and tree_step_spread 47.3, 89.4 and 32.2 ps at tt, ss_cold and ff_hot, with the planted fault caught. A first widening, 1.12 and 1.036 times, had pushed tree_pn_step to 0.748 ps at ss_cold.
 
 The plain spread of the sixteen steps is the row tree_step_spread (at most 2.9 ps), which is unmet, and it is the open problem of this layout. It reaches 45 ps at tt on the extracted tree, against 5.8 ps on the schematic, whose own spread is 19 ps at ss_cold. Leaves 0 and 7 are about 13 ps late and leaf 4 about 25 ps late at tt, because they carry the risers and channel wire to the reference, replica and guard stages, while the other leaves end in their own block. The three levels also see different wire. The tree's steps at tt are 53.4, 83.3, 67.4, 86.3, 41.9, 87.0, 80.4 and 73.7 ps on the P side, and the N side follows within the row's figure. The fix is to give every leaf the same wire, with each tap stage's inputs drawn where the leaf's second input would be, and to match the level-1 and level-2 wire. That was not done here.
 
