@@ -28,6 +28,15 @@ Widths fitted on the run above (1.12 times the stage input on the three level-1 
 | as the stage input | 21.79° | 20.39° |
 | 1.12 and 1.036 times wider | 24.33° | 23.64° |
 
-Those top runs came from `signoff sim signoff/phasetree.toml top` and from a sign-off run of the whole configuration. The error moves by 2.54° at tt and 3.25° at ss_cold over that change, so we took about half of it, 1.06 times on level 1 (tree_input_level1) and 1.018 times on level 2 (tree_input_level2), where the two corners' errors are expected near ±0.5°. The figures of that choice are in the README's results. The drawn tree stays clean in DRC and LVS with these widths.
+Those top runs came from `signoff sim signoff/phasetree.toml top` and from a sign-off run of the whole configuration. The error moves by 2.54° at tt and 3.25° at ss_cold over that change, so we took about half of it, 1.06 times on level 1 (tree_input_level1) and 1.018 times on level 2 (tree_input_level2), where the two corners' errors are expected near ±0.5°. With them the sign-off run of commit 94edadf read:
+
+| Dummies in the lag chains | tt 960 MHz | ss_cold 960 MHz | ff_hot 960 MHz | tt 860 MHz | ss_cold 860 MHz |
+|---|---|---|---|---|---|
+| as the stage input, worst step | 0.72° | 2.12° | 0.52° | 0.53° | |
+| 1.12 and 1.036 times, worst step | 1.84° | 1.14° | 0.94° | 1.64° | 1.66° |
+| 1.06 and 1.018 times, worst step | 1.01° | 0.87° | 0.38° | 0.92° | 0.71° |
+| 1.06 and 1.018 times, level-1 step | 23.50° | 22.37° | 22.80° | 23.41° | 23.09° |
+
+The step_error row is still missed at tt and 960 MHz by 0.012°, on the level-1 step. The drawn tree stays clean in DRC and LVS with these widths.
 
 A lasting fix must cut vctrl's ripple, or make the lag stage's input load match the lead's by construction, so that one width holds at every corner.
