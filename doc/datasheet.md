@@ -1,6 +1,6 @@
 # Phasetree datasheet
 
-Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below is from the schematic, since no block is drawn yet, and names the run that made it.
+Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below names the run that made it. The top-level figures are from the schematic, because the drawn tree's leaf steps are not yet matched, and the tree's own figures are from its extracted layout.
 
 ## Pins
 
@@ -21,20 +21,24 @@ While rst_n is low the code is held at 256. rst_n must stay low until at least 1
 
 After the release the FSM synchronises rst_n in two flops and decides the nine bits MSB first. Each trial is applied on one cal_clk edge and sampled two edges later, and bits 7 and 6 are given a third period because their steps are the largest. A trial is kept only when the replica is early and the guard is not late. After bit 0 the half-LSB section is switched on and cal_done rises, 23 cal_clk edges (about 180 LO cycles) after the release.
 
+cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.51 ns after each reference edge (pd testbench, over the corners), and they change from one LO cycle to the next only while the trial lies within the detector's noise of the lock, where either decision is right to one LSB.
+
 ## Parameters
 
-Figures from the schematic at 960 MHz unless noted, from `signoff run` on commit 31bc35e.
+Figures at 960 MHz unless noted, from `.ci/run` on commit 94edadf (`signoff run` on both configurations), on the schematic unless noted.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Worst step error after calibration | no mismatch, 860 / 960 MHz | 1.29° / 1.24° | 2.11° / 154° | 1.48° / 1.67° | 1.0° |
+| Worst step error after calibration | no mismatch, 860 / 960 MHz | 0.92° / 1.01° | 0.71° / 0.87° | 0.32° / 0.38° | 1.0° |
+| Rms step error from mismatch | eight fixed-seed samples | 0.63° to 1.31° | | | 1.5° |
 | Calibration time | reset release to final code | 180.5 LO cycles | 180.5 | 180.4 | 200 |
-| Duty-cycle error | worst output | 0.84 % | 4.03 % | 0.32 % | 3 % |
-| Supply current | after calibration, without cal_fsm | 15.53 mA | 13.42 mA | 19.81 mA | 16 mA at tt |
-| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0 | 0.31 ps | 0.29 ps | | 0.4 ps |
-| Unit step range | vctrl from vdd/2 to 0 | 43.8 to 99.5 ps | 59.0 to 136.3 ps | 37.0 to 81.4 ps | covers 65 to 73 ps |
-| Receiver loop phase margin | | 91.8° | 88.5° | 96.0° | 60° |
-| trim_dac LSB | | 1.76 mV | 1.58 mV | 1.93 mV | |
-| trim_dac settling to ½ LSB | 128-code step, 2.2 pF load | 8.9 ns | 10.8 ns | 6.8 ns | 13.6 ns |
+| Duty-cycle error | worst output | 0.36 % | 0.81 % | 0.61 % | 3 % |
+| Supply current | after calibration, without cal_fsm | 14.63 mA | 11.67 mA | 20.21 mA | 16 mA at tt |
+| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0, 860 / 960 MHz | 0.144 / 0.140 ps | 0.117 / 0.112 ps | | 0.4 ps |
+| Unit step range | vctrl from vdd/2 to 0 | 38.4 to 97.1 ps | 50.4 to 132.9 ps | 32.6 to 79.4 ps | covers 65 to 73 ps |
+| Receiver loop phase margin | | 88.2° | 76.1° | 95.7° | 60° |
+| Receiver start-up | from valid supply and LO | 9.8 ns | 9.8 ns | 6.6 ns | 100 ns |
+| trim_dac settling to ½ LSB | 128-code step, switching varactor load | 6.0 ns | 5.5 ns | 5.5 ns | 13.6 ns |
+| Drawn tree, P to N step difference | extracted, mid-span vctrl | 0.52 ps | 0.70 ps | 0.31 ps | 0.72 ps |
 
-The ss_cold figure at 960 MHz is a false lock at eight steps of one period, which is open. cal_fsm's own current is not included, since the flow that reports it is not built yet.
+The step error at tt and 960 MHz misses by 0.012°, on the level-1 step. cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set, so the supply current after calibration is 0.84 mA below the current during the search at tt.
