@@ -20,7 +20,7 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit 94edadf with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Every figure of the second configuration is from the schematic, because top, mismatch and jitter still simulate the schematic tree (the drawn tree's leaf steps are not yet matched). The tree's own rows are from its extracted netlist. The run took about 58 minutes on 8 cores. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit 94edadf with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Every figure of the second configuration is from the schematic, because top, mismatch and jitter still simulate the schematic tree (the drawn tree's leaf steps are not yet matched). The tree's own rows are from its extracted netlist. The run took 51 minutes on 8 cores. Everything unmet, with its reason, is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
