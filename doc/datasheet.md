@@ -42,3 +42,7 @@ Figures at 960 MHz unless noted, from `.ci/run` on commit 94edadf (`signoff run`
 | Drawn tree, P to N step difference | extracted, mid-span vctrl | 0.52 ps | 0.70 ps | 0.31 ps | 0.72 ps |
 
 The step error at tt and 960 MHz misses by 0.012°, on the level-1 step. cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set, so the supply current after calibration is 0.84 mA below the current during the search at tt.
+
+## Plots
+
+doc/plots/calibration.png and doc/plots/steps.png show the search and the sixteen steps of the top run at tt and 960 MHz of the sign-off run on commit 94edadf, made by `make plots`. doc/plots/layout.png shows the drawn tree, made by `make layout-plot`.
