@@ -22,75 +22,86 @@ xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 le
 + rep rep_n grd grd_n ref ref_n vdd 0 phase_tree
 
 * OUTPUT LOADS
-* The tree already carries one stage input on every leaf and tap, so one more
-* here makes the two that a tree stage output sees.
-.subckt output_load in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* Each leaf pair drives its output buffer and each tap pair a detector input copy, the
+* stages that follow them in the IP, so that every leaf sees the load it has there.
+.include cells/stage_lead.spice
+.include cells/out_buf.spice
+.include benches/mixer_loads.spice
+xbuf0 leaf_p0 leaf_n0 ph_p0 ph_n0 vctrl vdd 0 out_buf
+xbuf1 leaf_p1 leaf_n1 ph_p1 ph_n1 vctrl vdd 0 out_buf
+xbuf2 leaf_p2 leaf_n2 ph_p2 ph_n2 vctrl vdd 0 out_buf
+xbuf3 leaf_p3 leaf_n3 ph_p3 ph_n3 vctrl vdd 0 out_buf
+xbuf4 leaf_p4 leaf_n4 ph_p4 ph_n4 vctrl vdd 0 out_buf
+xbuf5 leaf_p5 leaf_n5 ph_p5 ph_n5 vctrl vdd 0 out_buf
+xbuf6 leaf_p6 leaf_n6 ph_p6 ph_n6 vctrl vdd 0 out_buf
+xbuf7 leaf_p7 leaf_n7 ph_p7 ph_n7 vctrl vdd 0 out_buf
+xmixers ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 0 mixer_loads
+
+.subckt detector_input in_p in_n vctrl vdd vss
+xcopy in_p in_n copy_p copy_n vctrl vdd vss stage_lead
+xn_load_p1 open_p1 copy_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_load_p1 open_p1 copy_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_load_p2 open_p2 copy_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_load_p2 open_p2 copy_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_load_n1 open_n1 copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_load_n1 open_n1 copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xn_load_n2 open_n2 copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp_load_n2 open_n2 copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends
-xload_p0 leaf_p0 vdd 0 output_load
-xload_p1 leaf_p1 vdd 0 output_load
-xload_p2 leaf_p2 vdd 0 output_load
-xload_p3 leaf_p3 vdd 0 output_load
-xload_p4 leaf_p4 vdd 0 output_load
-xload_p5 leaf_p5 vdd 0 output_load
-xload_p6 leaf_p6 vdd 0 output_load
-xload_p7 leaf_p7 vdd 0 output_load
-xload_n0 leaf_n0 vdd 0 output_load
-xload_n1 leaf_n1 vdd 0 output_load
-xload_n2 leaf_n2 vdd 0 output_load
-xload_n3 leaf_n3 vdd 0 output_load
-xload_n4 leaf_n4 vdd 0 output_load
-xload_n5 leaf_n5 vdd 0 output_load
-xload_n6 leaf_n6 vdd 0 output_load
-xload_n7 leaf_n7 vdd 0 output_load
-xload_rep rep vdd 0 output_load
-xload_rep_n rep_n vdd 0 output_load
-xload_grd grd vdd 0 output_load
-xload_grd_n grd_n vdd 0 output_load
-xload_ref ref vdd 0 output_load
-xload_ref_n ref_n vdd 0 output_load
+xdetector_rep rep rep_n vctrl vdd 0 detector_input
+xdetector_grd grd grd_n vctrl vdd 0 detector_input
+xdetector_ref ref ref_n vctrl vdd 0 detector_input
 
 .control
 set num_threads=1
-save v(vdd) v(in_p) v(leaf_p0) v(leaf_p1) v(leaf_p2) v(leaf_p3) v(leaf_p4) v(leaf_p5) v(leaf_p6) v(leaf_p7)
-save v(leaf_n0) v(leaf_n1) v(leaf_n2) v(leaf_n3) v(leaf_n4) v(leaf_n5) v(leaf_n6) v(leaf_n7)
-save v(rep) v(rep_n) v(ref) v(ref_n)
-tran 5p 4.6n
+save v(vdd) v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7)
+save v(ph_n0) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n4) v(ph_n5) v(ph_n6) v(ph_n7)
+save v(xbuf0.copy_p) v(xbuf0.copy_n) v(xbuf7.copy_p) v(xbuf7.copy_n)
+save v(xdetector_rep.copy_p) v(xdetector_rep.copy_n) v(xdetector_ref.copy_p) v(xdetector_ref.copy_n)
+tran 5p 5.6n
 let half = v(vdd)[0]/2
 let settled = 2*lo_period
 
-* RISING EDGES, ONE PERIOD AFTER SETTLING
+* RISING EDGES AT THE BUFFER OUTPUTS, ONE PERIOD AFTER SETTLING
 * Each edge is taken as the first rise after the edge before it in phase order,
-* so no leaf is read one period early or late.
-meas tran p0 when v(leaf_p0)=$&half rise=1 td=$&settled
+* so no output is read one period early or late.
+meas tran p0 when v(ph_p0)=$&half rise=1 td=$&settled
 let after = p0 - 20e-12
-meas tran p1 when v(leaf_p1)=$&half rise=1 td=$&after
-meas tran p2 when v(leaf_p2)=$&half rise=1 td=$&after
-meas tran p3 when v(leaf_p3)=$&half rise=1 td=$&after
-meas tran p4 when v(leaf_p4)=$&half rise=1 td=$&after
-meas tran p5 when v(leaf_p5)=$&half rise=1 td=$&after
-meas tran p6 when v(leaf_p6)=$&half rise=1 td=$&after
-meas tran p7 when v(leaf_p7)=$&half rise=1 td=$&after
-meas tran n0 when v(leaf_n0)=$&half rise=1 td=$&after
-meas tran ref_n_edge when v(ref_n)=$&half rise=1 td=$&after
+meas tran p1 when v(ph_p1)=$&half rise=1 td=$&after
+meas tran p2 when v(ph_p2)=$&half rise=1 td=$&after
+meas tran p3 when v(ph_p3)=$&half rise=1 td=$&after
+meas tran p4 when v(ph_p4)=$&half rise=1 td=$&after
+meas tran p5 when v(ph_p5)=$&half rise=1 td=$&after
+meas tran p6 when v(ph_p6)=$&half rise=1 td=$&after
+meas tran p7 when v(ph_p7)=$&half rise=1 td=$&after
+meas tran n0 when v(ph_n0)=$&half rise=1 td=$&after
 let after = n0 - 20e-12
-meas tran n1 when v(leaf_n1)=$&half rise=1 td=$&after
-meas tran n2 when v(leaf_n2)=$&half rise=1 td=$&after
-meas tran n3 when v(leaf_n3)=$&half rise=1 td=$&after
-meas tran n4 when v(leaf_n4)=$&half rise=1 td=$&after
-meas tran n5 when v(leaf_n5)=$&half rise=1 td=$&after
-meas tran n6 when v(leaf_n6)=$&half rise=1 td=$&after
-meas tran n7 when v(leaf_n7)=$&half rise=1 td=$&after
-meas tran ref_edge when v(ref)=$&half rise=1 td=$&after
-let after = p7 - 20e-12
-meas tran rep_edge when v(rep)=$&half rise=1 td=$&after
-let after = n7 - 20e-12
-meas tran rep_n_edge when v(rep_n)=$&half rise=1 td=$&after
+meas tran n1 when v(ph_n1)=$&half rise=1 td=$&after
+meas tran n2 when v(ph_n2)=$&half rise=1 td=$&after
+meas tran n3 when v(ph_n3)=$&half rise=1 td=$&after
+meas tran n4 when v(ph_n4)=$&half rise=1 td=$&after
+meas tran n5 when v(ph_n5)=$&half rise=1 td=$&after
+meas tran n6 when v(ph_n6)=$&half rise=1 td=$&after
+meas tran n7 when v(ph_n7)=$&half rise=1 td=$&after
+
+* TAP EDGES
+* The eighth step is the one that calibration sees: the replica's delay after leaf 7 less
+* the reference's after the opposite side of leaf 0, each read after a stage_lead copy as
+* the detector and the output buffers read them.
+let before = p0 - 200e-12
+meas tran copy0_p when v(xbuf0.copy_p)=$&half rise=1 td=$&before
+meas tran ref_n_copy when v(xdetector_ref.copy_n)=$&half rise=1 td=$&copy0_p
+let before = n0 - 200e-12
+meas tran copy0_n when v(xbuf0.copy_n)=$&half rise=1 td=$&before
+meas tran ref_copy when v(xdetector_ref.copy_p)=$&half rise=1 td=$&copy0_n
+let before = p7 - 200e-12
+meas tran copy7_p when v(xbuf7.copy_p)=$&half rise=1 td=$&before
+meas tran rep_copy when v(xdetector_rep.copy_p)=$&half rise=1 td=$&copy7_p
+let before = n7 - 200e-12
+meas tran copy7_n when v(xbuf7.copy_n)=$&half rise=1 td=$&before
+meas tran rep_n_copy when v(xdetector_rep.copy_n)=$&half rise=1 td=$&copy7_n
 
 * SIXTEEN STEPS
-* The eighth step of each side is the one that calibration sees, the replica's
-* delay after leaf 7 less the reference's after the opposite leaf 0.
 let steps = vector(16)
 let steps[0] = p1 - p0
 let steps[1] = p2 - p1
@@ -99,7 +110,7 @@ let steps[3] = p4 - p3
 let steps[4] = p5 - p4
 let steps[5] = p6 - p5
 let steps[6] = p7 - p6
-let steps[7] = (rep_edge - p7) - (ref_edge - n0)
+let steps[7] = (rep_copy - copy7_p) - (ref_copy - copy0_n)
 let steps[8] = n1 - n0
 let steps[9] = n2 - n1
 let steps[10] = n3 - n2
@@ -107,7 +118,7 @@ let steps[11] = n4 - n3
 let steps[12] = n5 - n4
 let steps[13] = n6 - n5
 let steps[14] = n7 - n6
-let steps[15] = (rep_n_edge - n7) - (ref_n_edge - p0)
+let steps[15] = (rep_n_copy - copy7_n) - (ref_n_copy - copy0_p)
 let steps_ps = steps*1e12
 let pn = vecmax(abs(steps_ps[0,7] - steps_ps[8,15]))
 let spread = vecmax(steps_ps) - vecmin(steps_ps)

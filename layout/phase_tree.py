@@ -35,6 +35,7 @@ TRACK_PITCH = 0.44
 RISER = 0.4
 RISER_PITCH = 0.8
 BLOCK_GAP = 1.0
+RISER_RUN = 20.0      # met2 run that stands in for a tap riser; the balance table trims the rest
 
 
 def nm(value):
@@ -284,6 +285,21 @@ class Frame:
         self.anchor = self.shield[1] + 0.45
 
 
+def read_balance(path=os.path.join(ROOT, "layout", "balance.csv")):
+    if not os.path.exists(path):
+        return {}
+    extra = {}
+    for line in open(path):
+        if line.strip() and not line.startswith("#"):
+            net, length = line.split(",")
+            extra[net.strip()] = float(length)
+    return extra
+
+
+def block_is_tap(block):
+    return any(name in ("xreplica", "xreference", "xguard") for name in block["pair"])
+
+
 def twin(net, nets):
     for a, b in (("_p", "_n"), ("_n", "_p")):
         if a in net and net.replace(a, b, 1) in nets:
@@ -407,6 +423,9 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
             for key in block["vias"]:
                 users.setdefault(block["nets"][key], []).append((r, b, key))
     global_nets = {net for net, where in users.items() if len(where) > 1}
+    # Every leaf output rises into the channel, whether a tap stage takes it or not.
+    leaves = {net for net in ports if net.startswith("leaf_")}
+    global_nets |= leaves
 
     # RISERS
     # Each P riser is placed first, its N twin at the mirror image about the
@@ -485,6 +504,16 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
         other = twin(net, spans)
         if other:
             spans[net] = (min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1]))
+    # Every leaf then runs as far in the channel as the longest tap run, so that
+    # all sixteen leaves carry the same wire. A leaf without a tap stage has no
+    # second riser, and its dead end runs on by the channel length that holds a
+    # riser's capacitance.
+    run = max(spans[net][1] - spans[net][0] for net in leaves)
+    tapped = {block["nets"][key] for (r, b, key) in risers if block_is_tap(row_blocks[r][b])}
+    for net in leaves:
+        length = run if net in tapped else run + RISER_RUN
+        centre = (spans[net][0] + spans[net][1]) / 2
+        spans[net] = (snap(centre - length / 2), snap(centre + length / 2))
     groups = []
     for net in sorted(spans):
         other = twin(net, spans)
@@ -565,10 +594,17 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                     lay.label(MET2, x0 + 0.2, track_y[key], net)
                     labelled.add(net)
 
+    # A run is widened toward its shield over the length that the balance table
+    # gives, which evens out the stage loads without moving any wire.
+    widen = read_balance()
     for net, level in level_of.items():
         y = snap(channel + level * TRACK_PITCH)
         lo, hi = spans[net]
         lay.box(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
+        length = min(widen.get(net, 0.0), hi - lo + 0.4)
+        if length > 0.5:
+            edge = -1 if level % LANE == 2 else 1
+            lay.box(MET2, lo - 0.2, y + edge * TRACK / 2, snap(lo - 0.2 + length), y + edge * (TRACK / 2 + TRACK_PITCH))
         if net in ports:
             lay.label(MET2, lo, y, net)
             labelled.add(net)
