@@ -40,8 +40,8 @@ These were run with the first-cut stage cells inside the detector's copies and b
 
 | Figure | Row | A | B | C | D | E | F |
 |---|---|---|---|---|---|---|---|
-| buf carry_diff_ps | ≤ 0.3 | 0.138 | 0.216 | 0.178 | 0.129 | 0.211 | 0.032 |
-| buffer duty error, % | | 0.23 | 0.87 | 0.77 | 0.05 | 0.62 | 0.91 |
+| buf carry_diff_ps | ≤ 0.3 | 0.054 | 0.126 | 0.049 | 0.028 | 0.009 | 0.146 |
+| buffer duty error, % | | 0.49 | 0.48 | 0.36 | 0.33 | 0.14 | 0.93 |
 | startup settle_ns, worse case | ≤ 100 | 11.8 | 12.9 | 7.7 | 6.6 | 13.9 | 4.6 |
 | bias within 1 mV, ns | | 26.4 | 31.6 | 18.1 | 15.0 | 30.6 | 10.8 |
 | rx_loop phase_margin_deg | ≥ 60 | 82.0 | 77.9 | 93.6 | 94.4 | 96.4 | 73.3 |

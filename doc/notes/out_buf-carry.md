@@ -1,6 +1,6 @@
 # out_buf: carry after a lag edge
 
-out_buf is one differential buffer per leaf pair. It begins with a whole stage_lead (keepers and varactors on the live vctrl) whose outputs each see two stage inputs, a driver and a dummy, as a tree stage's do. The drivers feed output inverters of 2.3 um and 5.8 um into the 30 fF mixer switches, and weak cross-coupled pairs sit on the driver nodes and on the outputs.
+out_buf is one differential buffer per leaf pair. It begins with a whole stage_lead (keepers and varactors on the live vctrl) whose outputs each see two stage inputs, a driver and a dummy, as a tree stage's do. The drivers feed output inverters of 2.3 um and 5.8 um into the 30 fF mixer switches. A cross-coupled pair on the driver nodes (nfet 1 um, pfet 0.84 um) and one on the outputs (nfet 1.65 um, pfet 0.42 um) make the buffer pass on the slew that a lag edge leaves, as a tree stage does.
 
 ## Single-sided copy
 
@@ -8,28 +8,54 @@ The first buffer had one single-sided copy of a tree stage on each leaf output, 
 
 ## Residual slew after the copy
 
-With a whole stage_lead as the copy and plain drivers, the copy itself carried exactly as a tree stage does (13.44 ps against 13.46 ps at tt), but the buffer still carried 0.30 to 0.40 ps less than a tree stage followed by its buffer. A tree stage after a lag edge leaves a small slew difference on its output, and the next tree stage passes on 0.47 ps of it at tt. The plain drivers passed on only 0.26 ps. Loading the dummies' outputs and halving the drivers changed nothing. A stronger cross-coupled pair on the outputs makes up the rising edge, and a weak pair on the driver nodes the falling one.
+The copy carries exactly as a tree stage does, but a tree stage after a lag edge still leaves a small slew difference on its output. In the tree the next stage passes that difference on as a delay, and plain drivers pass on less of it. The cross-coupled pairs make up the rest. The testbench compares the buffer on a leaf with a tree stage followed by its own buffer on the same leaf, so both paths end in a buffer.
 
-| Corner | plain drivers (rise, fall) | with both pairs (rise, fall) | final output sizes (rise, fall) |
-|---|---|---|---|
-| tt | 0.30, 0.32 | 0.14, 0.14 | 0.17, 0.12 |
-| ss_cold | 0.05, 0.07 | 0.02, 0.03 | 0.03, 0.03 |
-| ff_hot | 0.40, 0.34 | 0.17, 0.14 | 0.21, 0.11 |
+## Lead stage without varactors
 
-The figures are carry_diff_rise_ps and carry_diff_fall_ps from `signoff sim signoff/phasetree.toml buf --corner CORNER`. The row's figure carry_diff_ps is the larger of the two.
+With the redesigned stage_lead, which carries no varactor, the buffer read carry_diff_ps of 0.135, 0.763 and 0.023 ps at tt, ss_cold and ff_hot. The miss was on the falling edge at ss_cold. The carry at each node after the leaf, lag path less lead path, shows where it arises.
 
-## Duty cycle and current
+| Edge at ss_cold | copy output | driver | buffer output | tree stage | its buffer's copy | its buffer's output |
+|---|---|---|---|---|---|---|
+| rising | 8.40 | 8.74 | 9.60 | 8.43 | 9.50 | 9.74 |
+| falling | 2.20 | 1.31 | 0.92 | 2.19 | 0.45 | 0.16 |
 
-A tree stage pulls the duty cycle toward its own value, which is low at ss_cold, so both buffers' outputs read the same duty cycle whatever their leaves read. With 2.6 um and 5.2 um output inverters the outputs read 1.98 % from 50 % at ss_cold. The output nfet is now 2.3 um and the pfet 5.8 um, which lifts the duty cycle by about 0.9 % at every corner. This correction leans on the tree stage's own distortion, so it must be checked again whenever stage_lead changes.
+All figures are in ps. The copy still matches the tree stage within 0.03 ps. The next stage_lead, however, passes on −1.75 ps of the falling residual, while the drivers with the old 0.42 um nfets in their pair passed on only −1.28 ps. The driver pair's nfets now take the falling edges and the output pair's nfets the rising ones. The output pair's pfets were cut to the minimum width, which pays for most of the current that the wider nfets cost.
 
-| Corner | carry_diff_ps | output duty error | leaf duty error | one buffer's current |
+The falling match at ss_cold is steep in the driver pair's nfet width. At 0.9 um it reads 0.208 ps, against 0.099 ps at 1 um, so this width must not be trimmed for current.
+
+## Attempts
+
+Each line changes the previous cell as stated. The current is one buffer's at tt, and "not run" marks a corner that was not simulated for that attempt.
+
+| Change | tt | ss_cold | ff_hot | Current |
 |---|---|---|---|---|
-| tt | 0.166 | 0.32 % | 0.85 % | 456 uA |
-| ss_cold | 0.032 | 0.91 % | 2.16 % | 380 uA |
-| ff_hot | 0.211 | 0.62 % | 0.59 % | 547 uA |
-| ss_cold, vdd 1.98 V | 0.138 | 0.23 % | 1.22 % | 490 uA |
-| ss_cold, 85 C | 0.216 | 0.87 % | 0.93 % | 406 uA |
-| ff_hot, vdd 1.62 V | 0.178 | 0.77 % | 0.75 % | 421 uA |
-| ff_hot, -40 C | 0.129 | 0.05 % | 0.77 % | 506 uA |
+| none (previous cell) | 0.135 | 0.763 | 0.023 | 455 uA |
+| driver pair 0.7/1.05 um | 0.086 | 0.382 | not run | 463 uA |
+| driver pair 1/1.5 um | 0.093 | 0.345 | not run | 474 uA |
+| driver pair pfets alone 1.5 to 2.5 um | 0.129 to 0.136 | 0.661 to 0.719 | not run | 461 to 469 uA |
+| driver pair 1/1.5 um, output nfets 1.5 um | 0.051 | 0.193 | not run | 489 uA |
+| as above, output pfets 0.5 um | 0.048 | 0.173 | 0.011 | 472.5 uA |
+| driver pair 1/1 um, output pair 1.65/0.42 um, output inverters 2.0/5.0 um | 0.048 | 0.114 | not run | 465 uA |
+| driver pair 1/0.84 um, output pair 1.65/0.42 um (final) | 0.054 | 0.146 | 0.009 | 470 uA |
 
-The buffer has no resistor or capacitor of the kit, so the corners of passives against transistors read the same as ff_hot and ss_cold. Eight buffers draw about 3.6 mA at tt. The stage_lead copy takes most of it and cannot shrink without losing the carry match, and the two cross-coupled pairs cost about 40 uA per buffer. A testbench run takes about 25 CPU seconds.
+Smaller output inverters helped the carry and the current, but they raised the duty error at ss_cold to 1.40 %. With a 5.3 um pfet, which brought the duty error back to 1.03 %, the rising output edge at tt slowed from 64 to 70 ps (20 to 80 %), so the output inverters were kept.
+
+## Results
+
+From `signoff sim signoff/phasetree.toml buf --corner CORNER` on the schematic, with `--at vdd=...` or `--at temp=...` for the crossings. The passives crossings come from a scratch configuration, not committed, that adds ff with res and cap high and ss with them low.
+
+| Case | carry_diff_ps | rising | falling | output duty error | leaf duty error | one buffer's current | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt | 0.054 | 0.041 | 0.054 | 0.04 % | 0.81 % | 470 uA | 26 s |
+| ss_cold | 0.146 | 0.146 | 0.099 | 0.93 % | 1.94 % | 396 uA | 25 s |
+| ff_hot | 0.009 | 0.009 | 0.008 | 0.14 % | 0.59 % | 561 uA | 26 s |
+| ss_cold, vdd 1.98 V | 0.054 | 0.054 | 0.044 | 0.49 % | 1.13 % | 509 uA | 27 s |
+| ss_cold, 85 C | 0.126 | 0.085 | 0.126 | 0.48 % | 0.86 % | 417 uA | 26 s |
+| ff_hot, vdd 1.62 V | 0.049 | 0.049 | 0.044 | 0.36 % | 0.42 % | 432 uA | 30 s |
+| ff_hot, -40 C | 0.028 | 0.028 | 0.020 | 0.33 % | 0.80 % | 525 uA | 31 s |
+| ff_hot, res and cap high | 0.009 | 0.009 | 0.008 | 0.14 % | 0.59 % | 561 uA | 30 s |
+| ss_cold, res and cap low | 0.146 | 0.146 | 0.099 | 0.93 % | 1.94 % | 396 uA | 27 s |
+
+The buffer has no resistor or capacitor of the kit, so the passives crossings repeat ff_hot and ss_cold. The buffer's current at tt is 3 % above the 456 uA of the previous cell, about 0.11 mA more for eight buffers. Its output duty error stays below its leaf's at every case. This balance leans on the tree stage's own slew, so it must be checked again whenever stage_lead changes.
+
+The testbench holds vctrl at a quarter of vdd. A copy of it with vctrl at 0.05, 0.15, 0.35 and 0.45 vdd read at most 0.231 ps at ss_cold (at 0.05 vdd) and 0.105 ps at tt. That copy is not part of sign-off, and ff_hot was not swept.
