@@ -59,3 +59,5 @@ From `signoff sim signoff/phasetree.toml buf --corner CORNER` on the schematic, 
 The buffer has no resistor or capacitor of the kit, so the passives crossings repeat ff_hot and ss_cold. The buffer's current at tt is 3 % above the 456 uA of the previous cell, about 0.11 mA more for eight buffers. Its output duty error stays below its leaf's at every case. This balance leans on the tree stage's own slew, so it must be checked again whenever stage_lead changes.
 
 The testbench holds vctrl at a quarter of vdd. A copy of it with vctrl at 0.05, 0.15, 0.35 and 0.45 vdd read at most 0.231 ps at ss_cold (at 0.05 vdd) and 0.105 ps at tt. That copy is not part of sign-off, and ff_hot was not swept.
+
+With this cell the jitter estimate at tt reads 0.142 ps at 860 MHz and 0.137 ps at 960 MHz, against 0.4 ps. The top testbench was not run with it, so the whole circuit's current and duty cycle are not yet measured on this cell.
