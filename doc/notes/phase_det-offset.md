@@ -22,6 +22,53 @@ The first run of the new bench read 0.33 ps at ff_hot, while the same detector w
 | ss_cold | -0.016 | -0.109 |
 | ff_hot | 0.328 | -0.078 |
 
-With the final 70 fF ramps the same bench reads -0.141, -0.141 and -0.047 ps at tt, ss_cold and ff_hot.
+With the final 70 fF ramps the same bench read -0.141, -0.141 and -0.047 ps at tt, ss_cold and ff_hot. After the lead stage lost its varactor, it read -0.078, -0.609 and 0.016 ps.
+
+## Unresolved decisions at ss_cold
+
+At ss_cold (1.62 V, -40 C) the StrongARM's latch pair sits close to both thresholds once the ramps are high. Near balance, set and reset hovered at about 0.8 V and their difference grew with a time constant of about 130 ps, so the pair had not resolved when the clock fell, and the holding latch kept its previous decision. The bench starts the early latch low, so it read one edge of that window. With standard devices the offset search gave -0.61 ps with the latch starting low and -0.29 ps with it starting high.
+
+The latch pairs of all three StrongARMs are now LVT devices (nfet_01v8_lvt 1 um by 0.15 um, pfet_01v8_lvt 1 um by 0.35 um). Both starting states then end on the same trial at every corner (-0.44, -0.066 and 0.009 ps at ss_cold, tt and ff_hot, from a seven-step search on a copy of the bench).
+
+## Carry past the input copies
+
+What is left at ss_cold comes from the stage behind each copy. Behind a lag tap, the copy output crosses mid-level as the tree stage's does, but its edge is slower. When the replica and reference copies cross mid-level together, the replica's is about 4 ps ahead at 10 % of the swing and 0.7 ps behind at 90 %. Any gate that takes this edge responds on its upper part. The ramp inverter therefore sees the replica 0.41 ps later than the tree stage's mid-level crossing at ss_cold, and the bench's own load inverter on the tree stage sees 0.35 ps. At tt the term is 0.08 ps, and at ff_hot it is below the bench's resolution.
+
+The term is set by the edge that a lag tap hands to the copy. None of the changes behind the copy that keep the three paths alike moved it by more than 0.05 ps, and the row stays missed at ss_cold. These attempts were run on the offset search at ss_cold, with the LVT latch pairs unless noted (figures in ps):
+
+| Change | ss_cold | tt | ff_hot |
+|---|---|---|---|
+| LVT latch pairs (kept) | -0.453 | -0.078 | 0.016 |
+| standard latch pairs of 2 um, no LVT | -0.65 | | |
+| second isolation inverter and NAND latches, no LVT | -0.57 | | |
+| clock taken from the replica path, no LVT | -0.63 | | |
+| ramp inverter nMOS as LVT | -0.40 | -0.047 | |
+| ramp inverter 3.4 um down, 4.4 um up | -0.48 | | |
+| ramp inverter 4.0 um down, 3.8 um up | -0.50 | | |
+| ramp inverter 5.2 um LVT down, 2.6 um up | -0.44 | | |
+| ramp inverter pMOS as HVT | -0.44 | | |
+| ramp pull-down of 6 um instead of 10.5 um | -0.44 | | |
+| drain of a 0.42 um device on the reference ramp inverter's output | 0.12 | 0.33 | |
+
+A ramp inverter with a lower threshold responds lower on the edge, but it also loads the copy unlike a tree-stage input and moves the copy's own crossing by as much. The LVT ramp inverter gains 0.04 ps, so it was not kept. The last row shows that a fixed skew of the reference path could center the row over the corners. It would take a skew well below a femtofarad, which the wiring of a drawn detector would swamp, and it tracks the term by 1.4 times from tt to ss_cold against 5 times, so we did not keep one.
+
+The reference of one tree stage is itself a choice. We put a second tree stage behind the first on each tap. Where the detector balances at ss_cold, the first stage sees the replica 0.40 ps early and the second 0.98 ps late. The second stage's keepers average in the N-side edge, and at the first stage's output the replica's N-side edge trails its P-side edge by about 4 ps more than the reference's does.
+
+## Results
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset_ps | -0.078 | -0.453 | 0.016 |
+| offset_ps before the LVT latch pairs | -0.078 | -0.609 | 0.016 |
+| carry_diff_ps | 0.002 | 0.045 | 0.005 |
+| wrong_decisions | 0 | 0 | 0 |
+| wrap_reads_large | 1 | 1 | 1 |
+| latency_ns | 0.344 | 0.498 | 0.276 |
+| idd_ua | 1715 | 1493 | 1939 |
+| idd_stopped_ua | 868 | 1036 | 1009 |
 
 The offset is taken between the replica and the reference as a tree stage sees them, so it holds the detector's own offset and the slew that the copies carry unlike a tree stage. The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER` (offset_ps and offset_abs_ps), resolved to 0.03 ps.
+
+At the crossings the offset reads -0.078 ps (ss, -40 C, 1.98 V), -0.141 ps (ss, 85 C, 1.62 V), -0.047 ps (ff, 85 C, 1.62 V), -0.078 ps (ff, -40 C, 1.98 V), 0.016 ps (ff_hot with res and cap high) and -0.453 ps (ss_cold with res and cap low), with no wrong decision and the wrap case read as too large in every run.
+
+The LVT latch pairs add 3 to 10 uA at these corners. Over eight mismatch samples at tt the pd_offset sigma is 1.04 ps, against 0.96 ps with the standard latch pairs (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8`).
