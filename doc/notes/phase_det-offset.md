@@ -42,7 +42,7 @@ The term is set by the edge that a lag tap hands to the copy. None of the change
 | standard latch pairs of 2 um, no LVT | -0.65 | | |
 | second isolation inverter and NAND latches, no LVT | -0.57 | | |
 | clock taken from the replica path, no LVT | -0.63 | | |
-| ramp inverter nMOS as LVT | -0.40 | -0.047 | |
+| ramp inverter nMOS as LVT | -0.391 | -0.047 | |
 | ramp inverter 3.4 um down, 4.4 um up | -0.48 | | |
 | ramp inverter 4.0 um down, 3.8 um up | -0.50 | | |
 | ramp inverter 5.2 um LVT down, 2.6 um up | -0.44 | | |
@@ -50,7 +50,7 @@ The term is set by the edge that a lag tap hands to the copy. None of the change
 | ramp pull-down of 6 um instead of 10.5 um | -0.44 | | |
 | drain of a 0.42 um device on the reference ramp inverter's output | 0.12 | 0.33 | |
 
-A ramp inverter with a lower threshold responds lower on the edge, but it also loads the copy unlike a tree-stage input and moves the copy's own crossing by as much. The LVT ramp inverter gains 0.04 ps, so it was not kept. The last row shows that a fixed skew of the reference path could center the row over the corners. It would take a skew well below a femtofarad, which the wiring of a drawn detector would swamp, and it tracks the term by 1.4 times from tt to ss_cold against 5 times, so we did not keep one.
+A ramp inverter with a lower threshold responds lower on the edge, but it also loads the copy unlike a tree-stage input and moves the copy's own crossing by as much. The LVT ramp inverter gains 0.06 ps on the pd bench and moves carry_diff_ps from 0.045 to 0.07 ps at ss_cold, so it was not kept. The last row shows that a fixed skew of the reference path could center the row over the corners. It would take a skew well below a femtofarad, which the wiring of a drawn detector would swamp, and it tracks the term by 1.4 times from tt to ss_cold against 5 times, so we did not keep one.
 
 The reference of one tree stage is itself a choice. We put a second tree stage behind the first on each tap. Where the detector balances at ss_cold, the first stage sees the replica 0.40 ps early and the second 0.98 ps late. The second stage's keepers average in the N-side edge, and at the first stage's output the replica's N-side edge trails its P-side edge by about 4 ps more than the reference's does.
 
