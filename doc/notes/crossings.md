@@ -29,12 +29,10 @@ At D the bottom of the trim span gives 73.4 ps, still above T/16 at 860 MHz (72.
 | Figure | Row | A | B | C | D | E | F |
 |---|---|---|---|---|---|---|---|
 | wrong_decisions | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| offset_ps | abs ≤ 0.33 | −0.078 | −0.234 | −0.141 | −0.016 | −0.047 | −0.078 |
-| carry_diff_ps | ≤ 0.3 | 0.006 | 0.018 | 0.007 | 0.009 | 0.034 | 0.033 |
+| offset_ps | abs ≤ 0.33 | −0.078 | −0.141 | −0.047 | −0.078 | 0.016 | **−0.453** |
 | wrap_reads_large | 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| latency_ns | | 0.333 | 0.510 | 0.358 | 0.247 | 0.275 | 0.491 |
 
-These were run with the first-cut stage cells inside the detector's copies and before the detector's stop after calibration. With the redesigned stage the nominal offset at ss_cold reads 0.609 ps, and the crossings were not run again.
+These were run with the redesigned stage and the LVT latch pairs. carry_diff_ps read at most 0.048 ps at every crossing (row 0.3 ps). F repeats ss_cold, where the nominal offset misses its row (phase_det offset note).
 
 ## Output buffer and receiver
 
@@ -50,7 +48,7 @@ Nothing failed at these crossings.
 
 ## Drawn tree
 
-The tree's P to N row (at most 0.72 ps) read 0.625 ps at C with res and cap low, 0.315 ps at E and 0.639 ps at F, from a scratch configuration that includes signoff/phase_tree.toml.
+The tree's P to N row (at most 0.72 ps) read 0.625 ps at C with res and cap low, 0.315 ps at E and 0.639 ps at F, from a scratch configuration that includes signoff/phase_tree.toml. That was the layout before the leaf runs and the widened runs, read at the leaves, and the present layout was not run at the crossings.
 
 ## Not run
 

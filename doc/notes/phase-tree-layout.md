@@ -13,7 +13,7 @@ A block holds one lead and lag pair of the tree. The lead's columns sit on the l
 | 0 | branch0_1/branch1_1 to branch0_4/branch1_4 |
 | 1 | guard, branch10_1/11_1, leaf4/5, branch10_2/11_2, leaf6/7, replica/reference, leaf0/1, branch00_2/01_2, leaf2/3, branch00_1/01_1 |
 
-Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 49.7 um (23,122 um2).
+Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 53.3 um (24,788 um2).
 
 ## Common-centroid varactors
 
@@ -30,27 +30,43 @@ A step that differs between the P and N sides cannot be calibrated out, because 
 - In the channel a P net and its N twin share a lane, one track apart, between vss shields.
 - vctrl takes both stages' centre tracks, so that the input tracks on either side of it see the same neighbour.
 
+## Equal loads on the stage outputs
+
+A stage's delay moves by about 1.2 ps for each femtofarad on its output at tt, and the stage after it by another 0.5 ps, so the lag and lead outputs of every pair must carry the same wire to well under a femtofarad. Two measures serve that:
+
+- Every leaf output rises into the channel and runs there as far as the longest tap run (68 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
+- Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.32 fF) over its lead twin. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle it within 0.01 fF.
+
+The runs are too short to bring every pair to one total load, so the pairs differ in their common load (26 to 34 fF, and 58 fF on the last level-1 pair, which runs to both ends of the lower row).
+
 ## Results
 
-`signoff run signoff/phase_tree.toml` passed before the spread row was added, which it misses (below). The layout has no errors in the KLayout deck or in Magic's rules, LVS matches, and the row holds on the extracted netlist (capacitance only) at every corner. The planted fault is caught at 9.8 to 23.4 ps.
+The tree testbench drives phase_tree with the LO through 50 ohm at a fixed vctrl, loads each leaf pair with its output buffer and the mixer switches, and each tap pair with a detector input copy. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their detector copies, as calibration sees it. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic the testbench reads a spread of 3.6 ps at tt.
 
-| Corner | tree_pn_step (max 0.72 ps) | Mean leaf step at mid-span | Bench CPU time |
-|---|---|---|---|
-| tt | 0.558 ps | 71.7 ps | 38 s |
-| ss_cold | 0.667 ps | 91.4 ps | 37 s |
-| ff_hot | 0.319 ps | 60.9 ps | 38 s |
+From `signoff sim signoff/phase_tree.toml tree --corner CORNER` on commit 8074826, extracted tree (capacitance only):
 
-The tree bench was also run once at the crossings, with a scratch configuration that adds the corners to signoff/phase_tree.toml. The row holds at all three.
+| Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps |
+|---|---|---|---|---|---|
+| tt | 0.176 ps | 6.67 ps | 74.5 ps | 71.9 ps | 76.4, 78.4 ps |
+| ss_cold | 0.861 ps | 7.42 ps | 95.8 ps | 95.9 ps | 94.6, 100.1 ps |
+| ff_hot | 0.147 ps | 5.29 ps | 62.8 ps | 60.9 ps | 64.0, 66.0 ps |
 
-| Crossing | tree_pn_step |
-|---|---|
-| ff, 1.62 V, 85 C, res and cap low | 0.625 ps |
-| ff, 1.98 V, 85 C, res and cap high | 0.315 ps |
-| ss, 1.62 V, -40 C, res and cap low | 0.639 ps |
+The layout has no errors in the KLayout deck or in Magic's rules, and LVS matches. Both rows are missed. The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run 150 um the long way round, which LVS cannot see) is aimed at tree_pn_step, which now fails without it at ss_cold, so signoff reports that it can catch nothing.
 
-The bench CPU time includes signoff's own steps around ngspice. These figures and the crossings were taken with equal dummy inputs throughout the tree. With the wider dummies inside the lag chains (design note on the tree's lag-chain load), the sign-off run of this configuration in a fresh clone read tree_pn_step 0.521, 0.698 and 0.306 ps and tree_step_spread 47.3, 89.4 and 32.2 ps at tt, ss_cold and ff_hot, with the planted fault caught. A first widening, 1.12 and 1.036 times, had pushed tree_pn_step to 0.748 ps at ss_cold.
+The steps that remain long are those across the level-2 chain of leaves 4 to 7 (about 5 ps at every corner) and the eighth step of the replica and the reference (about 1.5 to 4 ps), whose outputs end in their own block and are not balanced. The P side's steps are longer than the N side's at every corner, by up to 0.86 ps at ss_cold. The same testbench read 0.48 ps there on the layout without the widened runs and 0.55 ps with the leaf runs alone, so the widening adds to it, although every P run is widened exactly as its N twin.
 
-The plain spread of the sixteen steps is the row tree_step_spread (at most 2.9 ps), which is unmet, and it is the open problem of this layout. It reaches 45 ps at tt on the extracted tree, against 5.8 ps on the schematic, whose own spread is 19 ps at ss_cold. Leaves 0 and 7 are about 13 ps late and leaf 4 about 25 ps late at tt, because they carry the risers and channel wire to the reference, replica and guard stages, while the other leaves end in their own block. The three levels also see different wire. The tree's steps at tt are 53.4, 83.3, 67.4, 86.3, 41.9, 87.0, 80.4 and 73.7 ps on the P side, and the N side follows within the row's figure. The fix is to give every leaf the same wire, with each tap stage's inputs drawn where the leaf's second input would be, and to match the level-1 and level-2 wire. That was not done here.
+## Top on the extracted tree
+
+With a scratch configuration that adds the layout of phase_tree to signoff/phasetree.toml, `signoff sim build/pt_ext.toml top --corner tt --at flo_mhz=960` on the layout with the leaf runs alone (before the widening) locked at code 178.5, against 254.5 on the schematic, and read:
+
+| Figure | Schematic tree (sign-off run of 94edadf) | Extracted tree |
+|---|---|---|
+| step_error_max_deg | 1.012 | 2.988 |
+| idd_ma | 14.63 | 21.28 |
+| duty_error_max_pct | 0.36 | 0.30 |
+| cal_cycles | 180.5 | 180.5 |
+
+The drawn tree carries 2.0 pF of wire on its switching nets, which takes 3.5 mA at 960 MHz by itself, and the longer edges add crowbar current in the stages and keepers. Every track of a block spans about half the block and the varactor zone, so that the lead's tracks mirror the lag's, and the chain links and leaf runs cross the channel. The supply current of the specification cannot hold with this floorplan. A compact floorplan, with each chain's stages side by side and short local links, must come before the tree's matching is worth more effort, so top, mismatch and jitter still simulate the schematic tree.
 
 ## Failures met
 
@@ -69,4 +85,12 @@ Each line gives the P to N figure at tt after the change, from `signoff sim sign
 - The tap pair turned, so that the replica sits beside leaf 7 and the reference beside leaf 0: leaves 0 and 7 went from about 21 to 13 ps late, and the row from 0.664 to 0.558 ps at tt, kept.
 - The guard moved into row 0, below leaf 4: leaf 4 went from 25 to 16 ps late, but the row rose to 0.779 ps at ss_cold, dropped.
 
-A planted fault (tests/faults/leaf_detour.patch) runs leaf_p3 150 um the long way round through the channel. LVS cannot see it, and the tree_pn_step row must catch it.
+The spread of the sixteen steps (tree_step_spread) was taken on at tt, ss_cold and ff_hot. The first line is from the testbench that read the leaves directly, the others from the testbench that reads the buffer outputs.
+
+1. Every leaf runs 68 um in the channel, a leaf without a tap 20 um more: 47.3 to 28.5 ps at tt (leaves read directly). Read at the buffers, 20.9 ps at tt and 24.8 ps at ss_cold, with 0.55 ps between P and N at ss_cold.
+2. Each run widened toward its shield until every lag output carries the median excess over its lead twin: 6.67, 7.42 and 5.29 ps, kept. The P to N figure rose to 0.86 ps at ss_cold.
+3. The replica and reference outputs taken into the channel too and balanced to the leaves' mean load, with per-pair trims set at tt from the step errors: 5.1 ps at tt but 15.0 ps at ss_cold, because the errors that the trims cancel do not scale from corner to corner as the load does, dropped.
+4. Each P and N run balanced on its own load, not on the mean of the twins: 6.82 ps at tt and 1.01 ps between P and N at ss_cold, dropped. An extra 0.25 fF on every N-side lag output left that at 0.99 ps, dropped.
+5. Runs widened about their centre, 0.3 um from the twin, instead of toward the shield: 9.13, 13.76 and 7.56 ps, with the widening too short to balance every pair, dropped.
+
+The planted fault (tests/faults/leaf_detour.patch) runs leaf_p3 150 um further the long way round through the channel. LVS cannot see it, and the tree_pn_step row caught it while that row held.
