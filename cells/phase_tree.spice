@@ -89,10 +89,10 @@ xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends
 
-* 1.06 times wider, on a 10 nm grid for the layout: the level-1 lag chain, three lag-driven nodes in a row
+* 1.05 times wider, on a 10 nm grid for the layout: the level-1 lag chain, three lag-driven nodes in a row
 .subckt tree_input_level1 in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.76 l=0.15 ad=0.8004 as=0.8004 pd=6.1 ps=6.1
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=0.15 ad=1.5979 as=1.5979 pd=11.6 ps=11.6
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5
 .ends
 
 * 1.018 times wider: the level-2 lag chains

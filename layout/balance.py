@@ -11,6 +11,10 @@ PER_UM = 0.05          # fF of one more um of widened run, from two extractions
 DAMPING = 0.8
 TAPS = ("xreplica", "xreference", "xguard")
 
+# The level-2 chain of leaves 4 to 7 reads about 5 ps long at every corner on the
+# tree testbench with equal excess loads, so its lag outputs carry less.
+TRIMS = {"xbranch11_1": -1.5, "xbranch11_2": -1.5}
+
 
 def wire_caps(path):
     total = defaultdict(float)
@@ -41,8 +45,9 @@ def main():
     gap = differences[len(differences) // 2]
     targets = {}
     for lead, lag in tree_pairs:
-        base = max(load(lead), load(lag) - gap)
-        targets[lead], targets[lag] = base, base + gap
+        excess = gap + TRIMS.get(lag, 0.0)
+        base = max(load(lead), load(lag) - excess)
+        targets[lead], targets[lag] = base, base + excess
 
     floor = min(targets.values())
 

@@ -37,23 +37,23 @@ A stage's delay moves by about 1.2 ps for each femtofarad on its output at tt, a
 - Every leaf output rises into the channel and runs there as far as the longest tap run (68 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
 - Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.32 fF) over its lead twin. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle it within 0.01 fF.
 
-The runs are too short to bring every pair to one total load, so the pairs differ in their common load (26 to 34 fF, and 58 fF on the last level-1 pair, which runs to both ends of the lower row).
+The runs are too short to bring every pair to one total load, so the pairs differ in their common load (26 to 34 fF, and 58 fF on the last level-1 pair, which runs to both ends of the lower row). With equal excess loads, the level-2 chain of leaves 4 to 7 read about 5 ps long at every corner, so its two lag outputs are set 1.5 fF below the median excess. The last of them cannot come down that far, because its lead twin's run is widened over its whole length, and ends 1.06 fF off.
 
 ## Results
 
 The tree testbench drives phase_tree with the LO through 50 ohm at a fixed vctrl, loads each leaf pair with its output buffer and the mixer switches, and each tap pair with a detector input copy. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their detector copies, as calibration sees it. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic the testbench reads a spread of 3.6 ps at tt.
 
-From `signoff sim signoff/phase_tree.toml tree --corner CORNER` on commit 8074826, extracted tree (capacitance only):
+From `signoff sim signoff/phase_tree.toml tree --corner CORNER` on the commit that adds this section, extracted tree (capacitance only):
 
-| Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps |
-|---|---|---|---|---|---|
-| tt | 0.176 ps | 6.67 ps | 74.5 ps | 71.9 ps | 76.4, 78.4 ps |
-| ss_cold | 0.861 ps | 7.42 ps | 95.8 ps | 95.9 ps | 94.6, 100.1 ps |
-| ff_hot | 0.147 ps | 5.29 ps | 62.8 ps | 60.9 ps | 64.0, 66.0 ps |
+| Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps | Eighth step |
+|---|---|---|---|---|---|---|
+| tt | 0.167 ps | 3.35 ps | 74.5 ps | 74.4 ps | 76.4, 75.5 ps | 76.0 ps |
+| ss_cold | 0.946 ps | 7.30 ps | 95.7 ps | 99.8 ps | 94.4, 95.8 ps | 100.0 ps |
+| ff_hot | 0.184 ps | 4.16 ps | 62.8 ps | 62.8 ps | 64.0, 63.8 ps | 65.4 ps |
 
 The layout has no errors in the KLayout deck or in Magic's rules, and LVS matches. Both rows are missed. The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run 150 um the long way round, which LVS cannot see) is aimed at tree_pn_step, which now fails without it at ss_cold, so signoff reports that it can catch nothing.
 
-The steps that remain long are those across the level-2 chain of leaves 4 to 7 (about 5 ps at every corner) and the eighth step of the replica and the reference (about 1.5 to 4 ps), whose outputs end in their own block and are not balanced. The P side's steps are longer than the N side's at every corner, by up to 0.86 ps at ss_cold. The same testbench read 0.48 ps there on the layout without the widened runs and 0.55 ps with the leaf runs alone, so the widening adds to it, although every P run is widened exactly as its N twin.
+The steps that remain long are the eighth, from the replica and the reference (1.5 to 4.3 ps over the mean), whose outputs end in their own block and are not balanced, and the level-1 step at ss_cold. The P side's steps are longer than the N side's at every corner, by up to 0.95 ps at ss_cold. The same testbench read 0.48 ps there on the layout without the widened runs and 0.55 ps with the leaf runs alone, so the widening adds to it, although every P run is widened exactly as its N twin.
 
 ## Top on the extracted tree
 
@@ -88,9 +88,10 @@ Each line gives the P to N figure at tt after the change, from `signoff sim sign
 The spread of the sixteen steps (tree_step_spread) was taken on at tt, ss_cold and ff_hot. The first line is from the testbench that read the leaves directly, the others from the testbench that reads the buffer outputs.
 
 1. Every leaf runs 68 um in the channel, a leaf without a tap 20 um more: 47.3 to 28.5 ps at tt (leaves read directly). Read at the buffers, 20.9 ps at tt and 24.8 ps at ss_cold, with 0.55 ps between P and N at ss_cold.
-2. Each run widened toward its shield until every lag output carries the median excess over its lead twin: 6.67, 7.42 and 5.29 ps, kept. The P to N figure rose to 0.86 ps at ss_cold.
+2. Each run widened toward its shield until every lag output carries the median excess over its lead twin: 6.67, 7.42 and 5.29 ps. The P to N figure rose to 0.86 ps at ss_cold.
 3. The replica and reference outputs taken into the channel too and balanced to the leaves' mean load, with per-pair trims set at tt from the step errors: 5.1 ps at tt but 15.0 ps at ss_cold, because the errors that the trims cancel do not scale from corner to corner as the load does, dropped.
 4. Each P and N run balanced on its own load, not on the mean of the twins: 6.82 ps at tt and 1.01 ps between P and N at ss_cold, dropped. An extra 0.25 fF on every N-side lag output left that at 0.99 ps, dropped.
 5. Runs widened about their centre, 0.3 um from the twin, instead of toward the shield: 9.13, 13.76 and 7.56 ps, with the widening too short to balance every pair, dropped.
+6. Attempt 2 with the lag outputs of the level-2 chain of leaves 4 to 7 set 1.5 fF lighter, and the level-1 lag-chain dummies at 1.05 times: 3.35, 7.30 and 4.16 ps, kept. The P to N figure reads 0.95 ps at ss_cold.
 
 The planted fault (tests/faults/leaf_detour.patch) runs leaf_p3 150 um further the long way round through the channel. LVS cannot see it, and the tree_pn_step row caught it while that row held.
