@@ -174,8 +174,10 @@ run against it and its sign-off run repeated on a clean clone.
        varactor on its output, and the lead stage carries none. Inside the
        lag chains the dummy inputs are wider, because a lag stage's input
        draws less Miller charge than a lead stage's. out_buf is one
-       differential buffer per leaf pair, and every detector input pair
-       starts with a differential stage_lead under a two-input load.
+       differential buffer per leaf pair, with cross-coupled pairs on its
+       drivers and outputs that pass on a lag edge's slew as a tree stage
+       does, and every detector input pair starts with a differential
+       stage_lead under a two-input load.
      - ``stage_driver`` (unmet at ss_cold, 0.42 ps), ``buf_carry``,
        ``pd_carry`` and the steps of top.
    * - R14
@@ -184,9 +186,10 @@ run against it and its sign-off run repeated on a clean clone.
        24.6° at ss_cold and 860 MHz.
      - high
      - Three StrongARMs in a ring, so every ramp drives one left and one
-       right clocked input.
-     - ``pd_offset_nominal`` at every corner (unmet at ss_cold with the
-       redesigned stage, 0.61 ps), and the wrap steps of top.
+       right clocked input. Their latch pairs are LVT devices, so that a
+       balanced input resolves before precharge at ss_cold.
+     - ``pd_offset_nominal`` at every corner (unmet at ss_cold, 0.45 ps),
+       and the wrap steps of top.
    * - R15
      - The mismatch bench read its trials and final phases while the
        receiver's bias was still settling, and with no mismatch ended on code

@@ -46,10 +46,23 @@ These were run with the redesigned stage and the LVT latch pairs. carry_diff_ps 
 
 Nothing failed at these crossings.
 
+## Trim DAC
+
+| Figure | Row | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|
+| dac settle_ns | ≤ 13.6 | 7.03 | 7.03 | 4.95 | 4.95 | 7.55 | 5.21 |
+| dac tau_ns | | 1.03 | 1.01 | 0.72 | 0.72 | 1.14 | 0.69 |
+| vctrl ripple, LSB peak to peak | | 23.6 | 47.5 | 32.7 | 29.4 | 41.9 | 53.7 |
+| dac_static half_step_lsb | 0.4 to 0.6 | 0.494 | 0.515 | 0.523 | 0.503 | 0.484 | 0.554 |
+| dac_static dnl_max_lsb | ≤ 0.5 | 0.036 | 0.052 | 0.148 | 0.083 | 0.034 | 0.136 |
+| dac_static idd_mean_ua | | 1584 | 1188 | 1575 | 2094 | 1502 | 1652 |
+
+Nothing failed. The ripple is printed and not held to a row. It is largest at F, where the filter's resistor and capacitor are both low.
+
 ## Drawn tree
 
 The tree's P to N row (at most 0.72 ps) read 0.625 ps at C with res and cap low, 0.315 ps at E and 0.639 ps at F, from a scratch configuration that includes signoff/phase_tree.toml. That was the layout before the leaf runs and the widened runs, read at the leaves, and the present layout was not run at the crossings.
 
 ## Not run
 
-trim_dac's testbenches (dac and dac_static), the top testbench and the jitter estimate were not run at the crossings.
+The top testbench and the jitter estimate were not run at the crossings.
