@@ -35,3 +35,49 @@ The wider inverters moved the receiver's output duty cycle. The output nfet went
 The row is unmet at 1.44 ps. Halving it again by area needs the first inverter near 16 times its first-cut area at 0.15 um, which pushes the receiver toward 1.5 mA and loads the input further. A longer channel raises the first inverter's gain, which lowers the bias loop's phase margin below 60 degrees unless the feedback time constant grows. A larger LO swing at the gates, from a larger coupling capacitor, is the remaining lever and has not been tried.
 
 The figures come from `signoff sim signoff/phasetree.toml rx_skew --corner tt` with its eight samples, about 47 CPU seconds each.
+
+## Larger first inverter, not adopted
+
+We then turned off the mismatch of all but one group of devices (a large `mult` on the others, which in this kit scales only the mismatch) and reran the eight samples. The first inverter alone gave 1.01 ps, the output driver alone 0.70 ps, the second and third inverters with the cross-coupled pair 0.81 ps, and the stage loads and passives 0.14 ps.
+
+We also put a 5 mV source in series with the gate of each P-side device in turn, in a scratch copy, and read the skew without mismatch. Only the devices that time the rising output matter, and the first inverter's nfet, which pulls a1 down ahead of that edge, had the largest sensitivity by far:
+
+| Device (intermediate sizes) | Skew per mV | Vt sigma | Share of the P/N sigma |
+|---|---|---|---|
+| first inverter nfet, 24u / 0.3u | 0.300 ps | 1.48 mV | 0.63 ps |
+| first inverter pfet, 96u / 0.2u | 0.095 ps | 1.34 mV | 0.18 ps |
+| second inverter pfet, 18u / 0.15u | 0.058 ps | 3.56 mV | 0.29 ps |
+| third inverter nfet, 4u / 0.15u | 0.033 ps | 6.89 mV | 0.32 ps |
+| driver pfet, 6.6u / 0.15u | 0.035 ps | 5.89 mV | 0.29 ps |
+| second inverter nfet, 12u / 0.15u | 0.015 ps | 3.60 mV | 0.08 ps |
+| third inverter pfet, driver nfet, cross-coupled pair | 0.005 ps or less | | 0.04 ps or less |
+
+A pfet at 0.15 um has a much lower threshold than at 0.2 um and set the first inverter's current at the trip point, so longer channels buy area at no extra current. With the first inverter at 40u / 0.5u and 96u / 0.2u, 2.15 pF coupling capacitors, the third inverter's nfet at 8u / 0.3u and its pfet at 10u, and the output drivers doubled, the row holds:
+
+| Figure | Cell in use | Larger first inverter |
+|---|---|---|
+| rx_skew sigma, 8 samples at tt | 1.41 ps | 0.626 ps |
+| receiver current at tt | 753 uA | 1104 uA |
+| output duty error without mismatch, ss_cold and ff_hot | 0.80 %, 0.35 % | 1.64 %, 1.65 % |
+| bias within 1 mV of final after an operating point | 13.5 ns | 54 ns |
+| load on each LO input at 960 MHz, small signal at tt | 38 fF with 2.8 kohm | 227 fF with 1.17 kohm |
+| rx_stability, tt, ss_cold, ff_hot | 88.2°, 76.1°, 95.7° | 75.4°, 72.1°, 87.8° |
+| rx_startup, tt, ss_cold, ff_hot | 9.8, 9.8, 6.6 ns | 50.3, 33.7, 41.0 ns |
+
+It was not adopted. Its bias settles four times slower, because the 21 kohm feedback resistor now works into the larger capacitor, and top and the mismatch testbench time their search from an operating point on the faster bias (design review R15). With the resistor cut to 5.5 kohm the bias settles in 17 ns, rx_stability reads 71.6°, 82.2° and 84.0°, rx_startup 12.9, 8.7 and 9.8 ns, but the sigma rises to 0.80 ps, because the lower input resistance takes swing from the gates. Neither version has been run in top or mismatch.
+
+| Change from the 1.41 ps design | Sigma, 8 samples | Other effect |
+|---|---|---|
+| first inverter 40u / 60u at 0.3 um, 1.5 pF coupling | 1.07 ps | duty error 4.7 %, trip point 0.75 V no longer tracks |
+| as above, third inverter and driver doubled | 1.07 ps | duty error 5.5 % |
+| third inverter and driver doubled alone | 1.34 ps | 836 uA |
+| as above, weak cross-coupled pair on a1 | 1.11 ps (7 samples) | 943 uA |
+| third inverter removed, drivers fed from the other side's a2 | 1.48 ps (6 samples) | stopped |
+| first inverter 24u / 0.3u and 96u / 0.2u, 1.5 pF, third inverter and driver doubled | 0.94 ps | 846 uA, duty error 0.34 %, phase margin 73 degrees |
+| as above, second inverter 8u / 0.3u and 32u / 0.2u | 1.13 ps (5 samples) | duty error 2.4 %, stopped |
+| first inverter nfet 40u / 0.5u and pfet 96u / 0.2u, 2.15 pF, third inverter nfet 8u / 0.3u, driver doubled | 0.613 ps | 1078 uA, duty error 2.5 % |
+| as above, first inverter nfet 56u / 0.7u and 2.8 pF | 0.562 ps | 1160 uA, duty error 2.9 %, bias within 1 mV at 67 ns |
+| the 0.613 ps sizes with the third inverter pfet at 12u | 0.625 ps | 1116 uA, duty error 0.24 % or less at tt, 2.12 % at ff_hot |
+| kept: the same with the third inverter pfet at 10u | 0.626 ps | 1104 uA, duty error 1.65 % or less at the corners |
+
+The row stays unmet with the cell in use. The figures come from `signoff sim signoff/phasetree.toml rx_skew --corner tt --samples 8`, and the attempts from the same command on scratch copies of the cell.

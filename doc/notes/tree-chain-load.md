@@ -37,6 +37,14 @@ Those top runs came from `signoff sim signoff/phasetree.toml top` and from a sig
 | 1.06 and 1.018 times, worst step | 1.01° | 0.87° | 0.38° | 0.92° | 0.71° |
 | 1.06 and 1.018 times, level-1 step | 23.50° | 22.37° | 22.80° | 23.41° | 23.09° |
 
-The step_error row is still missed at tt and 960 MHz by 0.012°, on the level-1 step. The drawn tree stays clean in DRC and LVS with these widths.
+With 1.06 times the step_error row was missed at tt and 960 MHz by 0.012°, on the level-1 step. The level-1 dummies are now 1.05 times (2.73 um and 5.46 um), which moves about a tenth of a degree from tt to ss_cold. With them, and with the output buffer's stronger cross-coupled pairs, `signoff sim signoff/phasetree.toml top --corner C --at flo_mhz=960` read:
+
+| Figure | tt 960 MHz | ss_cold 960 MHz |
+|---|---|---|
+| worst step | 0.85° | 0.92° |
+| level-1 step | 23.34° | 22.17° |
+| first step (ph_p0 to ph_p1) | 22.93° | 23.40° |
+
+The drawn tree stays clean in DRC and LVS with these widths.
 
 A lasting fix must cut vctrl's ripple, or make the lag stage's input load match the lead's by construction, so that one width holds at every corner.
