@@ -61,7 +61,14 @@ Nothing failed. The ripple is printed and not held to a row. It is largest at F,
 
 ## Drawn tree
 
-The tree's P to N row (at most 0.72 ps) read 0.625 ps at C with res and cap low, 0.315 ps at E and 0.639 ps at F, from a scratch configuration that includes signoff/phase_tree.toml. That was the layout before the leaf runs and the widened runs, read at the leaves, and the present layout was not run at the crossings.
+From a scratch configuration that includes signoff/phase_tree.toml and adds the two passive crossings, with the layout of commit 9b13674 (extracted, capacitance only):
+
+| Figure | Row | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|
+| tree_pn_step, ps | ≤ 0.72 | 0.229 | 0.575 | 0.202 | 0.274 | 0.186 | **1.019** |
+| tree_step_spread, ps | ≤ 2.9 | **2.96** | **7.67** | **3.80** | **4.06** | **4.17** | **7.35** |
+
+Both rows are unmet at the sign-off corners too (layout note). The P to N figure is worst where the supply is low and the temperature cold, as at ss_cold.
 
 ## Not run
 
