@@ -80,6 +80,6 @@ make test       # builds the FSM and runs the measurement unit tests
 | benches/ | ngspice decks, one per bench of the sign-off configuration |
 | phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
 | tests/ | unit tests of the measurements; tests/faults holds the planted faults |
-| layout/ | the tree's layout generator and its plot |
+| layout/ | the tree's layout generator, the widening table with its generator (layout/balance.py, `make layout-balance`), and the plot |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
