@@ -20,43 +20,43 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit 94edadf with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Every figure of the second configuration is from the schematic, because top, mismatch and jitter still simulate the schematic tree (the drawn tree's leaf steps are not yet matched). The tree's own rows are from its extracted netlist. The run took 51 minutes on 8 cores. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit ded8a61 with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Every figure of the second configuration is from the schematic, because top, mismatch and jitter still simulate the schematic tree. The tree's own rows are from its extracted netlist. The run took 58 minutes on 8 cores, with other simulations sharing the machine. Everything unmet, with its reason, is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| step_error, 860 / 960 MHz | ≤ 1.0° | 0.92° / 1.01° | 0.71° / 0.87° | 0.32° / 0.38° | unmet at tt and 960 MHz |
-| function, 860 / 960 MHz | ≤ 11.25° | 0.92° / 1.01° | 0.71° / 0.87° | 0.32° / 0.38° | met |
-| function_typical, 960 MHz | ≤ 11.25° | 1.01° | | | met |
+| step_error, 860 / 960 MHz | ≤ 1.0° | 0.78° / 0.85° | 0.66° / 0.92° | 0.43° / 0.44° | met |
+| function, 860 / 960 MHz | ≤ 11.25° | 0.78° / 0.85° | 0.66° / 0.92° | 0.43° / 0.44° | met |
+| function_typical, 960 MHz | ≤ 11.25° | 0.85° | | | met |
 | cal_time | ≤ 200 LO cycles | 180.4 / 180.5 | 180.5 / 180.5 | 180.4 / 180.4 | met |
-| duty, 960 MHz | ≤ 3 % | 0.36 % | 0.81 % | 0.61 % | met |
-| supply_current, 960 MHz | ≤ 16 mA | 14.63 mA | | | met, cal_fsm not included |
-| mismatch_rms, eight samples | ≤ 1.5° | 0.63° to 1.31° | | | met |
-| mismatch_rms_stretch | ≤ 0.5° | 0.63° to 1.31° | | | stretch, not met |
-| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.144 / 0.140 ps | 0.117 / 0.112 ps | | met on the schematic tree |
+| duty, 960 MHz | ≤ 3 % | 0.05 % | 0.95 % | 0.15 % | met |
+| supply_current, 960 MHz | ≤ 16 mA | 14.29 mA | | | met, cal_fsm not included |
+| mismatch_rms, eight samples | ≤ 1.5° | 0.72° to 1.39° | | | met |
+| mismatch_rms_stretch | ≤ 0.5° | 0.72° to 1.39° | | | stretch, not met |
+| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.142 / 0.137 ps | 0.115 / 0.109 ps | | met on the schematic tree |
 | rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | met |
 | rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | met |
 | model_agreement, fsm_*, flow_* | | | | | not built |
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist the P to N step difference is 0.52, 0.70 and 0.31 ps at tt, ss_cold and ff_hot (row at most 0.72 ps), and the planted layout fault is caught. The spread of its sixteen leaf steps is 47, 89 and 32 ps against 2.9 ps, because the leaves that feed the taps carry extra wire, so the extracted tree is not yet used by the top-level benches.
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. Its channel runs are widened from a table that layout/balance.py makes from the extraction, so that every lag output carries the same excess load over its lead twin. On its extracted netlist the spread of the sixteen steps at the output buffers is 3.35, 7.30 and 4.16 ps at tt, ss_cold and ff_hot against 2.9 ps, and the P to N difference is 0.17, 0.95 and 0.18 ps against 0.72 ps. The planted layout fault is aimed at the P to N row, which fails at ss_cold without it, so it catches nothing yet. Top on the drawn tree, from a scratch configuration at tt and 960 MHz, read step_error 1.10° and supply_current 21.6 mA, because the tree carries 2.0 pF of wire on its switching nets. The drawn tree therefore needs a compact floorplan before the top-level benches can use it (phase tree layout note).
 
-The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.61 ps at ss_cold against 0.33), buf_carry (0.76 ps at ss_cold against 0.3) and rx_skew (sigma 1.41 ps against 0.7).
+The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
-A top run took about 31 CPU minutes at 960 MHz and about 35 at 860 MHz with all 8 cores loaded (29 at tt and 960 MHz on a less loaded machine), against the 28 budgeted. A mismatch sample took about 13.
+Each top run took 35 to 41 minutes with all 8 cores loaded (35.7 at tt and 960 MHz, 38.2 at tt and 860 MHz), against the 28 budgeted. A mismatch sample took 15 to 17.
 
 ### Supply current by block
 
-Measured at tt and 960 MHz in each block's own testbench, each block on its own supply and loaded by its next stage. The stage figures are the largest over the trim span (vctrl = 0), so the sum is above the whole circuit's 14.63 mA at its lock.
+Measured at tt and 960 MHz in each block's own testbench, each block on its own supply and loaded by its next stage. The stage figures are the largest over the trim span (vctrl = 0), so the sum is above the whole circuit's 14.29 mA at its lock.
 
 | Block | Current | Testbench |
 |---|---|---|
 | lo_rx | 0.75 mA | startup |
 | 13 lead stages (12 in the tree and the reference) | 13 × 0.197 = 2.56 mA | stage |
 | 14 lag stages (12 in the tree, the replica and the guard) | 14 × 0.454 = 6.35 mA | stage |
-| phase_det after calibration (1.71 mA during it) | 0.87 mA | pd |
-| out_buf ×8, both sides into 30 fF | 8 × 0.456 = 3.65 mA | buf |
+| phase_det after calibration (1.72 mA during it) | 0.87 mA | pd |
+| out_buf ×8, both sides into 30 fF | 8 × 0.470 = 3.76 mA | buf |
 | trim_dac, mean over the codes | 1.57 mA | dac_static |
-| sum | 15.75 mA | |
-| whole circuit after calibration | 14.63 mA | top |
+| sum | 15.86 mA | |
+| whole circuit after calibration | 14.29 mA | top |
 
 ## Sign-off
 

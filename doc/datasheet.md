@@ -1,6 +1,6 @@
 # Phasetree datasheet
 
-Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below names the run that made it. The top-level figures are from the schematic, because the drawn tree's leaf steps are not yet matched, and the tree's own figures are from its extracted layout.
+Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below names the run that made it. The top-level figures are from the schematic, because the drawn tree's wire would take the supply current over its limit, and the tree's own figures are from its extracted layout.
 
 ## Pins
 
@@ -25,24 +25,25 @@ cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.51 ns
 
 ## Parameters
 
-Figures at 960 MHz unless noted, from `.ci/run` on commit 94edadf (`signoff run` on both configurations), on the schematic unless noted.
+Figures at 960 MHz unless noted, from `.ci/run` on commit ded8a61 (`signoff run` on both configurations), on the schematic unless noted.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Worst step error after calibration | no mismatch, 860 / 960 MHz | 0.92° / 1.01° | 0.71° / 0.87° | 0.32° / 0.38° | 1.0° |
-| Rms step error from mismatch | eight fixed-seed samples | 0.63° to 1.31° | | | 1.5° |
+| Worst step error after calibration | no mismatch, 860 / 960 MHz | 0.78° / 0.85° | 0.66° / 0.92° | 0.43° / 0.44° | 1.0° |
+| Rms step error from mismatch | eight fixed-seed samples | 0.72° to 1.39° | | | 1.5° |
 | Calibration time | reset release to final code | 180.5 LO cycles | 180.5 | 180.4 | 200 |
-| Duty-cycle error | worst output | 0.36 % | 0.81 % | 0.61 % | 3 % |
-| Supply current | after calibration, without cal_fsm | 14.63 mA | 11.67 mA | 20.21 mA | 16 mA at tt |
-| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0, 860 / 960 MHz | 0.144 / 0.140 ps | 0.117 / 0.112 ps | | 0.4 ps |
+| Duty-cycle error | worst output | 0.05 % | 0.95 % | 0.15 % | 3 % |
+| Supply current | after calibration, without cal_fsm | 14.29 mA | 12.07 mA | 20.33 mA | 16 mA at tt |
+| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0, 860 / 960 MHz | 0.142 / 0.137 ps | 0.115 / 0.109 ps | | 0.4 ps |
 | Unit step range | vctrl from vdd/2 to 0 | 38.4 to 97.1 ps | 50.4 to 132.9 ps | 32.6 to 79.4 ps | covers 65 to 73 ps |
 | Receiver loop phase margin | | 88.2° | 76.1° | 95.7° | 60° |
 | Receiver start-up | from valid supply and LO | 9.8 ns | 9.8 ns | 6.6 ns | 100 ns |
 | trim_dac settling to ½ LSB | 128-code step, switching varactor load | 6.0 ns | 5.5 ns | 5.5 ns | 13.6 ns |
-| Drawn tree, P to N step difference | extracted, mid-span vctrl | 0.52 ps | 0.70 ps | 0.31 ps | 0.72 ps |
+| Drawn tree, P to N step difference | extracted, mid-span vctrl, at the output buffers | 0.17 ps | 0.95 ps | 0.18 ps | 0.72 ps |
+| Drawn tree, spread of the sixteen steps | extracted, mid-span vctrl, at the output buffers | 3.35 ps | 7.30 ps | 4.16 ps | 2.9 ps |
 
-The step error at tt and 960 MHz misses by 0.012°, on the level-1 step. cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set, so the supply current after calibration is 0.84 mA below the current during the search at tt.
+cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set, so the supply current after calibration is 0.84 mA below the current during the search at tt.
 
 ## Plots
 
-doc/plots/calibration.png and doc/plots/steps.png show the search and the sixteen steps of the top run at tt and 960 MHz of the sign-off run on commit 94edadf, made by `make plots`. doc/plots/layout.png shows the drawn tree, made by `make layout-plot`.
+doc/plots/calibration.png and doc/plots/steps.png show the search and the sixteen steps of the top run at tt and 960 MHz of the sign-off run on commit ded8a61, made by `make plots` (which needs matplotlib). doc/plots/layout.png shows the drawn tree, made by `make layout-plot`.

@@ -59,6 +59,10 @@ Nothing failed at these crossings.
 
 Nothing failed. The ripple is printed and not held to a row. It is largest at F, where the filter's resistor and capacitor are both low.
 
+## Jitter
+
+The jitter estimate at 960 MHz read 0.087, 0.184, 0.238, 0.125, 0.160 and 0.109 ps at A to F, against 0.4 ps.
+
 ## Drawn tree
 
 From a scratch configuration that includes signoff/phase_tree.toml and adds the two passive crossings, with the layout of commit 9b13674 (extracted, capacitance only):
@@ -72,4 +76,4 @@ Both rows are unmet at the sign-off corners too (layout note). The P to N figure
 
 ## Not run
 
-The top testbench and the jitter estimate were not run at the crossings.
+The top testbench was not run at the crossings. The receiver's start-up testbench was run there with the receiver in use (output buffer and receiver section).
