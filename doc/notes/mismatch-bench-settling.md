@@ -23,3 +23,5 @@ With the repaired circuit (redesigned stage, differential copies, detector stop)
 | 2 | 255.5 | 255 + half | 0.03° | 1.92 | 1.06 |
 
 The top runs took 29 CPU minutes each and the mismatch runs about 13. These runs used the tree before its lag-chain dummies were widened.
+
+The comparisons were not run again after the output buffer's cross-coupled pairs were strengthened, the detector's latch pairs became LVT devices and the level-1 dummies went to 1.05 times.
