@@ -57,14 +57,15 @@ The steps that remain long are the eighth, from the replica and the reference (1
 
 ## Top on the extracted tree
 
-With a scratch configuration that adds the layout of phase_tree to signoff/phasetree.toml, `signoff sim build/pt_ext.toml top --corner tt --at flo_mhz=960` on the layout with the leaf runs alone (before the widening) locked at code 178.5, against 254.5 on the schematic, and read:
+With a scratch configuration that adds the layout of phase_tree to signoff/phasetree.toml, `signoff sim build/pt_ext.toml top --corner tt --at flo_mhz=960` read, on the layout with the leaf runs alone (with the output buffer and detector of commit 24aa3a1) and on the layout of attempt 2 below (widened runs, with those of commit 8074826):
 
-| Figure | Schematic tree (sign-off run of 94edadf) | Extracted tree |
-|---|---|---|
-| step_error_max_deg | 1.012 | 2.988 |
-| idd_ma | 14.63 | 21.28 |
-| duty_error_max_pct | 0.36 | 0.30 |
-| cal_cycles | 180.5 | 180.5 |
+| Figure | Schematic tree (sign-off run of ded8a61) | Leaf runs alone | Widened runs |
+|---|---|---|---|
+| final code | 255.5 | 178.5 | 170.5 |
+| step_error_max_deg | 0.85 | 2.99 | 1.10 |
+| idd_ma | 14.29 | 21.28 | 21.58 |
+| duty_error_max_pct | 0.05 | 0.30 | 0.11 |
+| cal_cycles | 180.5 | 180.5 | 180.5 |
 
 The drawn tree carries 2.0 pF of wire on its switching nets, which takes 3.5 mA at 960 MHz by itself, and the longer edges add crowbar current in the stages and keepers. Every track of a block spans about half the block and the varactor zone, so that the lead's tracks mirror the lag's, and the chain links and leaf runs cross the channel. The supply current of the specification cannot hold with this floorplan. A compact floorplan, with each chain's stages side by side and short local links, must come before the tree's matching is worth more effort, so top, mismatch and jitter still simulate the schematic tree.
 
