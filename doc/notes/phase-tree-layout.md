@@ -13,7 +13,7 @@ A block holds one lead and lag pair of the tree. The lead's columns sit on the l
 | 0 | branch0_1/branch1_1 to branch0_4/branch1_4 |
 | 1 | guard, branch10_1/11_1, leaf4/5, branch10_2/11_2, leaf6/7, replica/reference, leaf0/1, branch00_2/01_2, leaf2/3, branch00_1/01_1 |
 
-Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 53.3 um (24,788 um2).
+Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 53.1 um (24,713 um2).
 
 ## Common-centroid varactors
 
