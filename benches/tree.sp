@@ -22,8 +22,8 @@ xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 le
 + rep rep_n grd grd_n ref ref_n vdd 0 phase_tree
 
 * OUTPUT LOADS
-* Each leaf pair drives its output buffer and each tap pair a detector input copy, the
-* stages that follow them in the IP, so that every leaf sees the load it has there.
+* Each leaf pair drives its output buffer and the taps drive the detector, the stages
+* that follow them in the IP, so that every leaf sees the load it has there.
 .include cells/stage_lead.spice
 .include cells/out_buf.spice
 .include benches/mixer_loads.spice
@@ -37,27 +37,16 @@ xbuf6 leaf_p6 leaf_n6 ph_p6 ph_n6 vctrl vdd 0 out_buf
 xbuf7 leaf_p7 leaf_n7 ph_p7 ph_n7 vctrl vdd 0 out_buf
 xmixers ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 0 mixer_loads
 
-.subckt detector_input in_p in_n vctrl vdd vss
-xcopy in_p in_n copy_p copy_n vctrl vdd vss stage_lead
-xn_load_p1 open_p1 copy_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_load_p1 open_p1 copy_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_load_p2 open_p2 copy_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_load_p2 open_p2 copy_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_load_n1 open_n1 copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_load_n1 open_n1 copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xn_load_n2 open_n2 copy_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp_load_n2 open_n2 copy_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-.ends
-xdetector_rep rep rep_n vctrl vdd 0 detector_input
-xdetector_grd grd grd_n vctrl vdd 0 detector_input
-xdetector_ref ref ref_n vctrl vdd 0 detector_input
+* The detector is held as after calibration (half high), with its ramps stopped.
+.include cells/phase_det.spice
+xdetector rep rep_n grd grd_n ref ref_n vctrl vdd pd_early pd_guard vdd 0 phase_det
 
 .control
 set num_threads=1
 save v(vdd) v(ph_p0) v(ph_p1) v(ph_p2) v(ph_p3) v(ph_p4) v(ph_p5) v(ph_p6) v(ph_p7)
 save v(ph_n0) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n4) v(ph_n5) v(ph_n6) v(ph_n7)
 save v(xbuf0.copy_p) v(xbuf0.copy_n) v(xbuf7.copy_p) v(xbuf7.copy_n)
-save v(xdetector_rep.copy_p) v(xdetector_rep.copy_n) v(xdetector_ref.copy_p) v(xdetector_ref.copy_n)
+save v(xdetector.rep_copy) v(xdetector.rep_copy_n) v(xdetector.ref_copy) v(xdetector.ref_copy_n)
 tran 5p 5.6n
 let half = v(vdd)[0]/2
 let settled = 2*lo_period
@@ -86,20 +75,20 @@ meas tran n7 when v(ph_n7)=$&half rise=1 td=$&after
 
 * TAP EDGES
 * The eighth step is the one that calibration sees: the replica's delay after leaf 7 less
-* the reference's after the opposite side of leaf 0, each read after a stage_lead copy as
-* the detector and the output buffers read them.
+* the reference's after the opposite side of leaf 0, each read after its stage_lead copy in
+* the detector and the output buffers.
 let before = p0 - 200e-12
 meas tran copy0_p when v(xbuf0.copy_p)=$&half rise=1 td=$&before
-meas tran ref_n_copy when v(xdetector_ref.copy_n)=$&half rise=1 td=$&copy0_p
+meas tran ref_n_copy when v(xdetector.ref_copy_n)=$&half rise=1 td=$&copy0_p
 let before = n0 - 200e-12
 meas tran copy0_n when v(xbuf0.copy_n)=$&half rise=1 td=$&before
-meas tran ref_copy when v(xdetector_ref.copy_p)=$&half rise=1 td=$&copy0_n
+meas tran ref_copy when v(xdetector.ref_copy)=$&half rise=1 td=$&copy0_n
 let before = p7 - 200e-12
 meas tran copy7_p when v(xbuf7.copy_p)=$&half rise=1 td=$&before
-meas tran rep_copy when v(xdetector_rep.copy_p)=$&half rise=1 td=$&copy7_p
+meas tran rep_copy when v(xdetector.rep_copy)=$&half rise=1 td=$&copy7_p
 let before = n7 - 200e-12
 meas tran copy7_n when v(xbuf7.copy_n)=$&half rise=1 td=$&before
-meas tran rep_n_copy when v(xdetector_rep.copy_n)=$&half rise=1 td=$&copy7_n
+meas tran rep_n_copy when v(xdetector.rep_copy_n)=$&half rise=1 td=$&copy7_n
 
 * SIXTEEN STEPS
 let steps = vector(16)

@@ -4,12 +4,11 @@ import sys
 from collections import defaultdict
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from phase_tree import ROOT, ROWS, read_balance, read_subckts  # noqa: E402
+from phase_tree import ROOT, ROWS, TAPS, read_balance, read_subckts  # noqa: E402
 
 TABLE = os.path.join(ROOT, "layout", "balance.csv")
-PER_UM = 0.05          # fF of one more um of widened run, from two extractions
+PER_UM = 0.05          # fF of one more um of widened run, an estimate that the damped steps absorb
 DAMPING = 0.8
-TAPS = ("xreplica", "xreference", "xguard")
 
 # The level-2 chain of leaves 4 to 7 reads about 5 ps long at every corner on the
 # tree testbench with equal excess loads, so its lag outputs carry less.

@@ -296,8 +296,11 @@ def read_balance(path=os.path.join(ROOT, "layout", "balance.csv")):
     return extra
 
 
+TAPS = ("xreplica", "xreference", "xguard")
+
+
 def block_is_tap(block):
-    return any(name in ("xreplica", "xreference", "xguard") for name in block["pair"])
+    return any(name in TAPS for name in block["pair"])
 
 
 def twin(net, nets):

@@ -35,21 +35,21 @@ A step that differs between the P and N sides cannot be calibrated out, because 
 A stage's delay moves by about 1.2 ps for each femtofarad on its output at tt, and the stage after it by another 0.5 ps, so the lag and lead outputs of every pair must carry the same wire to well under a femtofarad. Two measures serve that:
 
 - Every leaf output rises into the channel and runs there as far as the longest tap run (68 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
-- Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.32 fF) over its lead twin. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle it within 0.01 fF.
+- Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.32 fF) over its lead twin. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle every entry within 0.01 fF, except the one named below, which cannot reach its target.
 
-The runs are too short to bring every pair to one total load, so the pairs differ in their common load (26 to 34 fF, and 58 fF on the last level-1 pair, which runs to both ends of the lower row). With equal excess loads, the level-2 chain of leaves 4 to 7 read about 5 ps long at every corner, so its two lag outputs are set 1.5 fF below the median excess. The last of them cannot come down that far, because its lead twin's run is widened over its whole length, and ends 1.06 fF off.
+The runs are too short to bring every pair to one total load, so the pairs differ in their common load (26 to 34 fF, and 58 fF on the last level-1 pair, which runs to both ends of the lower row). With equal excess loads, the level-2 chain of leaves 4 to 7 read about 5 ps long at every corner, so its two lag outputs are set 1.5 fF below the median excess. The last of them cannot come down that far, because its lead twin's run is widened over its whole length, and ends 1.06 fF off. Its entry in the table grows with every further step, while the layout clips the widening to the run, so the committed table is the one the sign-off run used.
 
 ## Results
 
-The tree testbench drives phase_tree with the LO through 50 ohm at a fixed vctrl, loads each leaf pair with its output buffer and the mixer switches, and each tap pair with a detector input copy. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their detector copies, as calibration sees it. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic the testbench reads a spread of 3.6 ps at tt.
+The tree testbench drives phase_tree with the LO through 50 ohm at a fixed vctrl, loads each leaf pair with its output buffer and the mixer switches, and the taps with the detector itself, held as after calibration. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their stage_lead copies in the detector, as calibration sees it. A first version of the testbench loaded the taps with a copy of the detector's input stage written into the deck. On the extracted tree it read the same figures within 0.02 ps, and the detector took its place so that the testbench holds no copy of a cell. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic the testbench reads a spread of 4.2 ps at tt, where top reads steps within 0.85° (2.5 ps) of 22.5° at the lock.
 
 From `signoff sim signoff/phase_tree.toml tree --corner CORNER` on commit 9b13674, extracted tree (capacitance only):
 
 | Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps | Eighth step |
 |---|---|---|---|---|---|---|
 | tt | 0.167 ps | 3.35 ps | 74.5 ps | 74.4 ps | 76.4, 75.5 ps | 76.0 ps |
-| ss_cold | 0.946 ps | 7.30 ps | 95.7 ps | 99.8 ps | 94.4, 95.8 ps | 100.0 ps |
-| ff_hot | 0.184 ps | 4.16 ps | 62.8 ps | 62.8 ps | 64.0, 63.8 ps | 65.4 ps |
+| ss_cold | 0.944 ps | 7.28 ps | 95.7 ps | 99.8 ps | 94.4, 95.8 ps | 100.0 ps |
+| ff_hot | 0.184 ps | 4.17 ps | 62.8 ps | 62.8 ps | 64.0, 63.8 ps | 65.4 ps |
 
 The layout has no errors in the KLayout deck or in Magic's rules, and LVS matches. Both rows are missed. The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run 150 um the long way round, which LVS cannot see) is aimed at tree_pn_step, which now fails without it at ss_cold, so signoff reports that it can catch nothing.
 
