@@ -37,7 +37,7 @@ The figures come from `.ci/run` in a fresh clone of commit ded8a61 with an empty
 | rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | met |
 | model_agreement, fsm_*, flow_* | | | | | not built |
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. Its channel runs are widened from a table that layout/balance.py makes from the extraction, so that every lag output carries the same excess load over its lead twin. On its extracted netlist the spread of the sixteen steps at the output buffers is 3.35, 7.28 and 4.17 ps at tt, ss_cold and ff_hot against 2.9 ps, and the P to N difference is 0.17, 0.94 and 0.18 ps against 0.72 ps. The planted layout fault is aimed at the P to N row, which fails at ss_cold without it, so it catches nothing yet. Top on the drawn tree, from a scratch configuration at tt and 960 MHz, read step_error 1.10° and supply_current 21.6 mA, because the tree carries 2.0 pF of wire on its switching nets. The drawn tree therefore needs a compact floorplan before the top-level benches can use it (phase tree layout note).
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. Its channel runs are widened from a table that layout/balance.py makes from the extraction, so that every lag output carries the same excess load over its lead twin. On its extracted netlist (`signoff run signoff/phase_tree.toml` in a fresh clone of fade6b6, after its testbench took the detector itself as the taps' load) the spread of the sixteen steps at the output buffers is 3.35, 7.28 and 4.17 ps at tt, ss_cold and ff_hot against 2.9 ps, and the P to N difference is 0.17, 0.94 and 0.18 ps against 0.72 ps. The planted layout fault is aimed at the P to N row, which fails at ss_cold without it, so it catches nothing yet. Top on the drawn tree, from a scratch configuration at tt and 960 MHz, read step_error 1.10° and supply_current 21.6 mA, because the tree carries 2.0 pF of wire on its switching nets. The drawn tree therefore needs a compact floorplan before the top-level benches can use it (phase tree layout note).
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 

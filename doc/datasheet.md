@@ -39,8 +39,8 @@ Figures at 960 MHz unless noted, from `.ci/run` on commit ded8a61 (`signoff run`
 | Receiver loop phase margin | | 88.2° | 76.1° | 95.7° | 60° |
 | Receiver start-up | from valid supply and LO | 9.8 ns | 9.8 ns | 6.6 ns | 100 ns |
 | trim_dac settling to ½ LSB | 128-code step, switching varactor load | 6.0 ns | 5.5 ns | 5.5 ns | 13.6 ns |
-| Drawn tree, P to N step difference | extracted, mid-span vctrl, at the output buffers | 0.17 ps | 0.94 ps | 0.18 ps | 0.72 ps |
-| Drawn tree, spread of the sixteen steps | extracted, mid-span vctrl, at the output buffers | 3.35 ps | 7.28 ps | 4.17 ps | 2.9 ps |
+| Drawn tree, P to N step difference | extracted (fade6b6), mid-span vctrl, at the output buffers | 0.17 ps | 0.94 ps | 0.18 ps | 0.72 ps |
+| Drawn tree, spread of the sixteen steps | extracted (fade6b6), mid-span vctrl, at the output buffers | 3.35 ps | 7.28 ps | 4.17 ps | 2.9 ps |
 
 cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set, so the supply current after calibration is 0.84 mA below the current during the search at tt.
 

@@ -43,7 +43,7 @@ The runs are too short to bring every pair to one total load, so the pairs diffe
 
 The tree testbench drives phase_tree with the LO through 50 ohm at a fixed vctrl, loads each leaf pair with its output buffer and the mixer switches, and the taps with the detector itself, held as after calibration. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their stage_lead copies in the detector, as calibration sees it. A first version of the testbench loaded the taps with a copy of the detector's input stage written into the deck. On the extracted tree it read the same figures within 0.02 ps, and the detector took its place so that the testbench holds no copy of a cell. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic the testbench reads a spread of 4.2 ps at tt, where top reads steps within 0.85° (2.5 ps) of 22.5° at the lock.
 
-From `signoff sim signoff/phase_tree.toml tree --corner CORNER` on commit 9b13674, extracted tree (capacitance only):
+From `signoff run signoff/phase_tree.toml` in a fresh clone of commit fade6b6, extracted tree (capacitance only):
 
 | Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps | Eighth step |
 |---|---|---|---|---|---|---|
