@@ -4,6 +4,8 @@ The worst output is ph_p7, whose path takes the lag stage at every level, and it
 taken with vctrl at 0 V, where the varactors slow every edge most. Each node on the
 path is biased at its trip point with its cell alone, its own devices' noise is
 read from .noise, and the slew rate comes from a transient of the whole path.
+An extracted phase_tree is flat, so its path nets are found by name and by
+their drivers, and the noise of each node still comes from stage_lag alone.
 """
 import os
 import re
@@ -15,7 +17,7 @@ import numpy as np
 
 from .edges import crossings
 from .jitter import edge_variance, path_rms_ps
-from .netlist import inverter_chain, own_devices, read_subcircuits
+from .netlist import flat_path, inverter_chain, own_devices, read_subcircuits
 from .waveform import MeasurementError, column, read_table
 
 LO_PEAK_V = 0.3
@@ -51,6 +53,18 @@ def outer_net(cells, parent, instance, node):
         return f"{instance[0]}.{node}"
     outer = instance[2][ports.index(node)]
     return outer if parent is None else f"{parent}.{outer}"
+
+
+def tree_path_nets(cells, devices, stage):
+    """Nets of the tree path inside phase_tree, from its stage instances or, extracted, from its flat nets."""
+    if not any(device.model in cells for device in devices):
+        return flat_path(devices, TREE_PATH, stage, cells["stage_lag"][0])
+    instances = {device.name: device for device in devices}
+    for instance in TREE_PATH:
+        if instance not in instances or instances[instance].model != "stage_lag":
+            raise MeasurementError(f"phase_tree has no stage_lag instance {instance}")
+    return [outer_net(cells, None, (instance, "stage_lag", instances[instance].nodes), node)
+            for instance in TREE_PATH for node in stage]
 
 
 def slew_rates(folder, header, netlist, vdd, flo, probes):
@@ -136,7 +150,9 @@ def main():
         cells = read_subcircuits(Path(netlist).read_text())
         for needed in ("lo_rx", "stage_lag", "stage_lead", "out_buf", "phase_tree", "phase_det"):
             if needed not in cells:
-                raise MeasurementError(f"the netlist has no {needed}")
+                raise MeasurementError(f"the netlist has no {needed}" + (
+                    "; an extracted phase_tree brings no stage cells, so the bench must list them"
+                    if needed.startswith("stage") else ""))
 
         # PATH
         receiver = ["g_p", *inverter_chain(cells["lo_rx"][1], "lo_p", "out_p")]
@@ -149,12 +165,11 @@ def main():
         probes += [f"xtree.{instance}.{node}" for instance in TREE_PATH for node in stage]
         probes += [f"xbuf7.{buffer_copy.name}.{node}" for node in copy]
         probes += [f"xbuf7.{node}" for node in buffer]
-        tree = {device.name: device for device in cells["phase_tree"][1]}
         nets = {f"xrx.{node}": outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node) for node in receiver}
-        for instance in TREE_PATH:
-            for node in stage:
-                inner = outer_net(cells, None, (instance, "stage_lag", tree[instance].nodes), node)
-                nets[f"xtree.{instance}.{node}"] = inner if inner in cells["phase_tree"][0] else f"xtree.{inner}"
+        tree_ports, tree_devices = cells["phase_tree"]
+        path = [(instance, node) for instance in TREE_PATH for node in stage]
+        for (instance, node), net in zip(path, tree_path_nets(cells, tree_devices, stage)):
+            nets[f"xtree.{instance}.{node}"] = net if net in tree_ports else f"xtree.{net}"
         for node in copy:
             inner = outer_net(cells, None, (buffer_copy.name, "stage_lead", buffer_copy.nodes), node)
             nets[f"xbuf7.{buffer_copy.name}.{node}"] = outer_net(cells, None, ("xbuf7", "out_buf", BUFFER_NETS), inner) \
