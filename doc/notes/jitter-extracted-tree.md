@@ -1,0 +1,24 @@
+# jitter: the bench on the extracted tree
+
+The jitter bench adds up the edge jitter along the worst path, to ph_p7, which takes stage_lag at every level of the tree. Each node's noise comes from a .noise run of its own cell at the trip point, and its slew rate from one transient of the whole path. Once phase_tree has its layout key, that transient runs on Magic's extracted tree. The extracted netlist is flat and keeps the schematic's port order. Its devices are numbered, and its inner nets are named after the hierarchy with underscores (xbranch1_1_mid_p).
+
+## Path nets
+
+On the schematic the bench follows the stage instances of phase_tree. On the extracted tree it takes each stage's inner net by name and checks that the net before it on the path drives it through an nfet. A stage's output carries the name of the phase_tree net it sits on (branch1_1_p), so the bench takes the net that the widest nfet gated by the inner net pulls down. Magic writes drain and source in either order, and both are accepted. A missing net or a break in the chain stops the bench with an error.
+
+The noise of the tree nodes still comes from stage_lag alone, without the wire load. Extra load only narrows a node's noise band, so the figure errs high on the extracted tree.
+
+## Missing stage_lag
+
+The first run on the extracted tree stopped with "the netlist has no stage_lag". The bench's netlist holds only the cells it lists, and a flat phase_tree brings no stage_lag with it. stage_lead still comes in with out_buf and phase_det. The fix is to add stage_lag to the bench's `cell` list in the same change that gives phase_tree its layout key.
+
+## Results
+
+Both runs were made with `signoff sim CONFIG jitter --corner tt --at flo_mhz=960` at commit 8bae8f0. The extracted run used signoff/phasetree.toml with a layout key for phase_tree and stage_lag added to the bench's cells.
+
+| Tree | rms_ps | Tree nodes alone | Slowest tree slew | CPU time |
+|---|---|---|---|---|
+| schematic | 0.1373 | 126.5 fs | 7.80 V/ns | 2 min 10 s |
+| extracted | 0.1837 | 175.5 fs | 6.02 V/ns | 2 min 38 s |
+
+The wire load slows every tree node. The inner nodes drop from 7.8 to 8.3 V/ns to 6.0 to 6.9 V/ns, and the stage outputs from 19.8 to 21.7 V/ns to 10.0 to 11.3 V/ns. The output of xbranch1_4 (branch1_4_p), which crosses from level 1 to level 2, falls furthest, to 6.99 V/ns. The receiver and the output buffer add the same as on the schematic within 4 fs. The two runs ran side by side, and the CPU time is the user time of the whole command.
