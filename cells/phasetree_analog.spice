@@ -10,10 +10,10 @@ xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 le
 + leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss phase_tree
 
 * TREE WIRE LOADS
-* Estimates of the wires between the tree and the blocks it drives. The tree's inner wires
-* come only with its extracted netlist.
-* about 600 um of metal 2 along the stage rows
-cw_vctrl vctrl vss 60f
+* Estimates of the wires between the tree and the blocks it drives. The tree's own wires,
+* vctrl along its rows too, come with its extracted netlist.
+* about 300 um of metal 2 from the tree to the buffers and the detector
+cw_vctrl vctrl vss 30f
 * about 30 um from each leaf to its output buffer
 cw_leaf_p0 leaf_p0 vss 3f
 cw_leaf_n0 leaf_n0 vss 3f

@@ -12,7 +12,8 @@ DAMPING = 0.8
 
 # The level-2 chain of leaves 4 to 7 reads about 5 ps long at every corner on the
 # tree testbench with equal excess loads, so its lag outputs carry less.
-TRIMS = {"xbranch11_1": -1.5, "xbranch11_2": -1.5}
+TRIMS = {"xbranch1_1": -2.0, "xbranch1_2": -2.0, "xbranch1_3": -2.0, "xbranch1_4": -2.0,
+         "xbranch11_2": -1.6}
 
 
 def wire_caps(path):

@@ -228,18 +228,20 @@ def stage_columns(subckt, slot):
 
 
 # FLOORPLAN
-# Each block holds a pair of stages, left and right, or one stage alone. Row 0
-# holds the level-1 chains. In row 1 every level-2 pair sits between the two
-# leaf pairs that it drives, lead output to the left, and the tap pair sits
-# between leaves 7 and 0, each tap stage beside the leaf that feeds it.
+# Row 1 holds the leaf pairs, each level-2 output pair between the two leaf pairs
+# that it drives and the tap pair between leaves 7 and 0, each tap stage beside the
+# leaf that feeds it, with the guard at the row end beside leaf 4. Row 0 holds the
+# level-1 chain and the first level-2 pairs, each block under the one named in
+# ALIGN, so that a level-2 chain rises straight across the channel and every link
+# of the level-1 chain spans at most two blocks.
 ROWS = [
-    [("xbranch0_1", "xbranch1_1"), ("xbranch0_2", "xbranch1_2"),
-     ("xbranch0_3", "xbranch1_3"), ("xbranch0_4", "xbranch1_4")],
-    [(None, "xguard"), ("xbranch10_1", "xbranch11_1"), ("xleaf4", "xleaf5"),
-     ("xbranch10_2", "xbranch11_2"), ("xleaf6", "xleaf7"), ("xreplica", "xreference"),
-     ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3"),
-     ("xbranch00_1", "xbranch01_1")],
+    [("xbranch10_1", "xbranch11_1"), ("xbranch0_3", "xbranch1_3"), ("xbranch0_4", "xbranch1_4"),
+     ("xbranch0_2", "xbranch1_2"), ("xbranch00_1", "xbranch01_1"), ("xbranch0_1", "xbranch1_1")],
+    [(None, "xguard"), ("xleaf4", "xleaf5"), ("xbranch10_2", "xbranch11_2"), ("xleaf6", "xleaf7"),
+     ("xreplica", "xreference"), ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3")],
 ]
+ALIGN = {"xbranch10_1": "xbranch10_2", "xbranch0_3": "xleaf6", "xbranch0_4": "xreplica",
+         "xbranch0_2": "xleaf0", "xbranch00_1": "xbranch00_2", "xbranch0_1": "xleaf2"}
 CHANNEL_MARGIN = 0.6   # rail to the first shield centre
 MARGIN = 2.4
 LANE = 6              # tracks of the global channel taken by one P and N pair and its shield
@@ -379,19 +381,15 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                 x += pitch
             block["x1"] = x
             x += BLOCK_GAP
-    # Row 0 is shifted so that its last block sits midway between the two blocks that it feeds.
-    for upper in range(1, len(row_blocks)):
-        lower = row_blocks[upper - 1]
-        driven = {net for net in lower[-1]["nets"].values()}
-        fed = [b for b in row_blocks[upper] if any(n in driven for n in b["nets"].values())]
-        if fed:
-            target = sum((b["x0"] + b["x1"]) / 2 for b in fed) / len(fed)
-            shift = target - (lower[-1]["x0"] + lower[-1]["x1"]) / 2
-            for block in lower:
-                block["x0"] += shift
-                block["x1"] += shift
-                for column in block["columns"]:
-                    column["x"] += shift
+    # Each block of row 0 sits under the block of row 1 that ALIGN names.
+    above = {name: block for block in row_blocks[1] for name in block["pair"] if name}
+    for block in row_blocks[0]:
+        target = above[ALIGN[block["pair"][0]]]
+        shift = target["x0"] - block["x0"]
+        block["x0"] += shift
+        block["x1"] += shift
+        for column in block["columns"]:
+            column["x"] += shift
     low = min(b["x0"] for blocks in row_blocks for b in blocks) - column_pitch(dummy) - MARGIN
     high = max(b["x1"] for blocks in row_blocks for b in blocks) + column_pitch(dummy) + MARGIN
     span = snap(high - low)
@@ -516,6 +514,7 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     for net in leaves:
         length = run if net in tapped else run + RISER_RUN
         centre = (spans[net][0] + spans[net][1]) / 2
+        centre = min(max(centre, MARGIN + length / 2), span - MARGIN - length / 2)
         spans[net] = (snap(centre - length / 2), snap(centre + length / 2))
     groups = []
     for net in sorted(spans):
@@ -525,29 +524,39 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
         elif net < other:
             first, second = (net, other) if "_p" in net or other.endswith("_n") else (other, net)
             groups.append([first, second])
-    # Nets of row 0 alone take the lower lanes, nets of the last row alone the upper ones.
+    # Nets of row 0 alone run in a channel below it, so that the channel between the
+    # rows, which the level-2 chains cross, holds only the nets that need it. Nets
+    # that join the rows take its lower lanes, nets of the last row alone the upper ones.
     def category(group):
         where = set().union(*(rows_of[n] for n in group))
         return 1 if len(where) > 1 else (0 if where == {0} else 2)
 
-    lanes = []
-    level_of = {}
+    lanes = {"low": [], "main": []}
+    level_of, channel_of = {}, {}
     for group in sorted(groups, key=lambda g: (category(g), min(spans[n][0] for n in g))):
         lo = min(spans[n][0] for n in group)
         hi = max(spans[n][1] for n in group)
-        for lane, (right, kind) in enumerate(lanes):
+        name = "low" if category(group) == 0 and len(row_blocks) > 1 else "main"
+        taken_lanes = lanes[name]
+        for lane, (right, kind) in enumerate(taken_lanes):
             if kind == category(group) and lo - right > 1.4:
-                lanes[lane] = (hi, kind)
+                taken_lanes[lane] = (hi, kind)
                 break
         else:
-            lanes.append((hi, category(group)))
-            lane = len(lanes) - 1
+            taken_lanes.append((hi, category(group)))
+            lane = len(taken_lanes) - 1
         for offset, net in enumerate(group):
             level_of[net] = LANE * lane + 2 + 2 * offset
+            channel_of[net] = name
     channel = frame.top - 0.1 + CHANNEL_MARGIN
+    floor = frame.bottom + 0.1 - CHANNEL_MARGIN
     row_base = [0.0]
     for _ in row_blocks[1:]:
-        row_base.append(snap(channel + LANE * len(lanes) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
+        row_base.append(snap(channel + LANE * len(lanes["main"]) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
+
+    def lane_y(net, level=None):
+        level = level_of[net] if level is None else level
+        return snap(floor - level * TRACK_PITCH) if channel_of[net] == "low" else snap(channel + level * TRACK_PITCH)
 
     # DRAWING
     lay = Layout(top_name)
@@ -569,7 +578,7 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
                 if (r, b, key) in risers:
                     x = risers[(r, b, key)]
                     xs.append(x)
-                    top = snap(channel + level_of[block["nets"][key]] * TRACK_PITCH)
+                    top = lane_y(block["nets"][key])
                     via2(lay, x, track_y[key])
                     via2(lay, x, top)
                     # A riser crosses the whole band, whichever track it leaves, so
@@ -601,12 +610,14 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     # gives, which evens out the stage loads without moving any wire.
     widen = read_balance()
     for net, level in level_of.items():
-        y = snap(channel + level * TRACK_PITCH)
+        y = lane_y(net)
         lo, hi = spans[net]
         lay.box(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
         length = min(widen.get(net, 0.0), hi - lo + 0.4)
         if length > 0.5:
             edge = -1 if level % LANE == 2 else 1
+            if channel_of[net] == "low":
+                edge = -edge
             lay.box(MET2, lo - 0.2, y + edge * TRACK / 2, snap(lo - 0.2 + length), y + edge * (TRACK / 2 + TRACK_PITCH))
         if net in ports:
             lay.label(MET2, lo, y, net)
@@ -614,8 +625,10 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
 
     # SUPPLY STRAPS BETWEEN THE ROWS, AND THE SHIELDS OF THE CHANNEL
     if len(row_base) > 1:
-        for lane in range(len(lanes) + 1):
-            y = snap(channel + LANE * lane * TRACK_PITCH)
+        shields = [snap(channel + LANE * lane * TRACK_PITCH) for lane in range(len(lanes["main"]) + 1)]
+        if lanes["low"]:
+            shields += [snap(floor - LANE * lane * TRACK_PITCH) for lane in range(len(lanes["low"]) + 1)]
+        for y in shields:
             lay.box(MET2, 0.0, y - TRACK / 2, span, y + TRACK / 2)
             via2(lay, 0.6, y)
             via2(lay, span - 0.6, y)
@@ -623,6 +636,8 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
             ys = [base + sum(getattr(frame, rail)) / 2 for base in row_base]
             for y in ys:
                 via2(lay, x, y)
+            if rail == "vss":
+                ys += shields
             lay.box(MET3, x - RISER / 2, min(ys) - 0.25, x + RISER / 2, max(ys) + 0.25)
     lay.label(MET1, 2.0, sum(frame.vss) / 2, "vss")
     lay.label(MET1, 2.0, sum(frame.vdd) / 2, "vdd")
@@ -631,7 +646,8 @@ def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
     missing = [port for port in ports if port not in labelled]
     if missing:
         sys.exit("layout: ports without a label: " + " ".join(missing))
-    lay.size = (span, row_base[-1] + frame.top - frame.bottom)
+    box = lay.top.bbox()
+    lay.size = (box.width() / 1000, box.height() / 1000)
     return lay
 
 
