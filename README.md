@@ -14,7 +14,7 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
 | stage_lead, stage_lag | one pseudo-differential stage: two inverters a side and keepers between P and N on both nodes; the lag stage adds a long varactor on its inner node and a small one on its output |
 | phase_tree | 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every output sees two stage inputs, wider inside the lag chains; drawn by layout/phase_tree.py |
 | phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters; the ramps and StrongARMs stop once half is set |
-| trim_dac | 9-bit res_high_po R-2R with inverter switches, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
+| trim_dac | 9-bit res_high_po ladder of identical units with inverter switches, binary-weighted legs for the four top bits over an R-2R, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
 | out_buf | one per leaf pair: a differential stage_lead copy under a two-input load, then drivers on both sides with weak P/N cross-coupled pairs, each output into a 30 fF mixer switch |
 | cal_fsm | the search in SystemVerilog, run in ngspice through d_cosim with Icarus |
 

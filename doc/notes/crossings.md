@@ -48,16 +48,18 @@ Nothing failed at these crossings.
 
 ## Trim DAC
 
+These rows were run again on the ladder with weighted upper legs (trim_dac supply-current note), on top of fe27a89.
+
 | Figure | Row | A | B | C | D | E | F |
 |---|---|---|---|---|---|---|---|
-| dac settle_ns | ≤ 13.6 | 7.03 | 7.03 | 4.95 | 4.95 | 7.55 | 5.21 |
-| dac tau_ns | | 1.03 | 1.01 | 0.72 | 0.72 | 1.14 | 0.69 |
-| vctrl ripple, LSB peak to peak | | 23.6 | 47.5 | 32.7 | 29.4 | 41.9 | 53.7 |
-| dac_static half_step_lsb | 0.4 to 0.6 | 0.494 | 0.515 | 0.523 | 0.503 | 0.484 | 0.554 |
-| dac_static dnl_max_lsb | ≤ 0.5 | 0.036 | 0.052 | 0.148 | 0.083 | 0.034 | 0.136 |
-| dac_static idd_mean_ua | | 1584 | 1188 | 1575 | 2094 | 1502 | 1652 |
+| dac settle_ns | ≤ 13.6 | 7.55 | 8.07 | 5.73 | 5.47 | 8.07 | 4.95 |
+| dac tau_ns | | 1.15 | 1.18 | 0.82 | 0.80 | 1.27 | 0.51 |
+| vctrl ripple, LSB peak to peak | | 22.3 | 44.6 | 31.3 | 28.1 | 39.9 | 50.0 |
+| dac_static half_step_lsb | 0.4 to 0.6 | 0.498 | 0.501 | 0.502 | 0.499 | 0.497 | 0.506 |
+| dac_static dnl_max_lsb | ≤ 0.5 | 0.014 | 0.017 | 0.022 | 0.015 | 0.018 | 0.036 |
+| dac_static idd_mean_ua | | 558 | 429 | 572 | 737 | 532 | 607 |
 
-Nothing failed. The ripple is printed and not held to a row. It is largest at F, where the filter's resistor and capacitor are both low.
+Nothing failed. The R-2R had settled in 4.95 to 7.03 ns at A to D and drawn 1188 to 2094 µA, with dnl_max_lsb up to 0.148 (C). The ripple is printed and not held to a row. It is largest at F, where the filter's resistor and capacitor are both low.
 
 ## Jitter
 

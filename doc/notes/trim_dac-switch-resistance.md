@@ -21,3 +21,5 @@ Compensation holds only where it was set. Ron per micron of the nfet spans 415 t
 With these sizes, k = 0.5 and 1.3 kΩ units 8 µm wide, `signoff sim signoff/phasetree.toml dac` gives dnl_max_lsb = 0.02 at tt, 0.05 at ss_cold and 0.12 at ff_hot, and half_step_lsb = 0.51, 0.52 and 0.50. The same bench outside sign-off gives at most 0.15 over the six crossings that were run (ss and tt hot with high passives, ff hot at 1.62 V, ss cold with low passives, ff cold and ff hot with high passives) and 0.03 at sf and fs. code8 now loads its driver with about 0.38 pF.
 
 Mismatch is a separate matter. Over eight samples at tt dnl_max_lsb spans 0.10 to 0.63, set by the matching of the MSB legs' resistors.
+
+The ladder has since taken binary-weighted legs for its top bits to save supply current (trim_dac supply-current note). Its legs are still compensated by shortened units, and their switches now follow the legs' conductance.
