@@ -13,10 +13,14 @@ xdecouple vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .param edge = 60p
 vlo_p source_p 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 vlo_n source_n 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
-rlo_p source_p in_p 50
-rlo_n source_n in_n 50
+rlo_p source_p drive_p 50
+rlo_n source_n drive_n 50
 
 * TREE
+* A stage_lead drives the tree, as in the IP.
+.include cells/stage_lead.spice
+xinput drive_p drive_n in_p in_n vctrl vdd 0 stage_lead
+
 xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
 + leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7
 + rep rep_n grd grd_n ref ref_n vdd 0 phase_tree
@@ -24,7 +28,6 @@ xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 le
 * OUTPUT LOADS
 * Each leaf pair drives its output buffer and the taps drive the detector, the stages
 * that follow them in the IP, so that every leaf sees the load it has there.
-.include cells/stage_lead.spice
 .include cells/out_buf.spice
 .include benches/mixer_loads.spice
 xbuf0 leaf_p0 leaf_n0 ph_p0 ph_n0 vctrl vdd 0 out_buf

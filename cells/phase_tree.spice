@@ -78,8 +78,8 @@ xdummy_rep_p rep vdd vss tree_input
 xdummy_rep_n rep_n vdd vss tree_input
 xdummy_grd_p grd vdd vss tree_input
 xdummy_grd_n grd_n vdd vss tree_input
-xdummy_ref_p ref vdd vss tree_input
-xdummy_ref_n ref_n vdd vss tree_input
+xdummy_ref_p ref vdd vss tree_input_ref
+xdummy_ref_n ref_n vdd vss tree_input_ref
 
 .ends
 
@@ -99,4 +99,11 @@ xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=
 .subckt tree_input_level2 in vdd vss
 xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.29 l=0.15 ad=1.5341 as=1.5341 pd=11.16 ps=11.16
+.ends
+
+* 0.23 um long: the reference output carries about 2.5 fF more than the replica's, because the
+* replica follows a lag leaf and reads long against the tree's steps otherwise
+.subckt tree_input_ref in vdd vss
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.23 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.23 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends

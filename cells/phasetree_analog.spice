@@ -3,7 +3,10 @@
 + ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 vdd vss
 
 * RECEIVER
-xrx lo_p lo_n in_p in_n vdd vss lo_rx
+xrx lo_p lo_n rx_p rx_n vdd vss lo_rx
+* The first lag stage's step depends on the edge that drives it, and the receiver's edge is
+* unlike a tree stage's (the level-1 step read 5 ps long at tt), so a stage_lead drives the tree.
+xinput rx_p rx_n in_p in_n vctrl vdd vss stage_lead
 
 * TREE
 xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7

@@ -10,10 +10,11 @@ TABLE = os.path.join(ROOT, "layout", "balance.csv")
 PER_UM = 0.05          # fF of one more um of widened run, an estimate that the damped steps absorb
 DAMPING = 0.8
 
-# The level-2 chain of leaves 4 to 7 reads about 5 ps long at every corner on the
-# tree testbench with equal excess loads, so its lag outputs carry less.
-TRIMS = {"xbranch1_1": -2.0, "xbranch1_2": -2.0, "xbranch1_3": -2.0, "xbranch1_4": -2.0,
-         "xbranch11_2": -1.6}
+# A stage's step grows with its common load, and the level-1 pairs carry the most,
+# so their lag outputs carry less excess, as does the second lag output of the
+# level-2 chain of leaves 4 to 7; both were set at tt from the tree testbench.
+TRIMS = {"xbranch1_1": -1.7, "xbranch1_2": -1.7, "xbranch1_3": -1.7, "xbranch1_4": -1.7,
+         "xbranch01_2": 1.2, "xbranch11_2": -0.7}
 
 
 def wire_caps(path):

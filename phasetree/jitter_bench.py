@@ -22,10 +22,11 @@ from .waveform import MeasurementError, column, read_table
 
 LO_PEAK_V = 0.3
 SOURCE_OHM = 50
-SLEW_CYCLES = 5
+SLEW_CYCLES = 7
 MOS_SOURCES = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
 TREE_PATH = ["xbranch1_1", "xbranch1_2", "xbranch1_3", "xbranch1_4", "xbranch11_1", "xbranch11_2", "xleaf7"]
-RECEIVER_NETS = ["lo_p", "lo_n", "in_p", "in_n", "vdd", "0"]
+RECEIVER_NETS = ["lo_p", "lo_n", "rx_p", "rx_n", "vdd", "0"]
+INPUT_NETS = ["rx_p", "rx_n", "in_p", "in_n", "vctrl", "vdd", "0"]
 BUFFER_NETS = ["leaf_p7", "leaf_n7", "ph_p7", "ph_n7", "vctrl", "vdd", "0"]
 BUFFER_BIAS_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
 STAGE_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
@@ -75,7 +76,7 @@ def slew_rates(folder, header, netlist, vdd, flo, probes):
     body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0",
             f"vlo_p lo_src_p 0 sin(0 {LO_PEAK_V} {flo})", f"vlo_n lo_src_n 0 sin(0 {-LO_PEAK_V} {flo})",
             f"rlo_p lo_src_p lo_p {SOURCE_OHM}", f"rlo_n lo_src_n lo_n {SOURCE_OHM}",
-            "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
+            "xrx lo_p lo_n rx_p rx_n vdd 0 lo_rx", f"xinput {' '.join(INPUT_NETS)} stage_lead",
             f"xtree in_p in_n vctrl {leaves} rep rep_n grd grd_n ref ref_n vdd 0 phase_tree",
             "xpd rep rep_n grd grd_n ref ref_n vctrl 0 pd_early pd_guard vdd 0 phase_det", *loads,
             f".tran 2p {SLEW_CYCLES / flo}"]
@@ -162,10 +163,12 @@ def main():
         copy_out = outer_net(cells, None, (buffer_copy.name, "stage_lead", buffer_copy.nodes), "out_p")
         buffer = inverter_chain(cells["out_buf"][1], copy_out, "out_p")
         probes = [f"xrx.{node}" for node in receiver]
+        probes += [f"xinput.{node}" for node in copy]
         probes += [f"xtree.{instance}.{node}" for instance in TREE_PATH for node in stage]
         probes += [f"xbuf7.{buffer_copy.name}.{node}" for node in copy]
         probes += [f"xbuf7.{node}" for node in buffer]
         nets = {f"xrx.{node}": outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node) for node in receiver}
+        nets |= {f"xinput.{node}": outer_net(cells, None, ("xinput", "stage_lead", INPUT_NETS), node) for node in copy}
         tree_ports, tree_devices = cells["phase_tree"]
         path = [(instance, node) for instance in TREE_PATH for node in stage]
         for (instance, node), net in zip(path, tree_path_nets(cells, tree_devices, stage)):
@@ -181,8 +184,8 @@ def main():
         # NOISE AT THE TRIP POINTS
         spectra = {}
         receiver_body = [f"vdd vdd 0 {vdd}", "vin lo_src 0 dc 0 ac 1", f"rlo_p lo_src lo_p {SOURCE_OHM}",
-                         f"rlo_n 0 lo_n {SOURCE_OHM}", "xrx lo_p lo_n in_p in_n vdd 0 lo_rx",
-                         "xl1 in_p in_n l1p l1n 0 vdd 0 stage_lead", "xl2 in_p in_n l2p l2n 0 vdd 0 stage_lead"]
+                         f"rlo_n 0 lo_n {SOURCE_OHM}", "xrx lo_p lo_n rx_p rx_n vdd 0 lo_rx",
+                         "xl1 rx_p rx_n l1p l1n 0 vdd 0 stage_lead"]
         trip = receiver[:2]
         for node in trip:
             spectra[f"xrx.{node}"] = node_spectra(folder, f"noise_rx_{node}", header, netlist, vdd, receiver_body,
@@ -207,6 +210,8 @@ def main():
             spectra[f"xbuf7.{buffer_copy.name}.{node}"] = node_spectra(
                 folder, f"noise_copy_{node}", header, netlist, vdd, buffer_body, net, f"xb.{buffer_copy.name}",
                 own_devices(cells["stage_lead"][1], node))
+            # the input stage is the same cell, and its noise is taken from the buffer's copy
+            spectra[f"xinput.{node}"] = spectra[f"xbuf7.{buffer_copy.name}.{node}"]
         for node in buffer:
             spectra[f"xbuf7.{node}"] = node_spectra(folder, f"noise_buf_{node}", header, netlist, vdd, buffer_body,
                                                     outer_net(cells, None, ("xb", "out_buf", BUFFER_BIAS_NETS), node),

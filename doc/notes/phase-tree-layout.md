@@ -10,10 +10,14 @@ A block holds one lead and lag pair of the tree. The lead's columns sit on the l
 
 | Row | Blocks, left to right |
 |---|---|
-| 0 | branch0_1/branch1_1 to branch0_4/branch1_4 |
-| 1 | guard, branch10_1/11_1, leaf4/5, branch10_2/11_2, leaf6/7, replica/reference, leaf0/1, branch00_2/01_2, leaf2/3, branch00_1/01_1 |
+| 1 (upper) | guard, leaf4/5, branch10_2/11_2, leaf6/7, replica/reference, leaf0/1, branch00_2/01_2, leaf2/3 |
+| 0 (lower) | branch10_1/11_1, branch0_3/1_3, branch0_4/1_4, branch0_2/1_2, branch00_1/01_1, branch0_1/1_1 |
 
-Row 0 is shifted so that its last pair sits midway between the two level-2 pairs that it feeds. Each level-2 pair sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. Nets between blocks rise on metal 3 into a channel between the rows and run there on metal 2. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows. The tree measures 465.3 x 53.1 um (24,713 um2).
+Every level-2 pair of row 1 sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. The guard sits at the row end beside leaf 4. Each block of row 0 sits exactly under a block of row 1: the first pair of each level-2 chain under the second, so that the chain's links rise straight across the channel, and the level-1 chain around the tap pair, so that its last pair feeds both level-2 chains over two blocks each and no link of the chain spans more than two blocks. The left end of row 0 stays empty.
+
+Nets that join the rows rise on metal 3 into the channel between them, and nets of row 1 alone take its upper lanes. Nets of row 0 alone run in a second channel under row 0, so that the channel between the rows, which the level-2 chains cross, holds five lanes instead of eleven. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows and the vss shields of both channels. The tree measures 370.8 x 53.9 um (19,973 um2).
+
+The first floorplan put the level-1 chain alone in row 0 and the first level-2 pairs at the far ends of row 1. Its level-1 outputs ran 205 and 251 um, the first level-2 links 101 um and every leaf 88 um, and the tree carried 2.49 pF of wire on its switching nets, summed over the nets with each coupling capacitor counted on both of its nets. The present floorplan carries 2.24 pF with the same count. The rest sits mostly in the blocks themselves: an inner node carries 9 to 15 fF, because every track of a block spans half the block and the varactor zone so that the lead's tracks mirror the lag's (dropping the mirror saves 0.23 pF, but it lightens the lead stages and so lengthens the step at every code and moves the lock toward the end of the trim span, and it was not tried in top).
 
 ## Common-centroid varactors
 
@@ -34,10 +38,10 @@ A step that differs between the P and N sides cannot be calibrated out, because 
 
 A stage's delay moves by about 1.2 ps for each femtofarad on its output at tt, and the stage after it by another 0.5 ps, so the lag and lead outputs of every pair must carry the same wire to well under a femtofarad. Two measures serve that:
 
-- Every leaf output rises into the channel and runs there as far as the longest tap run (68 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
-- Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.32 fF) over its lead twin. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle every entry within 0.01 fF, except the one named below, which cannot reach its target.
+- Every leaf output rises into the channel and runs there as far as the longest tap run (41 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
+- Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.31 fF) over its lead twin, less a trim where the table in balance.py names one. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle every entry within 0.02 fF.
 
-The runs are too short to bring every pair to one total load, so the pairs differ in their common load (26 to 34 fF, and 58 fF on the last level-1 pair, which runs to both ends of the lower row). With equal excess loads, the level-2 chain of leaves 4 to 7 read about 5 ps long at every corner, so its two lag outputs are set 1.5 fF below the median excess. The last of them cannot come down that far, because its lead twin's run is widened over its whole length, and ends 1.06 fF off. Its entry in the table grows with every further step, while the layout clips the widening to the run, so the committed table is the one the sign-off run used.
+The runs are too short to bring every pair to one total load, so the pairs differ in their common load, from 19 fF on the leaves to 42 fF on the last level-1 pair. A stage's step grows with its common load, so with equal excess loads the level-1 step read 83.8 ps at tt against a mean of 74.4 ps, and the level-2 step of leaves 4 to 7 read 2.7 ps long. The level-1 lag outputs are therefore set 2.0 fF below the median excess and the second lag output of the level-2 chain of leaves 4 to 7 1.6 fF below it, both set at tt from those errors. The level-1 step then reads within 1.1 ps of the mean at tt and ff_hot but 3.1 ps short at ss_cold.
 
 ## Results
 
