@@ -101,7 +101,7 @@ xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.29 l=0.15 ad=1.5341 as=1.5341 pd=11.16 ps=11.16
 .ends
 
-* 0.23 um long: the reference output carries about 2.5 fF more than the replica's, because the
+* 0.23 um long: the reference output carries about 2 fF more than the replica's, because the
 * replica follows a lag leaf and reads long against the tree's steps otherwise
 .subckt tree_input_ref in vdd vss
 xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.23 ad=0.754 as=0.754 pd=5.78 ps=5.78

@@ -3,16 +3,16 @@
 Phasetree is a self-calibrating 16-phase LO generator for an 860 to 960 MHz phased-array receiver, built as transistor-level IP on the SKY130 PDK. One differential LO goes in and eight differential outputs come out, with their sixteen rising edges 22.5° apart. A three-level binary tree of matched delay stages splits the phase. At each node a lead chain and a lag chain differ only in their nfet varactors. The lag stages carry them on their inner nodes and the lead stages carry none, so the unit step is the lag stages' own, and one control voltage trims it. After reset a successive-approximation loop sets that voltage so that eight unit steps equal half an LO period.
 
 ```
-lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
-                      replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
-                      vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk (f_LO/8), rst_n
+lo_p,lo_n -> lo_rx -> stage_lead -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
+                                    replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
+                                    vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk (f_LO/8), rst_n
 ```
 
 | Block | What it does |
 |---|---|
 | lo_rx | AC-coupled inverters self-biased by 21 kΩ of res_high_po feedback, then squaring inverters and drivers |
 | stage_lead, stage_lag | one pseudo-differential stage: two inverters a side and keepers between P and N on both nodes; the lag stage adds a long varactor on its inner node and a small one on its output |
-| phase_tree | 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every output sees two stage inputs, wider inside the lag chains; drawn by layout/phase_tree.py |
+| phase_tree | 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every output sees two stage inputs, wider inside the lag chains and longer on the reference; driven through a stage_lead; drawn by layout/phase_tree.py |
 | phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters; the ramps and StrongARMs stop once half is set |
 | trim_dac | 9-bit res_high_po ladder of identical units with inverter switches, binary-weighted legs for the four top bits over an R-2R, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
 | out_buf | one per leaf pair: a differential stage_lead copy under a two-input load, then drivers on both sides with weak P/N cross-coupled pairs, each output into a 30 fF mixer switch |
@@ -20,43 +20,45 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit ded8a61 with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Every figure of the second configuration is from the schematic, because top, mismatch and jitter still simulate the schematic tree. The tree's own rows are from its extracted netlist. The run took 58 minutes on 8 cores, with other simulations sharing the machine. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit 902a30d with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, and the block rows come from the schematics. signoff's own table says "on the schematic" for every row, because some blocks in each run are schematics. The run took 53 minutes on 8 cores. Everything unmet, with its reason, is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| step_error, 860 / 960 MHz | ≤ 1.0° | 0.78° / 0.85° | 0.66° / 0.92° | 0.43° / 0.44° | met |
-| function, 860 / 960 MHz | ≤ 11.25° | 0.78° / 0.85° | 0.66° / 0.92° | 0.43° / 0.44° | met |
-| function_typical, 960 MHz | ≤ 11.25° | 0.85° | | | met |
+| step_error, 860 / 960 MHz | ≤ 1.0° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | missed at ss_cold, 860 MHz |
+| function, 860 / 960 MHz | ≤ 11.25° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | met |
+| function_typical, 960 MHz | ≤ 11.25° | 0.26° | | | met |
 | cal_time | ≤ 200 LO cycles | 180.4 / 180.5 | 180.5 / 180.5 | 180.4 / 180.4 | met |
-| duty, 960 MHz | ≤ 3 % | 0.05 % | 0.95 % | 0.15 % | met |
-| supply_current, 960 MHz | ≤ 16 mA | 14.29 mA | | | met, cal_fsm not included |
-| mismatch_rms, eight samples | ≤ 1.5° | 0.72° to 1.39° | | | met |
-| mismatch_rms_stretch | ≤ 0.5° | 0.72° to 1.39° | | | stretch, not met |
-| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.142 / 0.137 ps | 0.115 / 0.109 ps | | met on the schematic tree |
+| duty, 960 MHz | ≤ 3 % | 0.10 % | 1.03 % | 0.15 % | met |
+| supply_current, 960 MHz | ≤ 16 mA | 20.02 mA | | | missed, cal_fsm not included |
+| mismatch_rms, eight samples | ≤ 1.5° | 0.68° to 2.01° | | | missed in four samples |
+| mismatch_rms_stretch | ≤ 0.5° | 0.68° to 2.01° | | | stretch, not met |
+| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.185 / 0.179 ps | 0.158 / 0.151 ps | | met |
 | rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | met |
 | rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | met |
 | model_agreement, fsm_*, flow_* | | | | | not built |
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. Its channel runs are widened from a table that layout/balance.py makes from the extraction, so that every lag output carries the same excess load over its lead twin. On its extracted netlist (`signoff run signoff/phase_tree.toml` in a fresh clone of fade6b6, after its testbench took the detector itself as the taps' load) the spread of the sixteen steps at the output buffers is 3.35, 7.28 and 4.17 ps at tt, ss_cold and ff_hot against 2.9 ps, and the P to N difference is 0.17, 0.94 and 0.18 ps against 0.72 ps. The planted layout fault is aimed at the P to N row, which fails at ss_cold without it, so it catches nothing yet. Top on the drawn tree, from a scratch configuration at tt and 960 MHz, read step_error 1.10° and supply_current 21.6 mA, because the tree carries 2.0 pF of wire on its switching nets. The drawn tree therefore needs a compact floorplan before the top-level benches can use it (phase tree layout note).
+On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The drawn tree's wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The cure is a stage cell with local wiring, which is not drawn yet (phase tree layout note).
+
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist the P to N step difference is 0.16, 0.55 and 0.39 ps at tt, ss_cold and ff_hot against 0.72 ps, and the planted layout fault makes that row fail. The spread of the sixteen steps at mid-span vctrl is 3.06, 3.48 and 2.21 ps against 2.9 ps. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
-Each top run took 35 to 41 minutes with all 8 cores loaded (35.7 at tt and 960 MHz, 38.2 at tt and 860 MHz), against the 28 budgeted. A mismatch sample took 15 to 17.
+Each top run took 30 to 35 minutes with all 8 cores loaded (30.6 at tt and 960 MHz, 33.9 at tt and 860 MHz), against the 28 budgeted. A mismatch sample took 13 to 17.
 
 ### Supply current by block
 
-Measured at tt and 960 MHz in each block's own testbench, each block on its own supply and loaded by its next stage. The stage figures are the largest over the trim span (vctrl = 0), so the sum is above the whole circuit's 14.29 mA at its lock.
+Measured at tt and 960 MHz in each block's own testbench on its schematic, each block on its own supply and loaded by its next stage. The stage figures are the largest over the trim span (vctrl = 0). The tree's wire is not in the block figures, and it accounts for most of the difference to the whole circuit.
 
 | Block | Current | Testbench |
 |---|---|---|
 | lo_rx | 0.75 mA | startup |
-| 13 lead stages (12 in the tree and the reference) | 13 × 0.197 = 2.56 mA | stage |
+| 14 lead stages (12 in the tree, the reference and the tree's input stage) | 14 × 0.197 = 2.76 mA | stage |
 | 14 lag stages (12 in the tree, the replica and the guard) | 14 × 0.454 = 6.35 mA | stage |
 | phase_det after calibration (1.72 mA during it) | 0.87 mA | pd |
 | out_buf ×8, both sides into 30 fF | 8 × 0.470 = 3.76 mA | buf |
-| trim_dac, mean over the codes | 1.57 mA | dac_static |
-| sum | 15.86 mA | |
-| whole circuit after calibration | 14.29 mA | top |
+| trim_dac, mean over the codes | 0.56 mA | dac_static |
+| sum | 15.05 mA | |
+| whole circuit after calibration, extracted tree | 20.02 mA | top |
 
 ## Sign-off
 

@@ -1,6 +1,6 @@
 # Phasetree datasheet
 
-Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below names the run that made it. The top-level figures are from the schematic, because the drawn tree's wire would take the supply current over its limit, and the tree's own figures are from its extracted layout.
+Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below names the run that made it. The top-level figures are from the extracted tree with every other block from its schematic, and the block figures from the schematics.
 
 ## Pins
 
@@ -25,25 +25,25 @@ cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.51 ns
 
 ## Parameters
 
-Figures at 960 MHz unless noted, from `.ci/run` on commit ded8a61 (`signoff run` on both configurations), on the schematic unless noted.
+Figures at 960 MHz unless noted, from `.ci/run` on commit 902a30d (`signoff run` on both configurations), with the extracted tree (capacitance only) unless noted.
 
 | Parameter | Conditions | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| Worst step error after calibration | no mismatch, 860 / 960 MHz | 0.78° / 0.85° | 0.66° / 0.92° | 0.43° / 0.44° | 1.0° |
-| Rms step error from mismatch | eight fixed-seed samples | 0.72° to 1.39° | | | 1.5° |
+| Worst step error after calibration | no mismatch, 860 / 960 MHz | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | 1.0° |
+| Rms step error from mismatch | eight fixed-seed samples | 0.68° to 2.01° | | | 1.5° |
 | Calibration time | reset release to final code | 180.5 LO cycles | 180.5 | 180.4 | 200 |
-| Duty-cycle error | worst output | 0.05 % | 0.95 % | 0.15 % | 3 % |
-| Supply current | after calibration, without cal_fsm | 14.29 mA | 12.07 mA | 20.33 mA | 16 mA at tt |
-| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0, 860 / 960 MHz | 0.142 / 0.137 ps | 0.115 / 0.109 ps | | 0.4 ps |
-| Unit step range | vctrl from vdd/2 to 0 | 38.4 to 97.1 ps | 50.4 to 132.9 ps | 32.6 to 79.4 ps | covers 65 to 73 ps |
-| Receiver loop phase margin | | 88.2° | 76.1° | 95.7° | 60° |
-| Receiver start-up | from valid supply and LO | 9.8 ns | 9.8 ns | 6.6 ns | 100 ns |
-| trim_dac settling to ½ LSB | 128-code step, switching varactor load | 6.0 ns | 5.5 ns | 5.5 ns | 13.6 ns |
-| Drawn tree, P to N step difference | extracted (fade6b6), mid-span vctrl, at the output buffers | 0.17 ps | 0.94 ps | 0.18 ps | 0.72 ps |
-| Drawn tree, spread of the sixteen steps | extracted (fade6b6), mid-span vctrl, at the output buffers | 3.35 ps | 7.28 ps | 4.17 ps | 2.9 ps |
+| Duty-cycle error | worst output | 0.10 % | 1.03 % | 0.15 % | 3 % |
+| Supply current | after calibration, without cal_fsm | 20.02 mA | 16.39 mA | 25.72 mA | 16 mA at tt |
+| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0, 860 / 960 MHz | 0.185 / 0.179 ps | 0.158 / 0.151 ps | | 0.4 ps |
+| Unit step range | schematic stage, vctrl from vdd/2 to 0 | 38.4 to 97.1 ps | 50.4 to 132.9 ps | 32.6 to 79.4 ps | covers 65 to 73 ps |
+| Receiver loop phase margin | schematic | 88.2° | 76.1° | 95.7° | 60° |
+| Receiver start-up | schematic, from valid supply and LO | 9.8 ns | 9.8 ns | 6.6 ns | 100 ns |
+| trim_dac settling to ½ LSB | schematic, 128-code step, switching varactor load | 8.1 ns | 8.1 ns | 7.0 ns | 13.6 ns |
+| Drawn tree, P to N step difference | mid-span vctrl, at the output buffers | 0.16 ps | 0.55 ps | 0.39 ps | 0.72 ps |
+| Drawn tree, spread of the sixteen steps | mid-span vctrl, at the output buffers | 3.06 ps | 3.48 ps | 2.21 ps | 2.9 ps |
 
-cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set, so the supply current after calibration is 0.84 mA below the current during the search at tt.
+Step error is missed at ss_cold and 860 MHz, and the supply current and the mismatch figure are missed because of the drawn tree's wire. signoff/pending gives each reason. cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set.
 
 ## Plots
 
-doc/plots/calibration.png and doc/plots/steps.png show the search and the sixteen steps of the top run at tt and 960 MHz of the sign-off run on commit ded8a61, made by `make plots` (which needs matplotlib). doc/plots/layout.png shows the drawn tree, made by `make layout-plot`.
+doc/plots/calibration.png and doc/plots/steps.png show the search and the sixteen steps of the top run at tt and 960 MHz of the sign-off run on commit 902a30d, made by `make plots` (which needs matplotlib). doc/plots/layout.png shows the drawn tree, made by `make layout-plot`.

@@ -25,3 +25,7 @@ With the repaired circuit (redesigned stage, differential copies, detector stop)
 The top runs took 29 CPU minutes each and the mismatch runs about 13. These runs used the tree before its lag-chain dummies were widened.
 
 The comparisons were not run again after the output buffer's cross-coupled pairs were strengthened, the detector's latch pairs became LVT devices and the level-1 dummies went to 1.05 times.
+
+## On the extracted tree
+
+With the tree extracted and the input stage in place (commit 902a30d), `signoff sim signoff/phasetree.toml mismatch --corner tt --at flo_mhz=960 --samples 0` ended on 195 + half, where top in the sign-off run of the same commit ended on 195.5, and every one of the sixteen steps agreed with top's within 0.01°. The bench read 0.11° rms without mismatch. One sample against top with the same seed was not run again on the extracted tree.

@@ -41,37 +41,43 @@ A stage's delay moves by about 1.2 ps for each femtofarad on its output at tt, a
 - Every leaf output rises into the channel and runs there as far as the longest tap run (41 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
 - Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.31 fF) over its lead twin, less a trim where the table in balance.py names one. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle every entry within 0.02 fF.
 
-The runs are too short to bring every pair to one total load, so the pairs differ in their common load, from 19 fF on the leaves to 42 fF on the last level-1 pair. A stage's step grows with its common load, so with equal excess loads the level-1 step read 83.8 ps at tt against a mean of 74.4 ps, and the level-2 step of leaves 4 to 7 read 2.7 ps long. The level-1 lag outputs are therefore set 2.0 fF below the median excess and the second lag output of the level-2 chain of leaves 4 to 7 1.6 fF below it, both set at tt from those errors. The level-1 step then reads within 1.1 ps of the mean at tt and ff_hot but 3.1 ps short at ss_cold.
+The runs are too short to bring every pair to one total load, so the pairs differ in their common load, from 19 fF on the leaves to 42 fF on the last level-1 pair, and equal excess loads do not give equal steps. With them, the testbench read the level-1 step 9.4 ps long at tt and mid-span vctrl. The table in balance.py therefore sets some lag outputs off the median excess, by amounts found with the tree testbench at each corner's lock vctrl at 960 and 860 MHz:
+
+| Lag outputs | Excess against the median |
+|---|---|
+| level-1 chain, branch1_1 to branch1_4 | 1.7 fF less |
+| second stage of the level-2 chain of leaves 2 and 3 (branch01_2) | 1.2 fF more |
+| second stage of the level-2 chain of leaves 6 and 7 (branch11_2) | 0.7 fF less |
+
+The replica follows a lag leaf and the reference a lead leaf, so the eighth step read 2.4 to 6.9 ps long at the locks. The reference's dummy input is drawn 0.23 um long instead of 0.15 um (tree_input_ref), which puts about 2 fF more on the reference's outputs than on the replica's.
 
 ## Results
 
-The tree testbench drives phase_tree with the LO through 50 ohm at a fixed vctrl, loads each leaf pair with its output buffer and the mixer switches, and the taps with the detector itself, held as after calibration. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their stage_lead copies in the detector, as calibration sees it. A first version of the testbench loaded the taps with a copy of the detector's input stage written into the deck. On the extracted tree it read the same figures within 0.02 ps, and the detector took its place so that the testbench holds no copy of a cell. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic the testbench reads a spread of 4.2 ps at tt, where top reads steps within 0.85° (2.5 ps) of 22.5° at the lock.
+The tree testbench drives phase_tree at a fixed vctrl through a stage_lead, as in the IP, from an LO pulse through 50 ohm, loads each leaf pair with its output buffer and the mixer switches, and the taps with the detector itself, held as after calibration. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their stage_lead copies in the detector, as calibration sees it. A first version of the testbench loaded the taps with a copy of the detector's input stage written into the deck. On the extracted tree it read the same figures within 0.02 ps, and the detector took its place so that the testbench holds no copy of a cell. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic, before the input stage was added, the testbench read a spread of 4.2 ps at tt, where top read steps within 0.85° (2.5 ps) of 22.5° at the lock.
 
-From `signoff run signoff/phase_tree.toml` in a fresh clone of commit fade6b6, extracted tree (capacitance only):
+From `signoff run signoff/phase_tree.toml` in `.ci/run` on a fresh clone of commit 902a30d, extracted tree (capacitance only), P-side steps:
 
 | Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps | Eighth step |
 |---|---|---|---|---|---|---|
-| tt | 0.167 ps | 3.35 ps | 74.5 ps | 74.4 ps | 76.4, 75.5 ps | 76.0 ps |
-| ss_cold | 0.944 ps | 7.28 ps | 95.7 ps | 99.8 ps | 94.4, 95.8 ps | 100.0 ps |
-| ff_hot | 0.184 ps | 4.17 ps | 62.8 ps | 62.8 ps | 64.0, 63.8 ps | 65.4 ps |
+| tt | 0.162 ps | 3.06 ps | 72.6 ps | 74.1 ps | 73.2, 72.8 ps | 71.0 ps |
+| ss_cold | 0.553 ps | 3.48 ps | 93.6 ps | 93.4 ps | 94.2, 95.5 ps | 93.8 ps |
+| ff_hot | 0.390 ps | 2.21 ps | 61.3 ps | 62.6 ps | 61.5, 61.6 ps | 61.7 ps |
 
-The layout has no errors in the KLayout deck or in Magic's rules, and LVS matches. Both rows are missed. The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run 150 um the long way round, which LVS cannot see) is aimed at tree_pn_step, which now fails without it at ss_cold, so signoff reports that it can catch nothing.
-
-The steps that remain long are the eighth, from the replica and the reference (1.5 to 4.3 ps over the mean), whose outputs end in their own block and are not balanced, and the level-1 step at ss_cold. The P side's steps are longer than the N side's at every corner, by up to 0.95 ps at ss_cold. The same testbench read 0.48 ps there on the layout without the widened runs and 0.55 ps with the leaf runs alone, so the widening adds to it, although every P run is widened exactly as its N twin.
+The layout has no errors in the KLayout deck or in Magic's rules, and LVS matches. tree_pn_step holds at every corner, and the planted fault (tests/faults/leaf_detour.patch, leaf_p3 run 150 um further through the channel, which LVS cannot see) makes it fail. tree_step_spread is missed at tt and ss_cold. The trims were set at each corner's lock rather than at mid-span, where the row reads, because the lock is where top reads its steps. At the six locks (vctrl of 0.15 to 0.443 vdd) the same testbench reads 1.8 to 3.7 ps.
 
 ## Top on the extracted tree
 
-With a scratch configuration that adds the layout of phase_tree to signoff/phasetree.toml, `signoff sim build/pt_ext.toml top --corner tt --at flo_mhz=960` read, on the layout with the leaf runs alone (with the output buffer and detector of commit 24aa3a1) and on the layout of attempt 2 below (widened runs, with those of commit 8074826):
+signoff/phasetree.toml gives phase_tree its layout, so top, mismatch and jitter simulate the extracted tree, with every other block from its schematic. The wire estimates at the tree's ports stay, since they stand for the wires between the tree and the blocks it drives, and vctrl's estimate covers only its run to the buffers and the detector.
 
-| Figure | Schematic tree (sign-off run of ded8a61) | Leaf runs alone | Widened runs |
-|---|---|---|---|
-| final code | 255.5 | 178.5 | 170.5 |
-| step_error_max_deg | 0.85 | 2.99 | 1.10 |
-| idd_ma | 14.29 | 21.28 | 21.58 |
-| duty_error_max_pct | 0.05 | 0.30 | 0.11 |
-| cal_cycles | 180.5 | 180.5 | 180.5 |
+| Figure, tt and 960 MHz | Schematic (sign-off run of ded8a61) | First floorplan, scratch configuration | Present floorplan, first sign-off run (1674fa1) | With the input stage (902a30d) |
+|---|---|---|---|---|
+| final code | 255.5 | 170.5 | 189.5 | 195.5 |
+| step_error_max_deg | 0.85 | 1.10 | 1.42 | 0.26 |
+| idd_ma | 14.29 | 21.58 | 20.51 | 20.02 |
 
-The drawn tree carries 2.0 pF of wire on its switching nets, which takes 3.5 mA at 960 MHz by itself, and the longer edges add crowbar current in the stages and keepers. Every track of a block spans about half the block and the varactor zone, so that the lead's tracks mirror the lag's, and the chain links and leaf runs cross the channel. The supply current of the specification cannot hold with this floorplan. A compact floorplan, with each chain's stages side by side and short local links, must come before the tree's matching is worth more effort, so top, mismatch and jitter still simulate the schematic tree.
+In the run of 902a30d step_error reads 0.35° and 0.26° at tt (860 and 960 MHz), 1.43° and 0.77° at ss_cold and 0.26° and 0.22° at ff_hot. At ss_cold and 860 MHz the level-1 step is 1.4° long and the first level-2 step 1.1° short, while the tree testbench at that lock's vctrl, with its LO at 960 MHz, reads both within 1 ps of the mean, and the cause was not found.
+
+The supply current cannot hold with this tree. It carries 2.24 pF of wire on its switching nets, and most of it sits inside the blocks, where each column brings its gate and drain up across the whole band on metal 1 and every track runs half a block. A stage cell with its gate and drain wiring local, and a tree of such cells, must come before the current row can be met. The slower edges also raise the mismatch figure (mismatch_rms 0.68 to 2.01° in the eight samples, against 0.72 to 1.39° on the schematic), because each device's threshold mismatch moves a slow edge further.
 
 ## Failures met
 
@@ -97,6 +103,8 @@ The spread of the sixteen steps (tree_step_spread) was taken on at tt, ss_cold a
 3. The replica and reference outputs taken into the channel too and balanced to the leaves' mean load, with per-pair trims set at tt from the step errors: 5.1 ps at tt but 15.0 ps at ss_cold, because the errors that the trims cancel do not scale from corner to corner as the load does, dropped.
 4. Each P and N run balanced on its own load, not on the mean of the twins: 6.82 ps at tt and 1.01 ps between P and N at ss_cold, dropped. An extra 0.25 fF on every N-side lag output left that at 0.99 ps, dropped.
 5. Runs widened about their centre, 0.3 um from the twin, instead of toward the shield: 9.13, 13.76 and 7.56 ps, with the widening too short to balance every pair, dropped.
-6. Attempt 2 with the lag outputs of the level-2 chain of leaves 4 to 7 set 1.5 fF lighter, and the level-1 lag-chain dummies at 1.05 times: 3.35, 7.30 and 4.16 ps, kept. The P to N figure reads 0.95 ps at ss_cold.
+6. Attempt 2 with the lag outputs of the level-2 chain of leaves 4 to 7 set 1.5 fF lighter, and the level-1 lag-chain dummies at 1.05 times: 3.35, 7.30 and 4.16 ps, kept until the floorplan changed. The P to N figure reads 0.95 ps at ss_cold.
+7. The present floorplan, with equal excess loads: 12.1, 17.1 and 9.7 ps, with the P to N figure at 0.16, 0.41 and 0.35 ps, so that row holds at every corner. The level-1 step read 9.4 ps long at tt. With the level-1 lag outputs set 2.0 fF and the second lag output of the level-2 chain of leaves 4 to 7 1.6 fF below the median excess: 3.46, 8.38 and 4.80 ps. Top on this layout missed step_error at every corner (tree input driver note).
+8. A stage_lead driving the tree, as in the IP, the trims of the table above set at the six locks, and the reference's longer dummy: 3.06, 3.48 and 2.21 ps at mid-span vctrl, and 1.8 to 3.7 ps at the locks. The P to N figure reads 0.16, 0.55 and 0.39 ps. Kept.
 
 The planted fault (tests/faults/leaf_detour.patch) runs leaf_p3 150 um further the long way round through the channel. LVS cannot see it, and the tree_pn_step row caught it while that row held.
