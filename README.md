@@ -20,7 +20,7 @@ lo_p,lo_n -> lo_rx -> stage_lead -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit 902a30d with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, and the block rows come from the schematics. signoff's own table says "on the schematic" for every row, because some blocks in each run are schematics. The run took 53 minutes on 8 cores. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit 902a30d with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, and the block rows come from the schematics. signoff's own table says "on the schematic" for every row, because some blocks in each run are schematics. The run took 53 minutes on 8 cores, and a second run on commit 4e4545d, whose inputs differ only in comments, gave every figure again in 61 minutes. Everything unmet, with its reason, is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or M
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
-Each top run took 30 to 35 minutes with all 8 cores loaded (30.6 at tt and 960 MHz, 33.9 at tt and 860 MHz), against the 28 budgeted. A mismatch sample took 13 to 17.
+Each top run took 30 to 35 minutes with all 8 cores loaded in the run of 902a30d (30.6 at tt and 960 MHz, 33.9 at tt and 860 MHz) and 35 to 42 minutes in the run of 4e4545d, against the 28 budgeted. A mismatch sample took 13 to 17 and 17 to 19 minutes.
 
 ### Supply current by block
 

@@ -22,3 +22,9 @@ Both runs were made with `signoff sim CONFIG jitter --corner tt --at flo_mhz=960
 | extracted | 0.1837 | 175.5 fs | 6.02 V/ns | 2 min 38 s |
 
 The wire load slows every tree node. The inner nodes drop from 7.8 to 8.3 V/ns to 6.0 to 6.9 V/ns, and the stage outputs from 19.8 to 21.7 V/ns to 10.0 to 11.3 V/ns. The output of xbranch1_4 (branch1_4_p), which crosses from level 1 to level 2, falls furthest, to 6.99 V/ns. The receiver and the output buffer add the same as on the schematic within 4 fs. The two runs ran side by side, and the CPU time is the user time of the whole command.
+
+## Input stage and run length
+
+The sign-off run of 1674fa1 stopped at ss_cold and 960 MHz with "ph_p7 does not switch through vdd/2". At vctrl = 0 the extracted path from the LO to ph_p7 takes about 3 ns there, so five LO cycles left a single edge of ph_p7 in the window of the last three. The slew transient now runs seven cycles.
+
+Once a stage_lead drives the tree, the bench runs the receiver into it as the top netlist does, and takes its two nodes into the path. Their noise comes from the output buffer's stage_lead copy, the same cell. In the sign-off run of 902a30d the bench read 0.185 and 0.179 ps at tt (860 and 960 MHz) and 0.158 and 0.151 ps at ss_cold.
