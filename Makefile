@@ -1,4 +1,5 @@
 IVERILOG ?= iverilog
+VVP ?= vvp
 PYTHON ?= python3
 CONFIG := signoff/phasetree.toml
 
@@ -12,7 +13,7 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $<
 
-test: rtl
+test: rtl fsm-bench
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
@@ -42,3 +43,20 @@ layout-balance: layout
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/phase_tree.gds doc/plots/layout.png
+
+# FSM TESTBENCH
+# Both testbenches are compiled on every call, so a patched copy of cal_fsm is never judged by an older build.
+FSM_BUILD := build/fsm
+FSM_SOURCES := rtl/cal_fsm.sv model/phasetree_model.sv tests/fsm/cal_fsm_tb.sv
+
+.PHONY: fsm-bench fsm-build
+
+fsm-build:
+	mkdir -p $(FSM_BUILD)
+	$(IVERILOG) -g2012 -o $(FSM_BUILD)/cal_fsm_tb.vvp $(FSM_SOURCES)
+	$(IVERILOG) -g2012 -o $(FSM_BUILD)/cal_fsm_reset_tb.vvp rtl/cal_fsm.sv tests/fsm/cal_fsm_reset_tb.sv
+
+fsm-bench: fsm-build
+	$(VVP) -n $(FSM_BUILD)/cal_fsm_tb.vvp +cases=tests/cases
+	$(VVP) -n $(FSM_BUILD)/cal_fsm_reset_tb.vvp
+
