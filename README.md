@@ -68,7 +68,7 @@ Two commands cover the work:
 
 ```
 make signoff    # draws the tree, then the whole sign-off of both configurations, about an hour on 8 cores
-make test       # builds the FSM and runs the measurement unit tests
+make test       # builds the FSM, runs its testbench around the model and the measurement unit tests
 ```
 
 `.ci/run` installs what it needs, runs `make test`, draws the tree with `make layout`, then runs `signoff run` on signoff/phase_tree.toml (the drawn tree alone, kind analog) and on signoff/phasetree.toml (every locked row), and prints the pending list.
@@ -81,7 +81,7 @@ make test       # builds the FSM and runs the measurement unit tests
 | rtl/cal_fsm.sv | calibration FSM |
 | benches/ | ngspice decks, one per bench of the sign-off configuration |
 | phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
-| tests/ | unit tests of the measurements; tests/faults holds the planted faults |
+| tests/ | unit tests of the measurements; tests/fsm holds the FSM's testbenches and tests/faults the planted faults |
 | layout/ | the tree's layout generator, the widening table with its generator (layout/balance.py, `make layout-balance`), and the plot |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | doc/ | datasheet, design review, design notes and plots |
