@@ -49,7 +49,7 @@ layout-plot: layout
 FSM_BUILD := build/fsm
 FSM_SOURCES := rtl/cal_fsm.sv model/phasetree_model.sv tests/fsm/cal_fsm_tb.sv
 
-.PHONY: fsm-bench fsm-build
+.PHONY: fsm-bench fsm-build model-sweep
 
 fsm-build:
 	mkdir -p $(FSM_BUILD)
@@ -60,3 +60,7 @@ fsm-bench: fsm-build
 	$(VVP) -n $(FSM_BUILD)/cal_fsm_tb.vvp +cases=tests/cases
 	$(VVP) -n $(FSM_BUILD)/cal_fsm_reset_tb.vvp
 
+# About 20 seconds; the tables are copied into the model sweeps note.
+model-sweep: fsm-build
+	$(VVP) -n $(FSM_BUILD)/cal_fsm_tb.vvp +cases=tests/cases +sweep=$(FSM_BUILD)/model-sweep.txt
+	$(PYTHON) -m phasetree.model_sweep $(FSM_BUILD)/model-sweep.txt
