@@ -2,7 +2,7 @@ IVERILOG ?= iverilog
 PYTHON ?= python3
 CONFIG := signoff/phasetree.toml
 
-.PHONY: all rtl test signoff plots clean
+.PHONY: all rtl test flow signoff plots clean
 
 all: rtl
 
@@ -14,6 +14,9 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
+
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: rtl layout
 	signoff run signoff/phase_tree.toml
