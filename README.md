@@ -35,7 +35,9 @@ The figures come from `.ci/run` in a fresh clone of commit 902a30d with an empty
 | jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.185 / 0.179 ps | 0.158 / 0.151 ps | | met |
 | rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | met |
 | rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | met |
-| model_agreement, fsm_*, flow_* | | | | | not built |
+| model_agreement, fsm_* | | | | | not built |
+
+The flow rows were not in that run. Alone, `signoff sim signoff/phasetree.toml flow --corner tt` reads no violations, 3.71 ns of setup slack and 0.12 ns of hold slack over the slow and fast corners (cal_fsm flow note).
 
 On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The drawn tree's wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The cure is a stage cell with local wiring, which is not drawn yet (phase tree layout note).
 
@@ -79,6 +81,7 @@ make test       # builds the FSM and runs the measurement unit tests
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the wired top `phasetree_analog` |
 | rtl/cal_fsm.sv | calibration FSM |
+| flow/ | the FSM's stock OpenROAD flow: configuration, constraints, the timing session and the script behind `make flow` |
 | benches/ | ngspice decks, one per bench of the sign-off configuration |
 | phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
 | tests/ | unit tests of the measurements; tests/faults holds the planted faults |
