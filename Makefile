@@ -3,7 +3,7 @@ VVP ?= vvp
 PYTHON ?= python3
 CONFIG := signoff/phasetree.toml
 
-.PHONY: all rtl test signoff plots clean
+.PHONY: all rtl test flow signoff plots clean
 
 all: rtl
 
@@ -15,6 +15,9 @@ build/rtl/cal_fsm.vvp: rtl/cal_fsm.sv
 
 test: rtl fsm-bench
 	$(PYTHON) -m pytest -q tests
+
+flow:
+	$(PYTHON) flow/run.py
 
 signoff: rtl layout
 	signoff run signoff/phase_tree.toml
