@@ -52,7 +52,7 @@ layout-plot: layout
 FSM_BUILD := build/fsm
 FSM_SOURCES := rtl/cal_fsm.sv model/phasetree_model.sv tests/fsm/cal_fsm_tb.sv
 
-.PHONY: fsm-bench fsm-build model-sweep
+.PHONY: fsm-bench fsm-build model-sweep model-params
 
 fsm-build:
 	mkdir -p $(FSM_BUILD)
@@ -67,3 +67,7 @@ fsm-bench: fsm-build
 model-sweep: fsm-build
 	$(VVP) -n $(FSM_BUILD)/cal_fsm_tb.vvp +cases=tests/cases +sweep=$(FSM_BUILD)/model-sweep.txt
 	$(PYTHON) -m phasetree.model_sweep $(FSM_BUILD)/model-sweep.txt
+
+# Six sign-off simulations at once, some six CPU minutes each; rewrites tests/cases/model_*.txt.
+model-params: rtl layout
+	$(PYTHON) -m phasetree.model_params

@@ -31,9 +31,10 @@ module phasetree_model (
     real slope [0:POINTS_MAX-1];
 
     // PARAMETER FILE
-    // One "name value" pair a line, and "stage V STEP PAIR" for each stage point.
+    // One "name value" pair a line, "stage V STEP PAIR" for each stage point, and # comments.
     task automatic load(input string path);
         int file, found;
+        string line;
         logic [8*24-1:0] name;  // Icarus reads %s into a vector, not a string
         real value, step, pair;
         file = $fopen(path, "r");
@@ -43,9 +44,10 @@ module phasetree_model (
         pd_noise_ps = 0.0;
         pd_latency_ns = 0.0;
         pd_offset_ps = 0.0;
-        while (!$feof(file)) begin
-            found = $fscanf(file, "%s %f", name, value);
-            if (found != 2) continue;
+        while ($fgets(line, file)) begin
+            if (line.len() == 0 || line[0] == "#" || line[0] == "\n") continue;
+            found = $sscanf(line, "%s %f %f %f", name, value, step, pair);
+            if (found < 2) $fatal(1, "model: cannot read %s in %s", line, path);
             case (name)
                 "dac_top_v":     dac_top_v = value;
                 "dac_lsb_v":     dac_lsb_v = value;
@@ -55,8 +57,7 @@ module phasetree_model (
                 "pd_noise_ps":   pd_noise_ps = value;
                 "pd_latency_ns": pd_latency_ns = value;
                 "stage": begin
-                    if ($fscanf(file, "%f %f", step, pair) != 2 || points == POINTS_MAX)
-                        $fatal(1, "model: bad stage point in %s", path);
+                    if (found != 4 || points == POINTS_MAX) $fatal(1, "model: bad stage point in %s", path);
                     stage_v[points] = value;
                     stage_ps[points] = step;
                     pair_ps[points] = pair;

@@ -20,7 +20,13 @@ CODES = 512
 FIT_POINTS = 17
 FLO_HZ = 960e6
 LO_EDGE = "60p"
-RUN_NS = 1.3  # past the second LO edge at the far stages at ss_cold
+# The fit runs at 5 ps, the step cap of the stage bench. A 10 ps cap moved the step of the
+# comparison by 0.04 ps at most (tt, 20 codes) and takes its 512 transients under the CPU budget.
+FIT_STEP_CAP = "5p"
+COMPARE_STEP_CAP = "10p"
+DECOUPLING = "sky130_fd_pr__cap_mim_m3_1 w=70 l=70"
+RUN = "1.45n"
+FIRST = "xfirst in_p in_n first_p first_n vctrl vdd 0 stage_lead"
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "phasetree_model.sv", ROOT / "model" / "step_table.sv"]
 
@@ -47,7 +53,7 @@ STAGE_INPUT = [".subckt stage_input in_p in_n vdd vss",
 
 def pair_after(driver_type, label):
     """A lead and a lag stage behind one driver, each read two tree stages further on."""
-    lines = [f"xdrive_{label} in_p in_n drive_{label}_p drive_{label}_n vctrl vdd 0 {driver_type}"]
+    lines = [f"xdrive_{label} first_p first_n drive_{label}_p drive_{label}_n vctrl vdd 0 {driver_type}"]
     for kind in ("lead", "lag"):
         name = f"{kind}_{label}"
         lines += [f"x{name} drive_{label}_p drive_{label}_n {name}_p {name}_n vctrl vdd 0 stage_{kind}",
@@ -120,8 +126,8 @@ def fit_deck(header, netlist, vdd, levels):
     """The step behind a lead and a lag driver at each fit level of vctrl, from a stiff source."""
     body = [f".csparam supply={vdd}", f"vdd vdd 0 {vdd}", "vtrim trim 0 0", "rtrim trim vctrl 50",
             # 11 pF keeps the few stages here from moving their own vctrl, so the step is the stages' own.
-            "xdecouple vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70",
-            *lo_source(vdd), *STAGE_INPUT,
+            f"xdecouple vctrl 0 {DECOUPLING}",
+            *lo_source(vdd), *STAGE_INPUT, FIRST,
             *pair_after("stage_lead", "lead"), *pair_after("stage_lag", "lag")]
     control = [f"let levels = vector({len(levels)})",
                *[f"let levels[{index}] = {level:.9g}" for index, level in enumerate(levels)],
@@ -129,7 +135,7 @@ def fit_deck(header, netlist, vdd, levels):
                "let level = levels[k]", "alter vtrim dc = $&level",
                "save v(vctrl) " + " ".join(f"v(drive_{label}_{side}) v({kind}_{label}_far_{side})"
                                            for label in ("lead", "lag") for side in "pn" for kind in ("lead", "lag")),
-               f"tran 5p {RUN_NS}n", "let middle = supply/2", "let vctrl_v = v(vctrl)[0]",
+               f"tran {FIT_STEP_CAP} {RUN}", "let middle = supply/2", "let vctrl_v = v(vctrl)[0]",
                *step_measures("lead"), *step_measures("lag"),
                "let pair = step_lag - step_lead",
                'echo "fit $&vctrl_v $&step_lead $&pair"',
@@ -142,14 +148,14 @@ def compare_deck(header, netlist, vdd):
     body = [f".csparam supply={vdd}", f"vdd vdd 0 {vdd}",
             *[f"vcode{bit} source{bit} 0 dc 0" for bit in range(9)],
             *[f"rcode{bit} source{bit} code{bit} 50" for bit in range(9)], "vhalf half 0 dc 0", DAC,
-            # 2.2 pF stands for the varactors of the rest of the IP, which hold vctrl against the kicks.
-            "xload vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33",
-            *lo_source(vdd), *STAGE_INPUT,
+            # The same decoupling as the fit's, so that the stages' own kicks on vctrl are alike in both.
+            f"xdecouple vctrl 0 {DECOUPLING}",
+            *lo_source(vdd), *STAGE_INPUT, FIRST,
             *pair_after("stage_lead", "lead")]
     control = ["let code = 0", f"while code < {CODES}", *code_alters("code"),
                "save v(vctrl) " + " ".join(f"v(drive_lead_{side}) v({kind}_lead_far_{side})"
                                            for side in "pn" for kind in ("lead", "lag")),
-               f"tran 5p {RUN_NS}n", "let middle = supply/2", "let vctrl_v = v(vctrl)[0]",
+               f"tran {COMPARE_STEP_CAP} {RUN}", "let middle = supply/2", "let vctrl_v = v(vctrl)[0]",
                *step_measures("lead"),
                'echo "code $&code $&vctrl_v $&step_lead"',
                "destroy all", "let code = code + 1", "end"]
