@@ -52,7 +52,7 @@ layout-plot: layout
 FSM_BUILD := build/fsm
 FSM_SOURCES := rtl/cal_fsm.sv model/phasetree_model.sv tests/fsm/cal_fsm_tb.sv
 
-.PHONY: fsm-bench fsm-build model-sweep model-params
+.PHONY: fsm-bench fsm-build model-sweep model-params model-plot
 
 fsm-build:
 	mkdir -p $(FSM_BUILD)
@@ -71,3 +71,8 @@ model-sweep: fsm-build
 # Six sign-off simulations at once, some six CPU minutes each; rewrites tests/cases/model_*.txt.
 model-params: rtl layout
 	$(PYTHON) -m phasetree.model_params
+
+# From the model bench runs that make model-params leaves in build/model-params.
+model-plot:
+	$(PYTHON) -m phasetree.model_plot doc/plots/model_steps.png build/model-params/model_tt/spec/model/tt_* \
+		build/model-params/model_ss_cold/spec/model/ss_cold_* build/model-params/model_ff_hot/spec/model/ff_hot_*
