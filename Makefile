@@ -42,3 +42,19 @@ layout-balance: layout
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/phase_tree.gds doc/plots/layout.png
+
+# RECORDS
+# Long runs kept out of CI, each from its own configuration in records/.
+RAMP_RUN := build/signoff/top_from_ramp.sim.top_from_ramp/spec/top_from_ramp/tt_flo_mhz_960.0
+TOP_REFERENCE ?= build/signoff/phasetree.sim.top/spec/top/tt_flo_mhz_960.0
+
+.PHONY: top-from-ramp top-from-ramp-check
+
+# TOP_REFERENCE is the folder of a normal top run at tt and 960 MHz
+# (signoff sim $(CONFIG) top --corner tt --at flo_mhz=960), or its final code.
+top-from-ramp: rtl layout
+	signoff sim records/top_from_ramp.toml top_from_ramp --corner tt --at flo_mhz=960
+	$(MAKE) -s top-from-ramp-check
+
+top-from-ramp-check:
+	$(PYTHON) -m phasetree.top_from_ramp $(RAMP_RUN) $(TOP_REFERENCE) --vdd 1.8 --flo-mhz 960
