@@ -36,6 +36,14 @@ def edge_variance(frequency, white, flicker, slew, flo_hz, band=BAND_HZ):
     return (white_band + flicker_band) / slew ** 2
 
 
+def path_variances(probes, spectra, slews, flo_hz, band=BAND_HZ):
+    """Variance of each probed edge in path order, where every probe needs its spectrum and its slew rate."""
+    missing = [probe for probe in probes if probe not in spectra or probe not in slews]
+    if missing:
+        raise MeasurementError(f"no noise spectrum or slew rate for {', '.join(missing)}")
+    return [edge_variance(*spectra[probe], slews[probe], flo_hz, band) for probe in probes]
+
+
 def path_rms_ps(variances):
     """Edges along one path add in power."""
     variances = list(variances)

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .edges import crossings
-from .jitter import edge_variance, path_rms_ps
+from .jitter import path_rms_ps, path_variances
 from .netlist import flat_path, inverter_chain, own_devices, read_subcircuits
 from .waveform import MeasurementError, column, read_table
 
@@ -186,11 +186,21 @@ def main():
         receiver_body = [f"vdd vdd 0 {vdd}", "vin lo_src 0 dc 0 ac 1", f"rlo_p lo_src lo_p {SOURCE_OHM}",
                          f"rlo_n 0 lo_n {SOURCE_OHM}", "xrx lo_p lo_n rx_p rx_n vdd 0 lo_rx",
                          "xl1 rx_p rx_n l1p l1n 0 vdd 0 stage_lead"]
-        trip = receiver[:2]
-        for node in trip:
+        for node in receiver[:2]:
             spectra[f"xrx.{node}"] = node_spectra(folder, f"noise_rx_{node}", header, netlist, vdd, receiver_body,
                                                   outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node), "xrx",
                                                   own_devices(cells["lo_rx"][1], node), bias=False)
+        # The coupling capacitors block DC, so the search drives g_p and g_n through 50 ohm each by
+        # their hierarchical names, which ngspice joins to the nets inside xrx. Both sides then sit
+        # at the same point, as at an edge of the differential LO.
+        squaring_body = [f"vdd vdd 0 {vdd}", "vin bias 0 dc 0 ac 1",
+                         *(f"rbias_{side} bias xrx.g_{side} {SOURCE_OHM}" for side in "pn"),
+                         f"rlo_p 0 lo_p {SOURCE_OHM}", f"rlo_n 0 lo_n {SOURCE_OHM}",
+                         "xrx lo_p lo_n rx_p rx_n vdd 0 lo_rx", "xl1 rx_p rx_n l1p l1n 0 vdd 0 stage_lead"]
+        for node in receiver[2:]:
+            spectra[f"xrx.{node}"] = node_spectra(folder, f"noise_rx_{node}", header, netlist, vdd, squaring_body,
+                                                  outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node), "xrx",
+                                                  own_devices(cells["lo_rx"][1], node))
         stage_body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0", "vin in 0 dc 0 ac 1",
                       f"xs {' '.join(STAGE_NETS)} stage_lag",
                       "xl1 out_p out_n l1p l1n vctrl vdd 0 stage_lead", "xl2 out_p out_n l2p l2n vctrl vdd 0 stage_lead"]
@@ -218,13 +228,8 @@ def main():
                                                     "xb", own_devices(cells["out_buf"][1], node))
 
         # SUM
-        variances = []
-        for probe in probes:
-            if probe not in spectra:
-                print(f"{probe}: not at its trip point with the receiver self-biased; left out of the sum")
-                continue
-            variance = edge_variance(*spectra[probe], slews[probe], flo)
-            variances.append(variance)
+        variances = path_variances(probes, spectra, slews, flo)
+        for probe, variance in zip(probes, variances):
             print(f"{probe}: slew {slews[probe] * 1e-9:.2f} V/ns, {np.sqrt(variance) * 1e15:.1f} fs rms")
         rms = path_rms_ps(variances)
     except (MeasurementError, OSError) as error:

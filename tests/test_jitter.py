@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from phasetree.jitter import edge_variance, path_rms_ps
+from phasetree.jitter import edge_variance, path_rms_ps, path_variances
 from phasetree.waveform import MeasurementError
 
 FLO = 960e6
@@ -51,6 +51,19 @@ def test_white_and_flicker_add():
 @pytest.mark.parametrize("values", [[1e-26, 4e-26], [4e-26, 1e-26]])
 def test_path_adds_in_power_in_either_order(values):
     assert path_rms_ps(values) == pytest.approx(np.sqrt(5e-26) * 1e12)
+
+
+def test_path_takes_every_node_with_its_own_slew():
+    spectrum = (FREQUENCY, single_pole(1e-16, 5e9), NONE)
+    one = edge_variance(*spectrum, SLEW, FLO)
+    variances = path_variances(["a", "b"], {"a": spectrum, "b": spectrum}, {"a": SLEW, "b": SLEW / 2}, FLO)
+    assert variances == pytest.approx([one, 4 * one], rel=1e-9)
+
+
+def test_path_node_without_spectrum_fails():
+    spectrum = (FREQUENCY, single_pole(1e-16, 5e9), NONE)
+    with pytest.raises(MeasurementError):
+        path_variances(["a", "b"], {"a": spectrum}, {"a": SLEW, "b": SLEW}, FLO)
 
 
 def test_garbled_or_short_spectrum_fails():
