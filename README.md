@@ -41,6 +41,8 @@ On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92°
 
 The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist the P to N step difference is 0.16, 0.55 and 0.39 ps at tt, ss_cold and ff_hot against 0.72 ps, and the planted layout fault makes that row fail. The spread of the sixteen steps at mid-span vctrl is 3.06, 3.48 and 2.21 ps against 2.9 ps. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
 
+The jitter figures above leave out the receiver's squaring and driver nodes. With them the bench reads 0.204 / 0.198 ps at tt and 0.194 / 0.188 ps at ss_cold (`signoff sim signoff/phasetree.toml jitter` at commit ec0100d, jitter note, receiver section).
+
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
 Each top run took 30 to 35 minutes with all 8 cores loaded in the run of 902a30d (30.6 at tt and 960 MHz, 33.9 at tt and 860 MHz) and 35 to 42 minutes in the run of 4e4545d, against the 28 budgeted. A mismatch sample took 13 to 17 and 17 to 19 minutes.

@@ -42,7 +42,7 @@ Figures at 960 MHz unless noted, from `.ci/run` on commit 902a30d (`signoff run`
 | Drawn tree, P to N step difference | mid-span vctrl, at the output buffers | 0.16 ps | 0.55 ps | 0.39 ps | 0.72 ps |
 | Drawn tree, spread of the sixteen steps | mid-span vctrl, at the output buffers | 3.06 ps | 3.48 ps | 2.21 ps | 2.9 ps |
 
-Step error is missed at ss_cold and 860 MHz, and the supply current and the mismatch figure are missed because of the drawn tree's wire. signoff/pending gives each reason. cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set.
+Step error is missed at ss_cold and 860 MHz, and the supply current and the mismatch figure are missed because of the drawn tree's wire. signoff/pending gives each reason. The jitter row leaves out the receiver's squaring and driver nodes. With them the bench reads 0.204 / 0.198 ps at tt and 0.194 / 0.188 ps at ss_cold (`signoff sim signoff/phasetree.toml jitter --corner CORNER --at flo_mhz=F` at commit ec0100d). cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set.
 
 ## Plots
 

@@ -28,3 +28,20 @@ The wire load slows every tree node. The inner nodes drop from 7.8 to 8.3 V/ns t
 The sign-off run of 1674fa1 stopped at ss_cold and 960 MHz with "ph_p7 does not switch through vdd/2". At vctrl = 0 the extracted path from the LO to ph_p7 takes about 3 ns there, so five LO cycles left a single edge of ph_p7 in the window of the last three. The slew transient now runs seven cycles.
 
 Once a stage_lead drives the tree, the bench runs the receiver into it as the top netlist does, and takes its two nodes into the path. Their noise comes from the output buffer's stage_lead copy, the same cell. In the sign-off run of 902a30d the bench read 0.185 and 0.179 ps at tt (860 and 960 MHz) and 0.158 and 0.151 ps at ss_cold.
+
+## Receiver squaring and driver nodes
+
+The receiver's self-bias holds only g_p and a1_p at a trip point, and until now the bench left out a2_p, a3_p and out_p. Their inverters have trip points of their own, so with the receiver self-biased and no LO they sit away from vdd/2 (a2_p needs g_p at 0.8215 V at tt, where the self-bias gives 0.8208 V). A DC source on lo_p cannot move them, because the coupling capacitors block DC.
+
+The noise testbench for these nodes now drives g_p and g_n from one DC source through 50 ohm each. The resistors reach the nets inside the receiver by their hierarchical names (xrx.g_p), which ngspice joins to the subcircuit's nets. The same three-step DC search as for the stage nodes then puts the node at vdd/2, and .noise reads its own devices' noise there. Both sides share the source, so a2_p and a2_n sit at the same point as at an edge of the differential LO, and the weak cross-coupled pair acts on the noise as it does there. The bias resistors and the upstream devices, whose noise the chain amplifies many times at these nodes, are not summed, because each of those devices is counted at its own node.
+
+| Case | a2_p | a3_p | out_p | rms_ps before | rms_ps now |
+|---|---|---|---|---|---|
+| tt, 860 MHz | 27.6 fs (41.1 V/ns) | 58.7 fs (37.8 V/ns) | 56.4 fs (34.5 V/ns) | 0.185 | 0.2041 |
+| tt, 960 MHz | 25.5 fs (43.7 V/ns) | 57.9 fs (37.9 V/ns) | 55.8 fs (34.5 V/ns) | 0.179 | 0.1978 |
+| ss_cold, 860 MHz | 33.6 fs (34.3 V/ns) | 81.8 fs (25.4 V/ns) | 71.6 fs (23.1 V/ns) | 0.158 | 0.1943 |
+| ss_cold, 960 MHz | 32.0 fs (35.5 V/ns) | 80.8 fs (25.4 V/ns) | 70.7 fs (23.1 V/ns) | 0.151 | 0.1879 |
+
+The figures come from `signoff sim signoff/phasetree.toml jitter --corner CORNER --at flo_mhz=F` at commit ec0100d, on the extracted tree. The earlier column is the sign-off run of 902a30d. Each run took 3.5 to 4 CPU minutes, against 2.8 before. The row still holds at every case, with half its limit to spare.
+
+Most of the added jitter comes from a3_p and out_p, and mostly from the flicker noise of their nfets (2 um and 3.1 um wide) below 100 MHz. At a3_p at tt and 960 MHz the nfet gives 51 fs of flicker and 22 fs of white noise. As on the tree nodes, each node's noise is taken over the slower of its two edges, so the estimate errs high.
