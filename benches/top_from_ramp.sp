@@ -2,8 +2,8 @@ Phasetree top from a supply step: reset held for the datasheet's minimum, then c
 .param period={1e-6/flo_mhz}
 .param clock={8e-6/flo_mhz}
 .param tsupply=10n
-* rst_n rises on the first cal_clk falling edge at least 100 ns after vdd is valid, the
-* same phase to cal_clk as in top
+* rst_n rises on the first cal_clk falling edge at least 100 ns after vdd is valid, which is
+* the phase to cal_clk that top releases on
 .param release={max(3, ceil((tsupply+100n)/clock))*clock}
 
 * SUPPLIES

@@ -120,9 +120,10 @@ These cases came from a second reading of the plan and the specification.
      - high
      - The datasheet requires rst_n to stay low until 100 ns after the supply
        and the LO are valid, which is the ``rx_startup`` limit.
-     - ``startup`` bench for the receiver alone, whose outputs swing fully
-       before the 1 µs supply ramp ends at every corner. A top run from the
-       supply ramp is not built yet.
+     - ``startup`` bench for the receiver alone, and the ``top_from_ramp``
+       run outside CI, which steps the supply from 0 in 10 ns, releases rst_n
+       116.8 ns later and ends on top's final code at tt and 960 MHz. The
+       other corners were not run from the supply step.
    * - S2
      - A half-LSB settling residue after the 128-code step rejects a correct
        trial, so a part whose ideal code is 128.4 ends at 127.

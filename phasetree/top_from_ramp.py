@@ -1,4 +1,4 @@
-"""Check of the top run from a supply step against a normal top run: reset timing and final code."""
+"""Reset timing and final code of the top run from a supply step, against a normal top run."""
 import argparse
 import sys
 from pathlib import Path

@@ -73,6 +73,8 @@ make signoff    # draws the tree, then the whole sign-off of both configurations
 make test       # builds the FSM and runs the measurement unit tests
 ```
 
+`make top-from-ramp` runs top from a supply step with the shortest reset the datasheet allows and compares its final code with a normal top run. It takes over half an hour, so its configuration lies in records/ and CI does not run it (top from a supply step note).
+
 `.ci/run` installs what it needs, runs `make test`, draws the tree with `make layout`, then runs `signoff run` on signoff/phase_tree.toml (the drawn tree alone, kind analog) and on signoff/phasetree.toml (every locked row), and prints the pending list.
 
 ## Files
@@ -81,9 +83,10 @@ make test       # builds the FSM and runs the measurement unit tests
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the wired top `phasetree_analog` |
 | rtl/cal_fsm.sv | calibration FSM |
-| benches/ | ngspice decks, one per bench of the sign-off configuration |
-| phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
+| benches/ | ngspice decks, one per bench of the sign-off and records configurations |
+| phasetree/ | measurements behind the top, top_from_ramp, mismatch and jitter benches, and the plot generator |
 | tests/ | unit tests of the measurements; tests/faults holds the planted faults |
 | layout/ | the tree's layout generator, the widening table with its generator (layout/balance.py, `make layout-balance`), and the plot |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| records/ | configurations of long runs kept out of CI |
 | doc/ | datasheet, design review, design notes and plots |
