@@ -75,6 +75,8 @@ make signoff    # draws the tree, then the whole sign-off of both configurations
 make test       # builds the FSM, runs its testbench around the model and the measurement unit tests
 ```
 
+`make top-from-ramp` runs top from a supply step with the shortest reset the datasheet allows and compares its final code with a normal top run. It takes over half an hour, so its configuration lies in records/ and CI does not run it (top from a supply step note).
+
 `.ci/run` installs what it needs, runs `make test`, draws the tree with `make layout`, then runs `signoff run` on signoff/phase_tree.toml (the drawn tree alone, kind analog) and on signoff/phasetree.toml (every locked row), and prints the pending list.
 
 ## Files
@@ -84,9 +86,11 @@ make test       # builds the FSM, runs its testbench around the model and the me
 | cells/ | one SPICE subcircuit per block, and the wired top `phasetree_analog` |
 | rtl/cal_fsm.sv | calibration FSM |
 | flow/ | the FSM's stock OpenROAD flow: configuration, constraints, the timing session and the script behind `make flow` |
-| benches/ | ngspice decks, one per bench of the sign-off configuration |
-| phasetree/ | measurements behind the top, mismatch and jitter benches, and the plot generator |
-| tests/ | unit tests of the measurements; tests/fsm holds the FSM's testbenches and tests/faults the planted faults |
+| model/ | the real-number model and the table of its step at every code that the model bench reads |
+| benches/ | ngspice decks, one per bench of the sign-off and records configurations |
+| phasetree/ | measurements behind the top, top_from_ramp, model, mismatch and jitter benches, the model's parameter generator and the plot generators |
+| tests/ | unit tests of the measurements; tests/fsm holds the FSM's testbenches, tests/cases the model's parameter files and tests/faults the planted faults |
 | layout/ | the tree's layout generator, the widening table with its generator (layout/balance.py, `make layout-balance`), and the plot |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| records/ | configurations of long runs kept out of CI |
 | doc/ | datasheet, design review, design notes and plots |
