@@ -27,8 +27,8 @@ First review
        The guard holds while Δ < T/4, so Δ at the bottom of the trim span is
        kept below 240 ps.
      - pd bench row ``pd_wrap``, stage row ``stage_guard_range``, the
-       ``function`` row at ss_cold, and the fsm bench with the model
-       (not built yet).
+       ``function`` row at ss_cold, and the fsm bench's guard cases with the
+       model (``fsm_bench``).
    * - R2
      - A gate-on-node nfet varactor loads falling edges only, so single-inverter
        stages alternate steps of about 30° and 15°.
@@ -49,7 +49,7 @@ First review
      - high
      - A half-LSB section of the ladder is switched on at cal_done.
      - dac row ``dac_half_lsb``, and the fsm bench over a sweep of targets
-       (not built yet).
+       (``fsm_bench``).
    * - R5
      - An offset common to the replica, reference and StrongARM moves the two
        wrap steps by 7/8 of it, and the row must hold in all eight samples.
@@ -98,7 +98,7 @@ First review
      - low
      - rst_n is held low for three cal_clk periods, and the FSM resets
        asynchronously to code 256.
-     - top's code sequence, and the fsm reset test (not built yet).
+     - top's code sequence, and the fsm reset test (``fsm_reset``).
 
 Second review
 -------------
@@ -136,9 +136,9 @@ These cases came from a second reading of the plan and the specification.
        sixteen output buffers and their loads, about 1 mA more.
      - medium
      - out_buf is budgeted with its copy, taper and load, and measured.
-       cal_fsm's current from the flow report is to be added to idd_ma.
-     - ``supply_current``. The flow, and so cal_fsm's current, is not built
-       yet.
+       cal_fsm's current from the flow's power report is added beside idd_ma.
+     - ``supply_current``, and cal_fsm's 0.13 mA from the flow bench, given
+       beside it in the README and the datasheet.
 
 Review of the first circuit
 ---------------------------
@@ -244,7 +244,7 @@ run against it and its sign-off run repeated on a clean clone.
      - No window is needed, since a latch only toggles within the detector's
        noise of the lock. The pd bench prints the latency.
      - The pd bench's latency, and the fsm bench with a random decision near
-       the lock (not built yet).
+       the lock (``fsm_bench``).
    * - R22
      - The current budget was not redone for the differential copies.
      - high

@@ -1,49 +1,116 @@
-# Phasetree datasheet
+# Phasetree: self-calibrating 16-phase LO generator, 860 to 960 MHz, SKY130
 
-Phasetree takes a differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart. The unit step is trimmed by an on-chip search after every reset. Every figure below names the run that made it. The top-level figures are from the extracted tree with every other block from its schematic, and the block figures from the schematics.
+Phasetree takes one differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart, each output driving a mixer-switch gate. A three-level binary tree of matched pseudo-differential delay stages splits the phase. At each node a lead chain and a lag chain of equal length differ only in their nfet varactors, so the lag chain trails by a unit step Δ that one control voltage, vctrl, trims. After every reset a successive-approximation search sets vctrl so that eight unit steps equal half an LO period. The IP has no inductor.
+
+```
+lo_p,lo_n -> lo_rx -> input stage -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
+                                     replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
+                                     vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk, rst_n
+```
+
+The analog part, phasetree_analog, is transistor-level SPICE on the kit's devices. cal_fsm is synthesisable SystemVerilog on sky130_fd_sc_hd.
 
 ## Pins
 
-| Pin | Direction | Type | Range and notes |
+| Pin | Direction | Type | Description |
 |---|---|---|---|
-| lo_p, lo_n | in | analog | differential sine, 0.3 V peak each side from 50 Ω, 860 to 960 MHz, AC-coupled on chip |
-| code[8:0], half | in | digital | trim code from cal_fsm, 0 or vdd; a higher code gives a larger step |
-| pd_early, pd_guard | out | digital | phase detector decisions to cal_fsm |
-| ph_p[7:0], ph_n[7:0] | out | digital | rail-to-rail, each into a 30 fF mixer-switch gate |
-| vdd | supply | | 1.62 to 1.98 V |
+| lo_p, lo_n | in | analog | differential LO, AC-coupled on chip |
+| ph_p[7:0], ph_n[7:0] | out | digital | the sixteen phases, rail to rail; ph_p[k] rises at k · 22.5° and ph_n[k] at 180° + k · 22.5° |
+| cal_clk | in | digital | calibration clock, f_LO / 8, from the LO's timebase |
+| rst_n | in | digital | asynchronous reset, active low; calibration starts at its release |
+| cal_done | out | digital | high once the code is final |
+| vdd | supply | | analog and logic supply |
 | vss | supply | | ground |
 
-cal_fsm adds cal_clk (f_LO/8 from the LO's timebase), rst_n (active low, asynchronous), and cal_done.
+Between phasetree_analog and cal_fsm run code[8:0] and half (the trim code and the half-LSB bit, a higher code giving a larger step) and pd_early and pd_guard (the detector's decisions). They are internal to the IP.
 
-## Operation
+## Operating conditions
 
-While rst_n is low the code is held at 256. rst_n must stay low until at least 100 ns after both the supply and the LO are valid, because the receiver needs up to that long to deliver full-swing edges (the rx_startup limit), and a search that starts earlier decides its first bits on the detector latches' power-up state. It must also stay low for at least three cal_clk periods.
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| vdd | 1.62 | 1.80 | 1.98 | V |
+| Temperature | −40 | 27 | 85 | °C |
+| LO frequency | 860 | | 960 | MHz |
+| LO amplitude, each side, from 50 Ω | | 0.3 | | V peak |
+| Load on each output | | 30 | | fF (an nfet_01v8 mixer-switch gate) |
 
-After the release the FSM synchronises rst_n in two flops and decides the nine bits MSB first. Each trial is applied on one cal_clk edge and sampled two edges later, and bits 7 and 6 are given a third period because their steps are the largest. A trial is kept only when the replica is early and the guard is not late. After bit 0 the half-LSB section is switched on and cal_done rises, 23 cal_clk edges (about 180 LO cycles) after the release.
+## Operation and timing
 
-cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.51 ns after each reference edge (pd testbench, over the corners), and they change from one LO cycle to the next only while the trial lies within the detector's noise of the lock, where either decision is right to one LSB.
+While rst_n is low the code is held at 256, half is low and cal_done is low. The receiver needs up to 100 ns after the supply and the LO are valid to deliver full-swing edges (the rx_startup limit), and a search that started earlier would decide its first bits on the detector latches' power-up state. rst_n must therefore stay low until 100 ns after both are valid, and for at least three cal_clk periods.
 
-## Parameters
+After the release cal_fsm synchronises rst_n in two flops and decides the nine bits MSB first. Each trial code is applied on one cal_clk edge and judged two edges later, so vctrl has two periods to settle, and bits 8 to 6 get a third period because their steps are the largest. A trial is kept while the replica is early and the guard is not late. After bit 0 the half-LSB section is switched on, which centres the residual at ±½ LSB, and cal_done rises on the 23rd cal_clk edge after the release. The code then holds until the next reset. The detector's ramps and StrongARMs stop once half is set, while its input copies keep switching so that the leaves stay loaded alike.
 
-Figures at 960 MHz unless noted, from `.ci/run` on commit 902a30d (`signoff run` on both configurations), with the extracted tree (capacitance only) unless noted.
+cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.50 ns after each reference edge (pd testbench, over the corners), and they change from one LO cycle to the next only while the trial lies within the detector's noise of the lock, where either decision is right to one LSB. A kit flop resolves such a change in tens of picoseconds against an 8 ns period.
 
-| Parameter | Conditions | tt | ss_cold | ff_hot | Limit |
-|---|---|---|---|---|---|
-| Worst step error after calibration | no mismatch, 860 / 960 MHz | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | 1.0° |
-| Rms step error from mismatch | eight fixed-seed samples | 0.68° to 2.01° | | | 1.5° |
-| Calibration time | reset release to final code | 180.5 LO cycles | 180.5 | 180.4 | 200 |
-| Duty-cycle error | worst output | 0.10 % | 1.03 % | 0.15 % | 3 % |
-| Supply current | after calibration, without cal_fsm | 20.02 mA | 16.39 mA | 25.72 mA | 16 mA at tt |
-| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, vctrl = 0, 860 / 960 MHz | 0.185 / 0.179 ps | 0.158 / 0.151 ps | | 0.4 ps |
-| Unit step range | schematic stage, vctrl from vdd/2 to 0 | 38.4 to 97.1 ps | 50.4 to 132.9 ps | 32.6 to 79.4 ps | covers 65 to 73 ps |
-| Receiver loop phase margin | schematic | 88.2° | 76.1° | 95.7° | 60° |
-| Receiver start-up | schematic, from valid supply and LO | 9.8 ns | 9.8 ns | 6.6 ns | 100 ns |
-| trim_dac settling to ½ LSB | schematic, 128-code step, switching varactor load | 8.1 ns | 8.1 ns | 7.0 ns | 13.6 ns |
-| Drawn tree, P to N step difference | mid-span vctrl, at the output buffers | 0.16 ps | 0.55 ps | 0.39 ps | 0.72 ps |
-| Drawn tree, spread of the sixteen steps | mid-span vctrl, at the output buffers | 3.06 ps | 3.48 ps | 2.21 ps | 2.9 ps |
+| Timing | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| rst_n low after the supply and the LO are valid | 100 | | | ns |
+| rst_n low | 3 | | | cal_clk periods |
+| cal_clk frequency | | f_LO / 8 | | |
+| Release to cal_done | | 23 | | cal_clk edges |
+| Release to the final code | 176 | 180.5 | 184 | LO cycles |
+| Reference edge to settled pd_early | 0.28 | 0.34 | 0.50 | ns |
 
-Step error is missed at ss_cold and 860 MHz, and the supply current and the mismatch figure are missed because of the drawn tree's wire. signoff/pending gives each reason. The jitter row leaves out the receiver's squaring and driver nodes. With them the bench reads 0.204 / 0.198 ps at tt and 0.194 / 0.188 ps at ss_cold (`signoff sim signoff/phasetree.toml jitter --corner CORNER --at flo_mhz=F` at commit ec0100d). cal_fsm's own current is not included, since the flow that reports it is not built yet. The detector's ramps and StrongARMs stop once half is set.
+The release-to-final-code range is that of the fsm testbench over the release's phase to cal_clk. The typical figure is top's at tt.
+
+## Electrical characteristics
+
+Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 22d838a (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml). The view column says what was simulated: the extracted tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
+
+| Corner | Process | vdd | Temperature | Resistors, capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 °C | typical |
+| ss_cold | slow | 1.62 V | −40 °C | high |
+| ff_hot | fast | 1.98 V | 85 °C | low |
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
+|---|---|---|---|---|---|---|---|
+| Worst step error after calibration | no mismatch, 960 MHz | 0.22 | 0.26 | 0.77 | ° | 1.0 | extracted tree |
+| Worst step error after calibration | no mismatch, 860 MHz | 0.26 | 0.35 | 1.43 | ° | 1.0 | extracted tree |
+| Rms step error from mismatch | tt, 960 MHz, eight fixed-seed samples | 0.68 | | 2.01 | ° | 1.5 | extracted tree |
+| Calibration time | reset release to final code, 860 and 960 MHz | 180.4 | 180.5 | 180.5 | LO cycles | 200 | extracted tree |
+| Duty-cycle error | worst output, 960 MHz | 0.10 | 0.10 | 1.03 | % | 3 | extracted tree |
+| Supply current, phasetree_analog | after calibration, 960 MHz | 16.39 | 20.02 | 25.72 | mA | 16 at tt | extracted tree |
+| Supply current, cal_fsm | tt, cal_clk 120 MHz | | 0.13 | | mA | | flow, tt Liberty |
+| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, 860 MHz | 0.194 | 0.204 | 0.204 | ps rms | 0.4 | extracted tree, tt and ss_cold |
+| Added jitter, worst output | as above, 960 MHz | 0.188 | 0.198 | 0.198 | ps rms | 0.4 | extracted tree, tt and ss_cold |
+| Unit step at code 0 | top of the trim span, vctrl near vdd/2 | 32.5 | 38.3 | 50.4 | ps | below 62 | schematic |
+| Unit step at code 511 | bottom of the trim span, vctrl near 0 | 79.1 | 96.8 | 132.9 | ps | above 76 | schematic |
+| Model against transistors | largest unit-step difference over the 512 codes, 960 MHz | 0.109 | 0.129 | 0.131 | ° | 0.5 | schematic and model |
+| trim_dac settling | ½ LSB after a 128-code step, switching varactor load | 7.0 | 8.1 | 8.1 | ns | 13.6 | schematic |
+| trim_dac DNL | | | 0.002 | | LSB | 0.5 | schematic |
+| Receiver loop phase margin | | 76.1 | 88.2 | 95.7 | ° | 60 | schematic |
+| Receiver start-up | from valid supply and LO | 6.6 | 9.8 | 9.8 | ns | 100 | schematic |
+| Drawn tree, P to N step difference | mid-span vctrl, at the output buffers, 960 MHz | 0.16 | 0.16 | 0.55 | ps | 0.72 | extracted tree |
+| Drawn tree, spread of the sixteen steps | as above | 2.21 | 3.06 | 3.48 | ps | 2.9 | extracted tree |
+
+The supply-current row of the specification is judged on phasetree_analog alone, the figure that top measures. With cal_fsm's 0.13 mA from the flow's power report the IP draws 20.15 mA at tt.
+
+Four figures miss their limit, and signoff/pending gives each reason: the step error at ss_cold and 860 MHz, the mismatch figure in four of eight samples, the supply current, and the drawn tree's step spread at tt and ss_cold. Each follows from the wire of the present tree drawing, 2.24 pF on its switching nets. On the schematic tree (sign-off run of ded8a61) the step error read 0.43° to 0.92° at every corner, the supply current 14.29 mA and the mismatch figure 0.72° to 1.39°.
+
+## cal_fsm
+
+cal_fsm is taken through the stock OpenROAD flow on sky130_fd_sc_hd by `make flow` and timed at the kit's slow and fast Liberty with a 5 % derate (cal_fsm flow note).
+
+| Figure | Value |
+|---|---|
+| Cell area | 1162 µm² (81 logic cells, 46 taps) |
+| Routing, antenna and DRC violations | 0 |
+| Setup slack, slow / fast | 3.71 / 5.48 ns |
+| Hold slack, slow / fast | 0.60 / 0.12 ns |
+| Power, tt, 1.8 V, cal_clk 120 MHz | 226 µW, of which 212 µW is drawn after calibration too |
+
+## Real-number model
+
+model/phasetree_model.sv models trim_dac, the stages, the tree and the phase detector in real numbers (model note). Its parameters come from the model bench, which fits them from trim_dac and stage simulations at each corner, and tests/cases holds the parameter files that `make model-params` wrote for the three corners. The fsm testbench uses it as the plant, and `make model-sweep` calibrates over the band and against the detector's offset (model sweeps note).
 
 ## Plots
 
-doc/plots/calibration.png and doc/plots/steps.png show the search and the sixteen steps of the top run at tt and 960 MHz of the sign-off run on commit 902a30d, made by `make plots` (which needs matplotlib). doc/plots/layout.png shows the drawn tree, made by `make layout-plot`.
+| Plot | Content | Generator |
+|---|---|---|
+| doc/plots/model_steps.png | unit step against code at the three corners, transistors and model | `make model-plot`, from the model bench runs of `make model-params` on commit 0560168 |
+| doc/plots/calibration.png | the calibration search, tt, 960 MHz | `make plots`, from the top run of the sign-off run on commit 902a30d |
+| doc/plots/steps.png | the sixteen steps after calibration, tt, 960 MHz | as above |
+| doc/plots/layout.png | the drawn tree | `make layout-plot` |
+
+The plots need matplotlib.
