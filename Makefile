@@ -24,7 +24,7 @@ signoff: rtl layout
 	signoff run $(CONFIG)
 
 plots:
-	$(PYTHON) -m phasetree.plots build/signoff/phasetree/spec/top/tt_flo_mhz_960 doc/plots
+	$(PYTHON) -m phasetree.plots build/signoff/phasetree/spec/top/tt_flo_mhz_960 doc/plots build/signoff/phasetree/spec/values.csv
 
 clean:
 	rm -rf build

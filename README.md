@@ -16,38 +16,42 @@ lo_p,lo_n -> lo_rx -> stage_lead -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[
 | phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters; the ramps and StrongARMs stop once half is set |
 | trim_dac | 9-bit res_high_po ladder of identical units with inverter switches, binary-weighted legs for the four top bits over an R-2R, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
 | out_buf | one per leaf pair: a differential stage_lead copy under a two-input load, then drivers on both sides with weak P/N cross-coupled pairs, each output into a 30 fF mixer switch |
-| cal_fsm | the search in SystemVerilog, run in ngspice through d_cosim with Icarus |
+| cal_fsm | the search in SystemVerilog on sky130_fd_sc_hd, run in ngspice through d_cosim with Icarus and taken through the stock OpenROAD flow |
+| model | a real-number SystemVerilog model of trim_dac, the stages, the tree and the detector, the plant of cal_fsm's testbench and of the long calibration sweeps |
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit 902a30d with an empty HOME, that is `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, and the block rows come from the schematics. signoff's own table says "on the schematic" for every row, because some blocks in each run are schematics. The run took 53 minutes on 8 cores, and a second run on commit 4e4545d, whose inputs differ only in comments, gave every figure again in 61 minutes. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty HOME, that is `make test`, then `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. The commits after it change only documents and the pending list. Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, the block rows and the model bench come from the schematics, and the fsm and flow rows from the RTL. signoff's own table says "on the schematic" for every analog row, because some blocks in each run are schematics. The whole of `.ci/run` took 50 minutes on 8 cores, and both configurations ended SIGNOFF OPEN. Everything unmet, with its reason, is in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| step_error, 860 / 960 MHz | ≤ 1.0° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | missed at ss_cold, 860 MHz |
-| function, 860 / 960 MHz | ≤ 11.25° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | met |
-| function_typical, 960 MHz | ≤ 11.25° | 0.26° | | | met |
-| cal_time | ≤ 200 LO cycles | 180.4 / 180.5 | 180.5 / 180.5 | 180.4 / 180.4 | met |
-| duty, 960 MHz | ≤ 3 % | 0.10 % | 1.03 % | 0.15 % | met |
-| supply_current, 960 MHz | ≤ 16 mA | 20.02 mA | | | missed, cal_fsm not included |
-| mismatch_rms, eight samples | ≤ 1.5° | 0.68° to 2.01° | | | missed in four samples |
-| mismatch_rms_stretch | ≤ 0.5° | 0.68° to 2.01° | | | stretch, not met |
-| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.185 / 0.179 ps | 0.158 / 0.151 ps | | met |
-| rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | met |
-| rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | met |
-| model_agreement, fsm_* | | | | | not built |
+| Row | Limit | tt | ss_cold | ff_hot | View | Status |
+|---|---|---|---|---|---|---|
+| step_error, 860 / 960 MHz | ≤ 1.0° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | extracted tree | missed at ss_cold, 860 MHz |
+| function, 860 / 960 MHz | ≤ 11.25° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | extracted tree | met |
+| function_typical, 960 MHz | ≤ 11.25° | 0.26° | | | extracted tree | met |
+| cal_time, 860 / 960 MHz | ≤ 200 LO cycles | 180.4 / 180.5 | 180.5 / 180.5 | 180.4 / 180.4 | extracted tree | met |
+| duty, 960 MHz | ≤ 3 % | 0.10 % | 1.03 % | 0.15 % | extracted tree | met |
+| supply_current, 960 MHz | ≤ 16 mA | 20.02 mA | | | extracted tree | missed |
+| mismatch_rms, eight samples | ≤ 1.5° | 0.68° to 2.01° | | | extracted tree | missed in four samples |
+| mismatch_rms_stretch | ≤ 0.5° | 0.68° to 2.01° | | | extracted tree | stretch, not met |
+| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.204 / 0.198 ps | 0.194 / 0.188 ps | | extracted tree | met |
+| rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | schematic | met |
+| rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | schematic | met |
+| model_agreement, 960 MHz | ≤ 0.5° | 0.129° | 0.109° | 0.131° | schematic and model | met |
+| fsm_bench, fsm_reset | 0 | 0 failures, 0 unknowns | | | RTL and model | met |
+| flow_violations | 0 | 0 | | | routed cal_fsm | met |
+| flow_setup_slack, flow_hold_slack | ≥ 0 | 3.71 ns, 0.12 ns | | | routed cal_fsm, slow and fast Liberty | met |
 
-The flow rows were not in that run. Alone, `signoff sim signoff/phasetree.toml flow --corner tt` reads no violations, 3.71 ns of setup slack and 0.12 ns of hold slack over the slow and fast corners (cal_fsm flow note).
+cal_time is the last code edge after the release of rst_n, as the specification words it. The ladder's settling after each trial is held by dac_settle. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 20.15 mA.
 
 On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The drawn tree's wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The cure is a stage cell with local wiring, which is not drawn yet (phase tree layout note).
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist the P to N step difference is 0.16, 0.55 and 0.39 ps at tt, ss_cold and ff_hot against 0.72 ps, and the planted layout fault makes that row fail. The spread of the sixteen steps at mid-span vctrl is 3.06, 3.48 and 2.21 ps against 2.9 ps. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
-
-The jitter figures above leave out the receiver's squaring and driver nodes. With them the bench reads 0.204 / 0.198 ps at tt and 0.194 / 0.188 ps at ss_cold (`signoff sim signoff/phasetree.toml jitter` at commit ec0100d, jitter note, receiver section).
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist the P to N step difference is 0.16, 0.55 and 0.39 ps at tt, ss_cold and ff_hot against 0.72 ps. The spread of the sixteen steps at mid-span vctrl is 3.06, 3.49 and 2.21 ps against 2.9 ps. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
-Each top run took 30 to 35 minutes with all 8 cores loaded in the run of 902a30d (30.6 at tt and 960 MHz, 33.9 at tt and 860 MHz) and 35 to 42 minutes in the run of 4e4545d, against the 28 budgeted. A mismatch sample took 13 to 17 and 17 to 19 minutes.
+Every planted fault was caught: dac_filter_decimal by dac_settle (17.7 ns against 13.6), dac_legs_swapped by model_agreement (1.25° to 2.29°), guard_inverted by fsm_bench (177 failures), and leaf_detour by tree_pn_step.
+
+With all 8 cores loaded, each top run took 23.8 to 25.6 minutes at 960 MHz and 26.0 to 28.1 at 860 MHz against the 28 budgeted, a mismatch sample 11.6 to 12.3 minutes against 12, a model bench run 3.9 to 4.3 minutes and a jitter run 3.9 to 4.3.
 
 ### Supply current by block
 
@@ -63,6 +67,8 @@ Measured at tt and 960 MHz in each block's own testbench on its schematic, each 
 | trim_dac, mean over the codes | 0.56 mA | dac_static |
 | sum | 15.05 mA | |
 | whole circuit after calibration, extracted tree | 20.02 mA | top |
+| cal_fsm, tt Liberty, cal_clk 120 MHz | 0.13 mA | flow's power report |
+| whole IP with cal_fsm | 20.15 mA | |
 
 ## Sign-off
 
@@ -71,7 +77,7 @@ Measured at tt and 960 MHz in each block's own testbench on its schematic, each 
 Two commands cover the work:
 
 ```
-make signoff    # draws the tree, then the whole sign-off of both configurations, about an hour on 8 cores
+make signoff    # draws the tree, then the whole sign-off of both configurations, about 50 minutes on 8 cores
 make test       # builds the FSM, runs its testbench around the model and the measurement unit tests
 ```
 

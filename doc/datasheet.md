@@ -82,7 +82,7 @@ Over the three corners of the table below: typical is tt, and min and max are ov
 | Receiver loop phase margin | | 76.1 | 88.2 | 95.7 | ° | 60 | schematic |
 | Receiver start-up | from valid supply and LO | 6.6 | 9.8 | 9.8 | ns | 100 | schematic |
 | Drawn tree, P to N step difference | mid-span vctrl, at the output buffers, 960 MHz | 0.16 | 0.16 | 0.55 | ps | 0.72 | extracted tree |
-| Drawn tree, spread of the sixteen steps | as above | 2.21 | 3.06 | 3.48 | ps | 2.9 | extracted tree |
+| Drawn tree, spread of the sixteen steps | as above | 2.21 | 3.06 | 3.49 | ps | 2.9 | extracted tree |
 
 The supply-current row of the specification is judged on phasetree_analog alone, the figure that top measures. With cal_fsm's 0.13 mA from the flow's power report the IP draws 20.15 mA at tt.
 
@@ -109,8 +109,9 @@ model/phasetree_model.sv models trim_dac, the stages, the tree and the phase det
 | Plot | Content | Generator |
 |---|---|---|
 | doc/plots/model_steps.png | unit step against code at the three corners, transistors and model | `make model-plot`, from the model bench runs of `make model-params` on commit 0560168 |
-| doc/plots/calibration.png | the calibration search, tt, 960 MHz | `make plots`, from the top run of the sign-off run on commit 902a30d |
+| doc/plots/calibration.png | the calibration search, tt, 960 MHz | `make plots`, from the top run of the sign-off run on commit 22d838a |
 | doc/plots/steps.png | the sixteen steps after calibration, tt, 960 MHz | as above |
+| doc/plots/mismatch.png | the eight mismatch samples, tt, 960 MHz | as above, from the run's spec/values.csv |
 | doc/plots/layout.png | the drawn tree | `make layout-plot` |
 
 The plots need matplotlib.
