@@ -37,10 +37,10 @@ def run_sta(results, liberty, log):
                           env=env, capture_output=True, text=True)
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^(\[ERROR|Error:)", done.stdout + done.stderr, re.M):
-        fail(f"timing session failed, see {log}")
+        fail(f"timing run failed, see {log}")
     figures = dict(re.findall(r"^(setup_slack|hold_slack|power) (\S+)$", done.stdout, re.M))
     if set(figures) != {"setup_slack", "hold_slack", "power"}:
-        fail(f"timing session printed no slack or power, see {log}")
+        fail(f"timing run printed no slack or power, see {log}")
     return {name: float(value) for name, value in figures.items()}
 
 

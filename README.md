@@ -91,7 +91,7 @@ make test       # builds the FSM, runs its testbench around the model and the me
 |---|---|
 | cells/ | one SPICE subcircuit per block, and the wired top `phasetree_analog` |
 | rtl/cal_fsm.sv | calibration FSM |
-| flow/ | the FSM's stock OpenROAD flow: configuration, constraints, the timing session and the script behind `make flow` |
+| flow/ | the FSM's stock OpenROAD flow: configuration, constraints, the OpenSTA script and flow/run.py behind `make flow` |
 | model/ | the real-number model and the table of its step at every code that the model bench reads |
 | benches/ | ngspice decks, one per bench of the sign-off and records configurations |
 | phasetree/ | measurements behind the top, top_from_ramp, model, mismatch and jitter benches, the model's parameter generator and the plot generators |

@@ -1,6 +1,6 @@
 # cal_fsm: stock OpenROAD flow
 
-cal_fsm is taken from its SystemVerilog to GDS by the stock OpenROAD flow (ORFS) on sky130hd, read through the slang front end. `make flow` runs flow/run.py, which runs the flow in build/flow (or in the sign-off's own run folder), then the KLayout DRC of the final GDS, then one timing session for each Liberty corner on the routed design with its extracted parasitics. The sign-off bench `flow` is the same command.
+cal_fsm is taken from its SystemVerilog to GDS by the stock OpenROAD flow (ORFS) on sky130hd, read through the slang front end. `make flow` runs flow/run.py, which runs the flow in build/flow (or in the sign-off's own run folder), then the KLayout DRC of the final GDS, then one OpenSTA run for each Liberty corner on the routed design with its extracted parasitics. The sign-off bench `flow` is the same command.
 
 The flow repairs at two corners at once, and each corner is then timed alone with a 5 % derate on cells and nets, early and late:
 
@@ -48,7 +48,7 @@ The cell area is that of 81 logic cells and 46 tap cells, without fill: 23 regis
 
 ## Power
 
-Power is read at tt, 25 °C and 1.8 V with cal_clk at 120 MHz, every input toggling 0.1 times per clock period with a 0.5 duty cycle, and that activity propagated through the logic. Of the 225.9 µW, 99.9 µW is the clock tree and 114 µW the registers, almost all of it internal power. The figure hardly depends on the activity. A scratch copy of the session with only the input activity changed reads 211.6 µW with the inputs held still and 271.4 µW at 0.5 toggles per period. The clock keeps running after cal_done while the detector's latches stand still, so about 212 µW is drawn after calibration too. At 1.8 V it is 0.13 mA, which the supply_current row of the top bench does not include.
+Power is read at tt, 25 °C and 1.8 V with cal_clk at 120 MHz, every input toggling 0.1 times per clock period with a 0.5 duty cycle, and that activity propagated through the logic. Of the 225.9 µW, 99.9 µW is the clock tree and 114 µW the registers, almost all of it internal power. The figure hardly depends on the activity. A scratch copy of the timing script with only the input activity changed reads 211.6 µW with the inputs held still and 271.4 µW at 0.5 toggles per period. The clock keeps running after cal_done while the detector's latches stand still, so about 212 µW is drawn after calibration too. At 1.8 V it is 0.13 mA, which the supply_current row of the top bench does not include.
 
 ## Not run
 
