@@ -76,6 +76,24 @@ From a scratch configuration that includes signoff/phase_tree.toml and adds the 
 
 Both rows are unmet at the sign-off corners too (layout note). The P to N figure is worst where the supply is low and the temperature cold, as at ss_cold.
 
+## Whole circuit
+
+The top testbench ran at every crossing on commit 3b01b1f, with the extracted tree of the sign-off drawing: A to D with `signoff sim signoff/phasetree.toml top --corner ss_cold|ff_hot --at vdd=...|temp=... -j 2`, and E and F from a scratch configuration, not committed, that includes signoff/phasetree.toml and adds the two passive crossings as corners. Each run took 22 to 33 minutes with eight runs at once.
+
+| Figure | Row | A | B | C | D | E | F |
+|---|---|---|---|---|---|---|---|
+| step_error_max_deg, 860 MHz | ≤ 1.0 | 0.577 | 0.967 | 0.386 | 0.362 | 0.256 | **1.460** |
+| step_error_max_deg, 960 MHz | ≤ 1.0 | 0.497 | 0.815 | 0.644 | 0.450 | 0.211 | 0.904 |
+| final code, 860 / 960 MHz | | 294.5 / 235.5 | 89.5 / 34.5 | 221.5 / 162.5 | 430.5 / 358.5 | 367.5 / 293.5 | 116.5 / 64.5 |
+| cal_cycles | ≤ 200 | 180.4, 180.5 | 180.5 | 180.4, 180.5 | 180.4 | 180.4 | 180.5 |
+| duty_error_max_pct, 960 MHz | ≤ 3 | 0.54 | 0.44 | 0.36 | 0.37 | 0.15 | 1.03 |
+| idd_ma, 960 MHz | 16 at tt only | 21.63 | 17.08 | 18.65 | 23.51 | 25.51 | 16.59 |
+
+- At F and 860 MHz the steps read 22.57 21.33 22.34 23.91 22.80 21.82 22.15 22.98 on the P side, the pattern of ss_cold at 860 MHz (1.43°), which is vctrl's ripple on the drawn tree (design review of the drawn tree, R26). F has the filter's resistor and capacitor both low, and the dac testbench reads the largest ripple there. The miss is listed in signoff/pending.
+- At D the search ends on code 430.5 at 860 MHz, 81 codes inside the span, so the drawn tree reaches T/16 there although the stage testbench's lighter load reads 73.4 ps at code 511 (R28).
+- At B and 960 MHz the lock is on code 34.5, 34 codes from the top of the span.
+- The supply current row is judged at tt alone, and these figures are printed for reference.
+
 ## Not run
 
-The top testbench was not run at the crossings. The receiver's start-up testbench was run there with the receiver in use (output buffer and receiver section).
+The receiver's start-up testbench was run at the crossings with the receiver in use (output buffer and receiver section).
