@@ -53,6 +53,18 @@ Every planted fault was caught: dac_filter_decimal by dac_settle (17.7 ns agains
 
 With all 8 cores loaded, each top run took 23.8 to 25.6 minutes at 960 MHz and 26.0 to 28.1 at 860 MHz against the 28 budgeted, a mismatch sample 11.6 to 12.3 minutes against 12, a model bench run 3.9 to 4.3 minutes and a jitter run 3.9 to 4.3.
 
+### Open items
+
+signoff/pending holds every item below with its figure and reason, and CI prints it.
+
+- step_error misses at ss_cold and 860 MHz (1.43°) and at the crossing with the passives low (1.46°). The review of the drawn tree traced the ss_cold case to vctrl's ripple (R26), and the crossing shows the same steps.
+- supply_current (20.02 mA) and mismatch_rms (four samples of eight over 1.5°) miss because of the drawn tree's wire, and the tree's own step spread misses at tt and ss_cold.
+- stage_driver and pd_offset_nominal miss at ss_cold, and rx_skew misses its sigma, each with its attempts in its design note.
+- The stage testbench misses stage_delta_max and stage_driver at some crossings of the specification's ranges.
+- CI takes 50 minutes against 40, set by the top and mismatch runs on the extracted tree.
+
+The second drawing of the tree, a stage cell with local wiring placed in columns by depth, and a low-pass from vctrl's trunk to each lag stage are the planned cures for the first two.
+
 ### Supply current by block
 
 Measured at tt and 960 MHz in each block's own testbench on its schematic, each block on its own supply and loaded by its next stage. The stage figures are the largest over the trim span (vctrl = 0). The tree's wire is not in the block figures, and it accounts for most of the difference to the whole circuit.

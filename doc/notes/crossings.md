@@ -89,7 +89,7 @@ The top testbench ran at every crossing on commit 3b01b1f, with the extracted tr
 | duty_error_max_pct, 960 MHz | ≤ 3 | 0.54 | 0.44 | 0.36 | 0.37 | 0.15 | 1.03 |
 | idd_ma, 960 MHz | 16 at tt only | 21.63 | 17.08 | 18.65 | 23.51 | 25.51 | 16.59 |
 
-- At F and 860 MHz the steps read 22.57 21.33 22.34 23.91 22.80 21.82 22.15 22.98 on the P side, the pattern of ss_cold at 860 MHz (1.43°), which is vctrl's ripple on the drawn tree (design review of the drawn tree, R26). F has the filter's resistor and capacitor both low, and the dac testbench reads the largest ripple there. The miss is listed in signoff/pending.
+- At F and 860 MHz the steps read 22.57 21.33 22.34 23.91 22.80 21.82 22.15 22.98 on the P side, the pattern of ss_cold at 860 MHz (1.43°), which the review of the drawn tree traced to vctrl's ripple (R26). F has the filter's resistor and capacitor both low, and the dac testbench reads the largest ripple there. The miss is listed in signoff/pending.
 - At D the search ends on code 430.5 at 860 MHz, 81 codes inside the span, so the drawn tree reaches T/16 there although the stage testbench's lighter load reads 73.4 ps at code 511 (R28).
 - At B and 960 MHz the lock is on code 34.5, 34 codes from the top of the span.
 - The supply current row is judged at tt alone, and these figures are printed for reference.
