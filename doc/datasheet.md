@@ -55,7 +55,7 @@ The release-to-final-code range is that of the fsm testbench over the release's 
 
 ## Electrical characteristics
 
-Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 22d838a (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml). The view column says what was simulated: the extracted tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
+Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 22d838a (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml), and a second run on commit 3f62b01 gave every figure again. The view column says what was simulated: the extracted tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
