@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .waveform import MeasurementError, column, read_table
+from .waveform import MeasurementError
 
 CODES = 512
 FIT_POINTS = 17
@@ -151,6 +151,8 @@ def compare_deck(header, netlist, vdd):
             # The same decoupling as the fit's, so that the stages' own kicks on vctrl are alike in both.
             f"xdecouple vctrl 0 {DECOUPLING}",
             *lo_source(vdd), *STAGE_INPUT, FIRST,
+            # the lag driver's input, so that the first stage is loaded as in the fit
+            "xload_first first_p first_n vdd 0 stage_input",
             *pair_after("stage_lead", "lead")]
     control = ["let code = 0", f"while code < {CODES}", *code_alters("code"),
                "save v(vctrl) " + " ".join(f"v(drive_lead_{side}) v({kind}_lead_far_{side})"
