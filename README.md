@@ -21,7 +21,7 @@ lo_p,lo_n -> lo_rx -> stage_lead -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty HOME, that is `make test`, then `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. The commits after it change only documents and the pending list. Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, the block rows and the model bench come from the schematics, and the fsm and flow rows from the RTL. signoff's own table says "on the schematic" for every analog row, because some blocks in each run are schematics. `.ci/run` took 50 minutes on 8 cores while other simulations shared the machine, and both configurations ended SIGNOFF OPEN. A second run in a fresh clone of commit 3f62b01, whose inputs differ only in documents, the pending list, a plot generator and CI's tool check, gave every figure again and took 41 minutes (2452 s) with the machine to itself. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty HOME, that is `make test`, then `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. The commits after it change only documents and the pending list, except 48fc250, which loads the model bench's first stage as in its fit. A third `.ci/run`, in a fresh clone of 48fc250, changed the model_agreement row alone, and that row is from it. It took 31 minutes (1874 s). Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, the block rows and the model bench come from the schematics, and the fsm and flow rows from the RTL. signoff's own table says "on the schematic" for every analog row, because some blocks in each run are schematics. `.ci/run` took 50 minutes on 8 cores while other simulations shared the machine, and both configurations ended SIGNOFF OPEN. A second run in a fresh clone of commit 3f62b01, whose inputs differ only in documents, the pending list, a plot generator and CI's tool check, gave every figure again and took 41 minutes (2452 s) with the machine to itself. Everything unmet, with its reason, is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
@@ -36,7 +36,7 @@ The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty
 | jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.204 / 0.198 ps | 0.194 / 0.188 ps | | extracted tree | met |
 | rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | schematic | met |
 | rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | schematic | met |
-| model_agreement, 960 MHz | ≤ 0.5° | 0.129° | 0.109° | 0.131° | schematic and model | met |
+| model_agreement, 960 MHz | ≤ 0.5° | 0.094° | 0.141° | 0.134° | schematic and model | met |
 | fsm_bench, fsm_reset | 0 | 0 failures, 0 unknowns | | | RTL and model | met |
 | flow_violations | 0 | 0 | | | routed cal_fsm | met |
 | flow_setup_slack, flow_hold_slack | ≥ 0 | 3.71 ns, 0.12 ns | | | routed cal_fsm, slow and fast Liberty | met |
@@ -49,9 +49,9 @@ The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or M
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
-Every planted fault was caught: dac_filter_decimal by dac_settle (17.7 ns against 13.6), dac_legs_swapped by model_agreement (1.25° to 2.29°), guard_inverted by fsm_bench (177 failures), and leaf_detour by tree_pn_step.
+Every planted fault was caught: dac_filter_decimal by dac_settle (17.7 ns against 13.6), dac_legs_swapped by model_agreement (1.24° to 2.27° in the run of 48fc250), guard_inverted by fsm_bench (177 failures), and leaf_detour by tree_pn_step.
 
-In the run of 3f62b01, with all 8 cores loaded by the sign-off alone, each top run took 20.4 to 21.3 minutes at 960 MHz and 22.8 to 24.1 at 860 MHz against the 28 budgeted, and a mismatch sample 9.8 to 10.6 minutes against 12. In the run of 22d838a, which shared the machine, they took 23.8 to 28.1 and 11.6 to 12.3 minutes, a model bench run 3.9 to 4.3 and a jitter run 3.9 to 4.3.
+In the run of 48fc250 the top runs took 16.1 to 19.2 minutes and the mismatch samples 5.2 to 9.6, the later ones with fewer runs beside them. In the run of 3f62b01, with all 8 cores loaded by the sign-off alone, each top run took 20.4 to 21.3 minutes at 960 MHz and 22.8 to 24.1 at 860 MHz against the 28 budgeted, and a mismatch sample 9.8 to 10.6 minutes against 12. In the run of 22d838a, which shared the machine, they took 23.8 to 28.1 and 11.6 to 12.3 minutes, a model bench run 3.9 to 4.3 and a jitter run 3.9 to 4.3.
 
 ### Open items
 
@@ -61,7 +61,7 @@ signoff/pending holds every item below with its figure and reason, and CI prints
 - supply_current (20.02 mA) and mismatch_rms (four samples of eight over 1.5°) miss because of the drawn tree's wire, and the tree's own step spread misses at tt and ss_cold.
 - stage_driver and pd_offset_nominal miss at ss_cold, and rx_skew misses its sigma, each with its attempts in its design note.
 - The stage testbench misses stage_delta_max and stage_driver at some crossings of the specification's ranges.
-- CI takes 41 minutes against the 40 budgeted, set by the top and mismatch runs on the extracted tree.
+- CI took 31 minutes in the run of 48fc250 but 41 and 50 in the two before it, against the 40 budgeted, set by the top and mismatch runs on the extracted tree.
 
 The second drawing of the tree, a stage cell with local wiring placed in columns by depth, and a low-pass from vctrl's trunk to each lag stage are the planned cures for the first two.
 

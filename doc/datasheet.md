@@ -55,7 +55,7 @@ The release-to-final-code range is that of the fsm testbench over the release's 
 
 ## Electrical characteristics
 
-Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 22d838a (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml), and a second run on commit 3f62b01 gave every figure again. The view column says what was simulated: the extracted tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
+Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 22d838a (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml), a second run on commit 3f62b01 gave every figure again, and a third on 48fc250 changed only the model row, which is taken from it. The view column says what was simulated: the extracted tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ Over the three corners of the table below: typical is tt, and min and max are ov
 | Added jitter, worst output | as above, 960 MHz | 0.188 | 0.198 | 0.198 | ps rms | 0.4 | extracted tree, tt and ss_cold |
 | Unit step at code 0 | top of the trim span, vctrl near vdd/2 | 32.5 | 38.3 | 50.4 | ps | below 62 | schematic |
 | Unit step at code 511 | bottom of the trim span, vctrl near 0 | 79.1 | 96.8 | 132.9 | ps | above 76 | schematic |
-| Model against transistors | largest unit-step difference over the 512 codes, 960 MHz | 0.109 | 0.129 | 0.131 | ° | 0.5 | schematic and model |
+| Model against transistors | largest unit-step difference over the 512 codes, 960 MHz, run of 48fc250 | 0.094 | 0.094 | 0.141 | ° | 0.5 | schematic and model |
 | trim_dac settling | ½ LSB after a 128-code step, switching varactor load | 7.0 | 8.1 | 8.1 | ns | 13.6 | schematic |
 | trim_dac DNL | | | 0.002 | | LSB | 0.5 | schematic |
 | Receiver loop phase margin | | 76.1 | 88.2 | 95.7 | ° | 60 | schematic |
@@ -108,7 +108,7 @@ model/phasetree_model.sv models trim_dac, the stages, the tree and the phase det
 
 | Plot | Content | Generator |
 |---|---|---|
-| doc/plots/model_steps.png | unit step against code at the three corners, transistors and model | `make model-plot`, from the model bench runs of `make model-params` on commit 0560168 |
+| doc/plots/model_steps.png | unit step against code at the three corners, transistors and model | phasetree.model_plot (`make model-plot`), from `signoff sim` runs of the model bench on commit 48fc250 |
 | doc/plots/calibration.png | the calibration search, tt, 960 MHz | `make plots`, from the top run of the sign-off run on commit 22d838a |
 | doc/plots/steps.png | the sixteen steps after calibration, tt, 960 MHz | as above |
 | doc/plots/mismatch.png | the eight mismatch samples, tt, 960 MHz | as above, from the run's spec/values.csv |

@@ -29,24 +29,25 @@ Both stage runs decouple vctrl with the same 11 pF MIM. The fit runs with the st
 
 ## Results
 
-From `signoff sim signoff/phasetree.toml model --corner CORNER` on commit 0560168, schematics with the extracted tree on vctrl for the AC run. Each run took 4.6 to 4.8 CPU minutes with four runs in parallel.
+From `signoff sim signoff/phasetree.toml model --corner CORNER` on commit 48fc250, schematics with the extracted tree on vctrl for the AC run. Each run took 4.0 to 4.3 CPU minutes with three runs in parallel.
 
 | Corner | step_diff_max_deg | Worst code, model / transistors | Δ at code 0 and 511 | LSB | τ |
 |---|---|---|---|---|---|
-| tt | 0.129 | 258, 65.10 / 64.73 ps | 38.3, 96.8 ps | 1.759 mV | 1.34 ns |
-| ss_cold | 0.109 | 288, 89.30 / 88.98 ps | 50.4, 132.9 ps | 1.586 mV | 1.52 ns |
-| ff_hot | 0.131 | 281, 57.64 / 57.26 ps | 32.5, 79.1 ps | 1.931 mV | 1.15 ns |
+| tt | 0.094 | 303, 70.82 / 70.55 ps | 38.3, 97.0 ps | 1.759 mV | 1.34 ns |
+| ss_cold | 0.141 | 179, 71.20 / 70.79 ps | 50.3, 132.7 ps | 1.586 mV | 1.52 ns |
+| ff_hot | 0.134 | 266, 56.11 / 55.72 ps | 32.4, 79.1 ps | 1.931 mV | 1.15 ns |
 
-The difference is a bias of about 0.25 ps at tt and ff_hot, with a ripple of ±0.1 ps over some 64 codes, plotted in doc/plots/model_steps.png (`make model-plot`). Most of it is the comparison's 10 ps step cap against the fit's 5 ps. The lag-after-lag term reads −0.25 to +0.39 ps over the span at ss_cold, as in the stage testbench.
+The model reads longer than the transistors by 0.15 ps on average at tt and ss_cold and 0.32 ps at ff_hot, with a ripple of about ±0.1 ps over some 64 codes (doc/plots/model_steps.png). The cause of that bias is not established. The comparison's 10 ps step cap moved its step by 0.04 ps against 5 ps in a check at tt over 20 codes, which is too little to explain it. The lag-after-lag term reads −0.25 to +0.39 ps over the span at ss_cold, as in the stage testbench.
 
 τ is read with every stage at rest, one node of each side high. The switching load that the dac testbench applies gives a slower settling (dac_settle), so the model's vctrl settles somewhat faster than the IP's.
 
 ## Failures met
 
-- The first comparison loaded vctrl with 2.2 pF, for the rest of the IP's varactors, while the fit used 11 pF. The stages' own kicks then moved vctrl more in the comparison, and the transistors read up to 1.05 ps (0.40°) longer at ss_cold, most at low vctrl where the varactors carry the most charge. Both runs now use the same decoupling, and ss_cold reads 0.11°.
+- The first comparison loaded vctrl with 2.2 pF, for the rest of the IP's varactors, while the fit used 11 pF. The stages' own kicks then moved vctrl more in the comparison, and the transistors read up to 1.05 ps (0.40°) longer at ss_cold, most at low vctrl where the varactors carry the most charge. Both runs now use the same decoupling, and ss_cold then read 0.11°.
 - A fit at a 10 ps step cap read the lag-after-lag term with ±0.3 ps of scatter between neighbouring levels. The fit now runs at 5 ps, and the term is smooth.
+- The comparison's first stage drove one driver while the fit's drove two, so the driver saw a faster edge in the comparison. The comparison now hangs the lag driver's input on that stage too. At tt the mean bias fell from 0.24 to 0.15 ps, at ff_hot it stayed near 0.3 ps, and at ss_cold it moved from about 0 to 0.15 ps. Before this, the sign-off runs of 22d838a and 3f62b01 read 0.129°, 0.109° and 0.131°.
 - Without the lead stage ahead of the drivers, the lag driver sees the source's edge, not a tree stage's, and the term read −1.05 ps at ss_cold against +0.42 ps in the stage testbench. The drivers are now driven by a lead stage, as in the stage testbench.
 
 ## Planted fault
 
-tests/faults/dac_legs_swapped.patch swaps the gates of trim_dac's 32-unit and 64-unit legs. On a scratch copy with the patch, dac_static read a DNL of 64.0 LSB at tt and the model bench 1.53° at tt (an earlier cut of the bench, commit 3fd3f8a), against 0.13° without it, because the model takes trim_dac as a straight line. The fault is listed against model_agreement, which sign-off reruns at every corner.
+tests/faults/dac_legs_swapped.patch swaps the gates of trim_dac's 32-unit and 64-unit legs. On a scratch copy with the patch, dac_static read a DNL of 64.0 LSB at tt and the model bench 1.53° at tt (an earlier cut of the bench, commit 3fd3f8a), against 0.1° without it, because the model takes trim_dac as a straight line. The fault is listed against model_agreement, which sign-off reruns at every corner.
