@@ -1,12 +1,17 @@
 .subckt phase_tree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7 leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss
 
+* INPUT STAGE
+* The first lag stage's step depends on the edge that drives it, and the receiver's edge is
+* unlike a tree stage's, so a lead stage drives the tree.
+xinput in_p in_n root_p root_n vctrl vdd vss stage_lead
+
 * LEVEL 1, FOUR STAGES A CHAIN
-xbranch0_1 in_p in_n branch0_1_p branch0_1_n vctrl vdd vss stage_lead
+xbranch0_1 root_p root_n branch0_1_p branch0_1_n vctrl vdd vss stage_lead
 xbranch0_2 branch0_1_p branch0_1_n branch0_2_p branch0_2_n vctrl vdd vss stage_lead
 xbranch0_3 branch0_2_p branch0_2_n branch0_3_p branch0_3_n vctrl vdd vss stage_lead
 xbranch0_4 branch0_3_p branch0_3_n branch0_4_p branch0_4_n vctrl vdd vss stage_lead
 
-xbranch1_1 in_p in_n branch1_1_p branch1_1_n vctrl vdd vss stage_lag
+xbranch1_1 root_p root_n branch1_1_p branch1_1_n vctrl vdd vss stage_lag
 xbranch1_2 branch1_1_p branch1_1_n branch1_2_p branch1_2_n vctrl vdd vss stage_lag
 xbranch1_3 branch1_2_p branch1_2_n branch1_3_p branch1_3_n vctrl vdd vss stage_lag
 xbranch1_4 branch1_3_p branch1_3_n branch1_4_p branch1_4_n vctrl vdd vss stage_lag
@@ -41,29 +46,26 @@ xreference leaf_n0 leaf_p0 ref ref_n vctrl vdd vss stage_lead
 
 * DUMMY INPUTS
 * Every stage output carries two stage inputs. Where the tree has fewer, an input inverter of the stage's size fills in.
-* A lag stage's input draws less Miller charge than a lead stage's, because its inner node moves slowly,
-* so inside a lag chain the dummy is wider. The widths split the level-1 step's error between tt,
-* where vctrl's ripple makes up part of the deficit, and ss_cold, where it does not.
 xdummy_branch0_1_p branch0_1_p vdd vss tree_input
 xdummy_branch0_1_n branch0_1_n vdd vss tree_input
 xdummy_branch0_2_p branch0_2_p vdd vss tree_input
 xdummy_branch0_2_n branch0_2_n vdd vss tree_input
 xdummy_branch0_3_p branch0_3_p vdd vss tree_input
 xdummy_branch0_3_n branch0_3_n vdd vss tree_input
-xdummy_branch1_1_p branch1_1_p vdd vss tree_input_level1
-xdummy_branch1_1_n branch1_1_n vdd vss tree_input_level1
-xdummy_branch1_2_p branch1_2_p vdd vss tree_input_level1
-xdummy_branch1_2_n branch1_2_n vdd vss tree_input_level1
-xdummy_branch1_3_p branch1_3_p vdd vss tree_input_level1
-xdummy_branch1_3_n branch1_3_n vdd vss tree_input_level1
+xdummy_branch1_1_p branch1_1_p vdd vss tree_input
+xdummy_branch1_1_n branch1_1_n vdd vss tree_input
+xdummy_branch1_2_p branch1_2_p vdd vss tree_input
+xdummy_branch1_2_n branch1_2_n vdd vss tree_input
+xdummy_branch1_3_p branch1_3_p vdd vss tree_input
+xdummy_branch1_3_n branch1_3_n vdd vss tree_input
 xdummy_branch00_1_p branch00_1_p vdd vss tree_input
 xdummy_branch00_1_n branch00_1_n vdd vss tree_input
-xdummy_branch01_1_p branch01_1_p vdd vss tree_input_level2
-xdummy_branch01_1_n branch01_1_n vdd vss tree_input_level2
+xdummy_branch01_1_p branch01_1_p vdd vss tree_input
+xdummy_branch01_1_n branch01_1_n vdd vss tree_input
 xdummy_branch10_1_p branch10_1_p vdd vss tree_input
 xdummy_branch10_1_n branch10_1_n vdd vss tree_input
-xdummy_branch11_1_p branch11_1_p vdd vss tree_input_level2
-xdummy_branch11_1_n branch11_1_n vdd vss tree_input_level2
+xdummy_branch11_1_p branch11_1_p vdd vss tree_input
+xdummy_branch11_1_n branch11_1_n vdd vss tree_input
 xdummy_leaf1_p leaf_p1 vdd vss tree_input
 xdummy_leaf1_n leaf_n1 vdd vss tree_input
 xdummy_leaf2_p leaf_p2 vdd vss tree_input
@@ -78,8 +80,8 @@ xdummy_rep_p rep vdd vss tree_input
 xdummy_rep_n rep_n vdd vss tree_input
 xdummy_grd_p grd vdd vss tree_input
 xdummy_grd_n grd_n vdd vss tree_input
-xdummy_ref_p ref vdd vss tree_input_ref
-xdummy_ref_n ref_n vdd vss tree_input_ref
+xdummy_ref_p ref vdd vss tree_input
+xdummy_ref_n ref_n vdd vss tree_input
 
 .ends
 
@@ -87,23 +89,4 @@ xdummy_ref_n ref_n vdd vss tree_input_ref
 .subckt tree_input in vdd vss
 xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-.ends
-
-* 1.05 times wider, on a 10 nm grid for the layout: the level-1 lag chain, three lag-driven nodes in a row
-.subckt tree_input_level1 in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.73 l=0.15 ad=0.7917 as=0.7917 pd=6.04 ps=6.04
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.46 l=0.15 ad=1.5834 as=1.5834 pd=11.5 ps=11.5
-.ends
-
-* 1.018 times wider: the level-2 lag chains
-.subckt tree_input_level2 in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.65 l=0.15 ad=0.7685 as=0.7685 pd=5.88 ps=5.88
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.29 l=0.15 ad=1.5341 as=1.5341 pd=11.16 ps=11.16
-.ends
-
-* 0.23 um long: the reference output carries about 2 fF more than the replica's, because the
-* replica follows a lag leaf and reads long against the tree's steps otherwise
-.subckt tree_input_ref in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.23 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.23 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends

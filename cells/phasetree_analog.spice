@@ -4,12 +4,9 @@
 
 * RECEIVER
 xrx lo_p lo_n rx_p rx_n vdd vss lo_rx
-* The first lag stage's step depends on the edge that drives it, and the receiver's edge is
-* unlike a tree stage's (the level-1 step read 5 ps long at tt), so a stage_lead drives the tree.
-xinput rx_p rx_n in_p in_n vctrl vdd vss stage_lead
 
 * TREE
-xtree in_p in_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
+xtree rx_p rx_n vctrl leaf_p0 leaf_p1 leaf_p2 leaf_p3 leaf_p4 leaf_p5 leaf_p6 leaf_p7
 + leaf_n0 leaf_n1 leaf_n2 leaf_n3 leaf_n4 leaf_n5 leaf_n6 leaf_n7 rep rep_n grd grd_n ref ref_n vdd vss phase_tree
 
 * TREE WIRE LOADS

@@ -1,5 +1,13 @@
 .subckt stage_lag in_p in_n out_p out_n vctrl vdd vss
 
+* VCTRL LOW-PASS
+* The varactors take vctrl through their own RC, so each stage sees its own kick, which is alike
+* for every stage and calibrates out, and little of the others' ripple on the trunk.
+* 1u x 6u: about 2 kohm
+xfilter_r vctrl local vss sky130_fd_pr__res_high_po w=1 l=6
+* 7u x 7u: about 100 fF, a corner near 0.5 GHz with the varactors
+xfilter_c local vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * P SIDE
 * 2.6u: path mismatch budget
 xn1p mid_p in_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
@@ -10,20 +18,21 @@ xp2p out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 
 
 * The step is made on the inner node. The output stays loaded almost as in the
 * lead stage, so the next stage sees nearly the same edge whichever type drives it.
-* 9.8 um2: step spans 62 to 76 ps at every corner
+* 10.4 um2: the 9.8 um2 that spans 62 to 76 ps at every corner, grown by the lead's varactor
+* and 4 % more, so the span still reaches T/16 at 860 MHz at the fast, cold, high-supply crossing
 * 3u long: less overlap for the area, which flattens the driver term across the span
-xv1p vctrl mid_p vctrl vss sky130_fd_pr__nfet_01v8 w=3.27 l=3 ad=0.9483 as=0.9483 pd=7.12 ps=7.12
+xv1p local mid_p local vss sky130_fd_pr__nfet_01v8 w=3.47 l=3 ad=1.0063 as=1.0063 pd=7.52 ps=7.52
 * The small output varactor cancels the shorter step that a heavy inner node
 * shows after a slow input.
-xv2p vctrl out_p vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xv2p local out_p local vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * N SIDE
 xn1n mid_n in_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp1n mid_n in_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn2n out_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp2n out_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xv1n vctrl mid_n vctrl vss sky130_fd_pr__nfet_01v8 w=3.27 l=3 ad=0.9483 as=0.9483 pd=7.12 ps=7.12
-xv2n vctrl out_n vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xv1n local mid_n local vss sky130_fd_pr__nfet_01v8 w=3.47 l=3 ad=1.0063 as=1.0063 pd=7.52 ps=7.52
+xv2n local out_n local vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CROSS-COUPLED KEEPERS
 * 1u: averages the P and N edges

@@ -1,6 +1,4 @@
 .subckt stage_lead in_p in_n out_p out_n vctrl vdd vss
-* vctrl is unused. The step is the lag stage's own, and without varactors the
-* lead stage draws less than the first cut did.
 
 * P SIDE
 * 2.6u: path mismatch budget
@@ -9,12 +7,17 @@ xn1p mid_p in_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 p
 xp1p mid_p in_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn2p out_p mid_p vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp2p out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* 0.21 um2 against the lag's 10.4 um2, a ratio of 50: the smallest gate that gives the pair a
+* finite varactor ratio. It sits on the inner node, as the lag's does, and not on the output,
+* where the lag's small varactor balances the driver term.
+xv1p vctrl mid_p vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * N SIDE
 xn1n mid_n in_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp1n mid_n in_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 xn2n out_n mid_n vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
 xp2n out_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+xv1n vctrl mid_n vctrl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * CROSS-COUPLED KEEPERS
 * 1u: averages the P and N edges
