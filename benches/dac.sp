@@ -4,7 +4,9 @@ trim_dac settling into the switching varactors
 vdd vdd 0 {vdd}
 
 * CODE SOURCES
-* The code holds 256, then at 5 ns bit 8 is rejected and bit 7 tried (code 128).
+* The code holds 256, then at 5 ns bit 7 is tried with bit 8 either kept (code 384) or
+* rejected (code 128), so the ladder is stepped both ways.
+.param keep8 = 0
 vcode0 source0 0 dc 0
 vcode1 source1 0 dc 0
 vcode2 source2 0 dc 0
@@ -13,7 +15,7 @@ vcode4 source4 0 dc 0
 vcode5 source5 0 dc 0
 vcode6 source6 0 dc 0
 vcode7 source7 0 dc 0 pwl(0 0 5n 0 5.1n {vdd})
-vcode8 source8 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n 0)
+vcode8 source8 0 dc {vdd} pwl(0 {vdd} 5n {vdd} 5.1n {keep8*vdd})
 vhalf source_half 0 dc 0
 rcode0 source0 in0 50
 rcode1 source1 in1 50
@@ -66,9 +68,17 @@ xbuf7 leaf_p7 leaf_n7 ph_p7 ph_n7 vctrl vdd_load 0 out_buf
 xloads ph_p0 ph_p1 ph_p2 ph_p3 ph_p4 ph_p5 ph_p6 ph_p7 ph_n0 ph_n1 ph_n2 ph_n3 ph_n4 ph_n5 ph_n6 ph_n7 0 mixer_loads
 
 .control
-save v(vctrl) v(in8)
+save v(vctrl) v(in7)
+
+* STEP FROM 256 TO 384
+alterparam keep8 = 1
+reset
+tran 10p 25n
+set up_plot = $curplot
 
 * STEP FROM 256 TO 128
+alterparam keep8 = 0
+reset
 tran 10p 25n
 set step_plot = $curplot
 
@@ -97,38 +107,64 @@ let lsb = (level_0 - level_511)/511
 * settle_ns runs from the middle of the source edge to the end of the last window still more
 * than half an LSB off, so it reads up to a quarter period long.
 let lsb_volts = lsb
-setplot $step_plot
 let half_supply = supply/2
-meas tran edge_time when v(in8)=$&half_supply fall=1
-let run_end = time[length(time) - 1]
-let final_from = run_end - 2*period
-meas tran final avg v(vctrl) from=$&final_from to=$&run_end
-meas tran ripple_high max v(vctrl) from=$&final_from to=$&run_end
-meas tran ripple_low min v(vctrl) from=$&final_from to=$&run_end
-let windows = floor((final_from - period - edge_time)/(period/4))
-let errors = vector(windows)
-let last_bad = -1
-let j = 0
-repeat $&windows
-  let window_from = edge_time + j*period/4
-  let window_to = window_from + period
-  meas tran window_mean avg v(vctrl) from=$&window_from to=$&window_to
-  let errors[j] = abs(window_mean - final)/{$keep}.lsb_volts
-  if errors[j] > 0.5
-    let last_bad = j
+set half_volts = "$&half_supply"
+foreach run $up_plot $step_plot
+  setplot $run
+  meas tran edge_time when v(in7)=$half_volts rise=1
+  let run_end = time[length(time) - 1]
+  let final_from = run_end - 2*period
+  meas tran final avg v(vctrl) from=$&final_from to=$&run_end
+  meas tran ripple_high max v(vctrl) from=$&final_from to=$&run_end
+  meas tran ripple_low min v(vctrl) from=$&final_from to=$&run_end
+  let windows = floor((final_from - period - edge_time)/(period/4))
+  let errors = vector(windows)
+  let last_bad = -1
+  let j = 0
+  dowhile j < windows
+    let window_from = edge_time + j*period/4
+    let window_to = window_from + period
+    meas tran window_mean avg v(vctrl) from=$&window_from to=$&window_to
+    let errors[j] = abs(window_mean - final)/{$keep}.lsb_volts
+    if errors[j] > 0.5
+      let last_bad = j
+    end
+    let j = j + 1
   end
-  let j = j + 1
-end
-let settle_ns = ((last_bad + 1)*period/4 + period)*1e9
-let ripple_lsb = (ripple_high - ripple_low)/{$keep}.lsb_volts
+  let settle = ((last_bad + 1)*period/4 + period)*1e9
+  let ripple = ripple_high - ripple_low
 
-* time constant from two windows, 1 ns and 4 ns after the edge
-let early_window = floor(1n/(period/4))
-let late_window = floor(4n/(period/4))
-let tau_ns = (late_window - early_window)*period/4/ln(errors[early_window]/errors[late_window])*1e9
+  * time constant from two windows, 1 ns and 4 ns after the edge
+  let early_window = floor(1n/(period/4))
+  let late_window = floor(4n/(period/4))
+  let tau = (late_window - early_window)*period/4/ln(errors[early_window]/errors[late_window])*1e9
+end
+
+let settle_up_ns = {$up_plot}.settle
+let settle_down_ns = {$step_plot}.settle
+let settle_ns = settle_up_ns
+if settle_down_ns > settle_ns
+  let settle_ns = settle_down_ns
+end
+let tau_ns = {$step_plot}.tau
+let ripple_384 = {$up_plot}.ripple
+let ripple_128 = {$step_plot}.ripple
+let ripple_lsb = ripple_384/{$keep}.lsb_volts
+let ripple_mv = 1e3*ripple_384
+let ripple_128_mv = 1e3*ripple_128
+if ripple_128 > ripple_384
+  let ripple_lsb = ripple_128/{$keep}.lsb_volts
+  let ripple_mv = 1e3*ripple_128
+end
+let ripple_384_mv = 1e3*ripple_384
 
 echo "settle_ns = $&settle_ns"
 echo "tau_ns = $&tau_ns"
 echo "ripple_lsb = $&ripple_lsb"
+echo "ripple_mv = $&ripple_mv"
+echo "ripple_code_128_mv = $&ripple_128_mv"
+echo "ripple_code_384_mv = $&ripple_384_mv"
+echo "settle_up_ns = $&settle_up_ns"
+echo "settle_down_ns = $&settle_down_ns"
 .endc
 .end

@@ -24,9 +24,9 @@ LO_PEAK_V = 0.3
 SOURCE_OHM = 50
 SLEW_CYCLES = 7
 MOS_SOURCES = {"id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+INPUT_STAGE = "xinput"
 TREE_PATH = ["xbranch1_1", "xbranch1_2", "xbranch1_3", "xbranch1_4", "xbranch11_1", "xbranch11_2", "xleaf7"]
 RECEIVER_NETS = ["lo_p", "lo_n", "rx_p", "rx_n", "vdd", "0"]
-INPUT_NETS = ["rx_p", "rx_n", "in_p", "in_n", "vctrl", "vdd", "0"]
 BUFFER_NETS = ["leaf_p7", "leaf_n7", "ph_p7", "ph_n7", "vctrl", "vdd", "0"]
 BUFFER_BIAS_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
 STAGE_NETS = ["in", "in", "out_p", "out_n", "vctrl", "vdd", "0"]
@@ -57,15 +57,19 @@ def outer_net(cells, parent, instance, node):
 
 
 def tree_path_nets(cells, devices, stage):
-    """Nets of the tree path inside phase_tree, from its stage instances or, extracted, from its flat nets."""
+    """Nets of the tree path inside phase_tree, input stage first, from its stage instances or,
+    extracted, from its flat nets."""
+    path = [INPUT_STAGE, *TREE_PATH]
     if not any(device.model in cells for device in devices):
-        return flat_path(devices, TREE_PATH, stage, cells["stage_lag"][0])
+        return flat_path(devices, path, stage, cells["stage_lag"][0])
     instances = {device.name: device for device in devices}
-    for instance in TREE_PATH:
-        if instance not in instances or instances[instance].model != "stage_lag":
-            raise MeasurementError(f"phase_tree has no stage_lag instance {instance}")
-    return [outer_net(cells, None, (instance, "stage_lag", instances[instance].nodes), node)
-            for instance in TREE_PATH for node in stage]
+    nets = []
+    for instance in path:
+        model = "stage_lead" if instance == INPUT_STAGE else "stage_lag"
+        if instance not in instances or instances[instance].model != model:
+            raise MeasurementError(f"phase_tree has no {model} instance {instance}")
+        nets += [outer_net(cells, None, (instance, model, instances[instance].nodes), node) for node in stage]
+    return nets
 
 
 def slew_rates(folder, header, netlist, vdd, flo, probes):
@@ -76,8 +80,8 @@ def slew_rates(folder, header, netlist, vdd, flo, probes):
     body = [f"vdd vdd 0 {vdd}", "vctrl vctrl 0 0",
             f"vlo_p lo_src_p 0 sin(0 {LO_PEAK_V} {flo})", f"vlo_n lo_src_n 0 sin(0 {-LO_PEAK_V} {flo})",
             f"rlo_p lo_src_p lo_p {SOURCE_OHM}", f"rlo_n lo_src_n lo_n {SOURCE_OHM}",
-            "xrx lo_p lo_n rx_p rx_n vdd 0 lo_rx", f"xinput {' '.join(INPUT_NETS)} stage_lead",
-            f"xtree in_p in_n vctrl {leaves} rep rep_n grd grd_n ref ref_n vdd 0 phase_tree",
+            "xrx lo_p lo_n rx_p rx_n vdd 0 lo_rx",
+            f"xtree rx_p rx_n vctrl {leaves} rep rep_n grd grd_n ref ref_n vdd 0 phase_tree",
             "xpd rep rep_n grd grd_n ref ref_n vctrl 0 pd_early pd_guard vdd 0 phase_det", *loads,
             f".tran 2p {SLEW_CYCLES / flo}"]
     names = " ".join(f"v({probe})" for probe in probes)
@@ -163,14 +167,14 @@ def main():
         copy_out = outer_net(cells, None, (buffer_copy.name, "stage_lead", buffer_copy.nodes), "out_p")
         buffer = inverter_chain(cells["out_buf"][1], copy_out, "out_p")
         probes = [f"xrx.{node}" for node in receiver]
-        probes += [f"xinput.{node}" for node in copy]
-        probes += [f"xtree.{instance}.{node}" for instance in TREE_PATH for node in stage]
+        if copy != stage:
+            raise MeasurementError("stage_lead and stage_lag name their inverter nodes differently")
+        probes += [f"xtree.{instance}.{node}" for instance in [INPUT_STAGE, *TREE_PATH] for node in stage]
         probes += [f"xbuf7.{buffer_copy.name}.{node}" for node in copy]
         probes += [f"xbuf7.{node}" for node in buffer]
         nets = {f"xrx.{node}": outer_net(cells, None, ("xrx", "lo_rx", RECEIVER_NETS), node) for node in receiver}
-        nets |= {f"xinput.{node}": outer_net(cells, None, ("xinput", "stage_lead", INPUT_NETS), node) for node in copy}
         tree_ports, tree_devices = cells["phase_tree"]
-        path = [(instance, node) for instance in TREE_PATH for node in stage]
+        path = [(instance, node) for instance in [INPUT_STAGE, *TREE_PATH] for node in stage]
         for (instance, node), net in zip(path, tree_path_nets(cells, tree_devices, stage)):
             nets[f"xtree.{instance}.{node}"] = net if net in tree_ports else f"xtree.{net}"
         for node in copy:
@@ -221,7 +225,7 @@ def main():
                 folder, f"noise_copy_{node}", header, netlist, vdd, buffer_body, net, f"xb.{buffer_copy.name}",
                 own_devices(cells["stage_lead"][1], node))
             # the input stage is the same cell, and its noise is taken from the buffer's copy
-            spectra[f"xinput.{node}"] = spectra[f"xbuf7.{buffer_copy.name}.{node}"]
+            spectra[f"xtree.{INPUT_STAGE}.{node}"] = spectra[f"xbuf7.{buffer_copy.name}.{node}"]
         for node in buffer:
             spectra[f"xbuf7.{node}"] = node_spectra(folder, f"noise_buf_{node}", header, netlist, vdd, buffer_body,
                                                     outer_net(cells, None, ("xb", "out_buf", BUFFER_BIAS_NETS), node),
