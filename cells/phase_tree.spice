@@ -46,6 +46,11 @@ xreference leaf_n0 leaf_p0 ref ref_n vctrl vdd vss stage_lead
 
 * DUMMY INPUTS
 * Every stage output carries two stage inputs. Where the tree has fewer, an input inverter of the stage's size fills in.
+* An open inverter draws more Miller charge than a stage input, and a lag stage's input the least, because
+* its inner node barely moves while the edge passes. The dummies inside the level-1 lag chain are therefore
+* wider and those on the leaves narrower, so that the leaves without a tap match the guard's and the
+* replica's leaves. The taps' outputs take no dummy: each drives its copy in the detector and about 100 um of
+* wire to it, the load of a second stage input, and a dummy there made the replica's step 0.7 to 1.8 ps long.
 xdummy_branch0_1_p branch0_1_p vdd vss tree_input
 xdummy_branch0_1_n branch0_1_n vdd vss tree_input
 xdummy_branch0_2_p branch0_2_p vdd vss tree_input
@@ -85,10 +90,13 @@ xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends
 
+* 1.06 times wider: three lag-driven nodes in a row
 .subckt tree_input_level1 in vdd vss
 xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.76 l=0.15 ad=0.8004 as=0.8004 pd=6.1 ps=6.1
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=0.15 ad=1.5979 as=1.5979 pd=11.6 ps=11.6
 .ends
+
+* 0.95 times the width: a leaf without a tap stage
 .subckt tree_input_leaf in vdd vss
 xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.47 l=0.15 ad=0.7163 as=0.7163 pd=5.52 ps=5.52
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=4.94 l=0.15 ad=1.4326 as=1.4326 pd=10.46 ps=10.46
