@@ -41,7 +41,7 @@ The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty
 | flow_violations | 0 | 0 | | | routed cal_fsm | met |
 | flow_setup_slack, flow_hold_slack | ≥ 0 | 3.71 ns, 0.12 ns | | | routed cal_fsm, slow and fast Liberty | met |
 
-cal_time is the last code edge after the release of rst_n, as the specification words it. The ladder's settling after each trial is held by dac_settle. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 20.15 mA.
+cal_time is the last code edge after the release of rst_n, as the specification words it, so it depends only on the FSM's schedule and the bridges' delays. The ladder's settling after each trial is held by dac_settle, which steps the code both ways, and top reads its figures from 8 LO cycles after cal_done. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 20.15 mA.
 
 On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The drawn tree's wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The cure is a stage cell with local wiring, which is not drawn yet (phase tree layout note).
 

@@ -51,7 +51,7 @@ cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.50 ns
 | Release to the final code | 176 | 180.5 | 184 | LO cycles |
 | Reference edge to settled pd_early | 0.28 | 0.34 | 0.50 | ns |
 
-The release-to-final-code range is that of the fsm testbench over the release's phase to cal_clk. The typical figure is top's at tt.
+The release-to-final-code range is that of the fsm testbench over the release's phase to cal_clk. The typical figure is top's at tt. The specification's calibration time is this last code edge, so it depends only on the FSM's schedule. vctrl settles within half an LSB of each trial code in the dac_settle time, and the outputs are specified from 8 LO cycles after cal_done.
 
 ## Electrical characteristics
 
