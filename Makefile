@@ -33,16 +33,16 @@ clean:
 # klayout.db comes with the EDA Python; python3 is used only where it has the module too.
 LAYOUT_PYTHON := $(shell if [ -n "$$PYTHON_EXE" ]; then echo "$$PYTHON_EXE"; elif python3 -c "import klayout.db" 2>/dev/null; then echo python3; fi)
 
-.PHONY: layout layout-plot layout-balance
+.PHONY: layout layout-plot wire-table
 
 layout:
 	@test -n "$(LAYOUT_PYTHON)" || { echo "layout: no Python with klayout.db (set PYTHON_EXE)"; exit 1; }
 	$(LAYOUT_PYTHON) layout/phase_tree.py
 
-# One more step of the widening table from the extracted tree; repeat until it holds still.
-layout-balance: layout
-	signoff extract signoff/phase_tree.toml
-	$(LAYOUT_PYTHON) layout/balance.py
+# Capacitance of every switching net in signoff's extraction of the drawn tree.
+wire-table: layout
+	signoff run signoff/phase_tree.toml --only pex
+	$(PYTHON) layout/wire_table.py build/signoff/phase_tree/netlists/phase_tree.spice
 
 layout-plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py build/gds/phase_tree.gds doc/plots/layout.png

@@ -11,10 +11,12 @@ NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+POLY_RES = (66, 13)
 LICON = (66, 44)
 NPC = (95, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
+RPM = (86, 20)
 LI = (67, 20)
 MCON = (67, 44)
 MET1 = (68, 20)
@@ -22,20 +24,48 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
 LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 
 # RULES, um
 CUT = 0.17            # licon and mcon
-LICON_PITCH = 0.34
-MCON_PITCH = 0.36
+PITCH = 0.43          # contact to contact across one gate
+SIDE = 0.145          # diffusion beyond the outer contact centre
 DIFF_SPACE = 0.27
-STUB = 0.26           # met1 stub, encloses via1 by 0.055
-TRACK = 0.3           # met2 track, encloses via2 by 0.045 as Magic asks
-TRACK_PITCH = 0.44
-RISER = 0.4
-RISER_PITCH = 0.8
-BLOCK_GAP = 1.0
-RISER_RUN = 20.0      # met2 run that stands in for a tap riser; the balance table trims the rest
+WELL_TO_NDIFF = 0.34
+WELL_OVER_PDIFF = 0.18
+RES_SPACE = 0.53      # high-resistance poly to any diffusion, with the implant margin
+
+# ROW FRAME, P half; the N half is its mirror image about y = 0
+N_EDGE = 0.49         # nfets grow up from here, clear of the substrate tap
+TRACK = 2.27          # in, mid and out
+KEEP = 2.79           # keeper gates, fed across the centre
+P_TOP = 5.87
+HALF = 6.36           # the vdd rail and the row boundary
+RAIL = 0.25
+
+# STAGE CELL, x positions
+INV1 = 0.3
+KEEP1 = 1.72
+ZONE = 2.815          # inner varactor zone, clear of both wells
+INV2 = 7.05
+KEEP2 = 8.47
+OUTVAR = 9.315
+RESISTOR = 11.41
+WIDTH = 12.935
+LOW_PAD = 4.8
+LOW_UNIT = 2.75      # the lower P unit clears the N unit's contact
+LOCAL = 4.4           # vctrl or the local node, above both nfet rows
+CROSS = 0.23          # offset of a crossing riser from its keeper's gate contact
+
+# GAP BETWEEN COLUMNS
+GAP = 3.2
+LOAD = 0.45
+RISER_P = 1.85
+RISER_N = 2.55
+PASS = 5.3            # leaf run over the tap column, on metal 3
 
 
 def nm(value):
@@ -43,7 +73,13 @@ def nm(value):
 
 
 def snap(value, grid=0.005):
-    return round(round(value / grid) * grid, 3)
+    return round(round(value / grid) * grid, 4)
+
+
+def cuts(start, stop, pitch, size=CUT):
+    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
+    first = snap((start + stop) / 2 - (count - 1) * pitch / 2, 0.01)
+    return [snap(first + i * pitch) for i in range(count)]
 
 
 # NETLIST
@@ -70,675 +106,519 @@ def read_subckts(*paths):
     return subckts
 
 
-def varactor_units(varactors, tallest):
-    """Split each varactor into units and order them so that every device's units share one centroid."""
-    pairs, singles = [], []
-    for varactor in varactors:
-        count = 2 * max(1, int(varactor["w"] / (2 * tallest) + 0.999)) if varactor["w"] >= 0.84 else 1
-        width = snap(varactor["w"] / count)
-        unit = dict(varactor, w=width)
-        (pairs if count > 1 else singles).append((unit, count))
-    left = []
-    for unit, count in pairs:
-        left += [unit] * (count // 2)
-    middle = [unit for unit, count in singles]
-    return [dict(unit, kind="varactor") for unit in left + middle + left[::-1]]
+def sizes(subckt):
+    """Device sizes by role, so that the drawing follows the schematic."""
+    found = {}
+    for device in subckt["devices"]:
+        found[device["name"][1:]] = (device["w"], device["l"])
+    return found
 
 
 # DRAWING
-class Layout:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.layers = {}
+class Cell:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
 
     def box(self, layer, x0, y0, x1, y1):
-        if layer not in self.layers:
-            self.layers[layer] = self.layout.layer(*layer)
-        self.top.shapes(self.layers[layer]).insert(
+        index = self.layout.layer(*layer)
+        self.cell.shapes(index).insert(
             db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, x, y, text):
-        target = LABEL[layer]
-        if target not in self.layers:
-            self.layers[target] = self.layout.layer(*target)
-        self.top.shapes(self.layers[target]).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+        index = self.layout.layer(*LABEL[layer])
+        self.cell.shapes(index).insert(db.Text(text, db.Trans(nm(x), nm(y))))
 
 
-def cuts(start, stop, pitch, size):
-    count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
-    return [snap(first + i * pitch) for i in range(count)]
+class Half:
+    """Draws in one half of a cell, with y mirrored for the N half."""
+
+    def __init__(self, cell, sign):
+        self.cell = cell
+        self.sign = sign
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.box(layer, x0, self.sign * y0, x1, self.sign * y1)
+
+    def square(self, layer, x, y, size):
+        self.cell.square(layer, x, self.sign * y, size)
 
 
-def contact_offset(length):
-    return snap(max(0.40, length / 2 + 0.055 + CUT / 2))
+def via1(target, x, y):
+    target.square(VIA1, x, y, 0.15)
+    target.box(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    target.box(MET2, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
-def diff_half(length):
-    return contact_offset(length) + CUT / 2 + 0.06
+def via2(target, x, y):
+    target.square(VIA2, x, y, 0.2)
+    target.box(MET2, x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    target.box(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
 
-def mos(lay, x, edge, w, l, up):
-    """One finger with its gate contact toward the channel. Returns the y spans of S/D metal and the gate pad."""
-    s = 1 if up else -1
-
-    def y(local):
-        return edge + s * local
-
-    c = contact_offset(l)
-    half = diff_half(l)
-    lay.box(DIFF, x - half, y(0), x + half, y(w))
-    lay.box(POLY, x - l / 2, y(-0.13), x + l / 2, y(w + 0.17))
-    lay.box(POLY, x - 0.165, y(w + 0.17), x + 0.165, y(w + 0.50))
-    lay.square(LICON, x, y(w + 0.335), CUT)
-    lay.box(NPC, x - 0.185, y(w + 0.15), x + 0.185, y(w + 0.52))
-    lay.box(LI, x - CUT / 2, y(w + 0.16), x + CUT / 2, y(w + 0.51))
-    lay.square(MCON, x, y(w + 0.335), CUT)
-    lay.box(MET1, x - STUB / 2, y(w + 0.19), x + STUB / 2, y(w + 0.48))
-
-    centers = cuts(0.06, w - 0.06, LICON_PITCH, CUT)
-    li_span = (centers[0] - CUT / 2 - 0.08, centers[-1] + CUT / 2 + 0.08)
-    for side in (-c, c):
-        for center in centers:
-            lay.square(LICON, x + side, y(center), CUT)
-        lay.box(LI, x + side - CUT / 2, y(li_span[0]), x + side + CUT / 2, y(li_span[1]))
-        for center in cuts(li_span[0], li_span[1], MCON_PITCH, CUT):
-            lay.square(MCON, x + side, y(center), CUT)
-        mcons = cuts(li_span[0], li_span[1], MCON_PITCH, CUT)
-        metal = (mcons[0] - CUT / 2 - 0.06, mcons[-1] + CUT / 2 + 0.06)
-        lay.box(MET1, x + side - STUB / 2, y(metal[0]), x + side + STUB / 2, y(metal[1]))
-    return {"sd": sorted((y(metal[0]), y(metal[1]))),
-            "gate": sorted((y(w + 0.19), y(w + 0.48)))}
+def mcon(target, x, y):
+    target.square(MCON, x, y, CUT)
+    target.box(MET1, x - 0.145, y - 0.16, x + 0.145, y + 0.16)
 
 
-def stub(lay, x, y0, y1):
-    lay.box(MET1, x - STUB / 2, min(y0, y1), x + STUB / 2, max(y0, y1))
+def poly_contact(target, x, y):
+    target.box(POLY, x - 0.165, y - 0.135, x + 0.165, y + 0.135)
+    target.square(LICON, x, y, CUT)
+    target.square(NPC, x, y, 0.37)
+    target.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+    mcon(target, x, y)
 
 
-def via1(lay, x, y):
-    lay.square(VIA1, x, y, 0.15)
+def contact_column(target, x, y0, y1):
+    for y in cuts(y0 + 0.06, y1 - 0.06, 0.34):
+        target.square(LICON, x, y, CUT)
+    top = cuts(y0 + 0.06, y1 - 0.06, 0.34)
+    target.box(LI, x - 0.085, top[0] - 0.085 - 0.08, x + 0.085, top[-1] + 0.085 + 0.08)
 
 
-def via2(lay, x, y):
-    lay.square(VIA2, x, y, 0.2)
+def fet_row(half, x0, fingers, y0, y1, length=0.15):
+    """Diffusion with fingers gates, contacts at x0 + k * pitch. Returns the contact x positions."""
+    pitch = length + 2 * 0.055 + CUT
+    xs = [snap(x0 + k * pitch) for k in range(fingers + 1)]
+    half.box(DIFF, xs[0] - SIDE, y0, xs[-1] + SIDE, y1)
+    for x in xs:
+        contact_column(half, x, y0, y1)
+    for k in range(fingers):
+        gate = (xs[k] + xs[k + 1]) / 2
+        half.box(POLY, gate - length / 2, y0 - 0.13, gate + length / 2, y1 + 0.13)
+    return xs
 
 
-# STAGES
-# Local track order of one stage, mirrored about vctrl so that the P and N
-# nets of a stage see the same neighbours.
-ROLES = ["out_p", "mid_p", "in_p", "vctrl", "in_n", "mid_n", "out_n"]
-DEPTH = {"in": 0, "mid": 1, "out": 2}
-
-
-def track_level(key):
-    """Lead and lag tracks alternate, and the N half mirrors the P half, lead for lead."""
-    slot, role = key
-    rank = ROLES.index(role)
-    half = len(ROLES) // 2
-    if rank <= half:
-        return 2 * rank + slot
-    return 2 * len(ROLES) - 1 - (2 * (2 * half - rank) + slot)
-
-
-def side(role):
-    return role.rsplit("_", 1)[-1]
-
-
-def stage_columns(subckt, slot):
-    """Inverter columns of one stage, P side rising into the middle and N side mirrored, and its varactors."""
-    ports = subckt["ports"]
-    nfets, pfets, varactors = [], [], []
-    for device in subckt["devices"]:
-        drain, gate, source, body = device["nets"]
-        if drain == source:
-            varactors.append({"kind": "varactor", "gate": (slot, gate), "sd": (slot, drain),
-                              "w": device["w"], "l": device["l"]})
-        elif "pfet" in device["model"]:
-            pfets.append(device)
+def inverter(half, x0, fingers, wn, wp, gate_y, pad_x=None):
+    """nfet and pfet on one poly, drains joined on li1 across the gap, sources to the rails."""
+    n_top = N_EDGE + wn
+    p_bottom = P_TOP - wp
+    xs = fet_row(half, x0, fingers, N_EDGE, n_top)
+    fet_row(half, x0, fingers, p_bottom, P_TOP)
+    gates = [(xs[k] + xs[k + 1]) / 2 for k in range(fingers)]
+    for gate in gates:
+        half.box(POLY, gate - 0.075, n_top, gate + 0.075, p_bottom)
+    for k, x in enumerate(xs):
+        if k % 2 == 0:
+            half.box(LI, x - 0.085, 0.0, x + 0.085, N_EDGE + 0.2)
+            half.box(LI, x - 0.085, P_TOP - 0.2, x + 0.085, HALF)
         else:
-            nfets.append(device)
+            half.box(LI, x - 0.085, N_EDGE + 0.1, x + 0.085, P_TOP - 0.1)
+    pad = xs[0] if pad_x is None else pad_x
+    half.box(POLY, min(pad, gates[0]) - 0.075, gate_y - 0.075, max(pad, gates[-1]) + 0.075, gate_y + 0.075)
+    poly_contact(half, pad, gate_y)
+    return xs
 
-    columns = []
-    for n in nfets:
-        match = [p for p in pfets if p["nets"][:2] == n["nets"][:2]]
-        if len(match) != 1 or n["nets"][2] != "vss" or match[0]["nets"][2] != "vdd":
-            sys.exit("layout: %s is not one half of an inverter" % n["name"])
-        pfets.remove(match[0])
-        drain, gate = n["nets"][:2]
-        columns.append({"kind": "inverter", "gate": (slot, gate), "drain": (slot, drain),
-                        "n": (n["w"], n["l"]), "p": (match[0]["w"], match[0]["l"])})
-    if pfets:
-        sys.exit("layout: pfets without an nfet partner")
-    for key in [c["gate"][1] for c in columns] + [c["drain"][1] for c in columns] + [v["gate"][1] for v in varactors]:
-        if key not in ROLES:
-            sys.exit("layout: no track for net " + key)
 
-    def rank(column):
-        gate, drain = column["gate"][1], column["drain"][1]
-        return DEPTH[drain.split("_")[0]], side(gate) != side(drain)
+def implants(half, x0, x1, wells=True):
+    """nsdm over the nfet row, psdm over the pfet row, and the well, for one device section."""
+    half.box(NSDM, x0 - 0.125, N_EDGE - 0.125, x1 + 0.125, 2.53)
+    half.box(PSDM, x0 - 0.125, 2.53, x1 + 0.125, P_TOP + 0.145)
+    if wells:
+        half.box(NWELL, x0 - WELL_OVER_PDIFF, 3.09, x1 + WELL_OVER_PDIFF, HALF + 0.4)
+        half.box(TAP, x0, HALF - 0.22, x1, HALF + 0.22)
+        half.box(NSDM, x0 - 0.125, P_TOP + 0.145, x1 + 0.125, HALF + 0.345)
+        taps(half, x0, x1, HALF)
 
-    p_side = sorted([c for c in columns if side(c["drain"][1]) == "p"], key=rank)
-    n_side = sorted([c for c in columns if side(c["drain"][1]) == "n"], key=rank, reverse=True)
-    return p_side, [dict(c, flip=True) for c in n_side], varactors, ports
+
+def taps(half, x0, x1, y):
+    # cuts stay 0.1 um inside the ends, so that rows of abutting cells keep their spacing
+    for x in cuts(x0 + 0.1, x1 - 0.1, 0.34):
+        half.square(LICON, x, y, CUT)
+    half.box(LI, x0, y - 0.165, x1, y + 0.165)
+    for x in cuts(x0 + 0.1, x1 - 0.1, 0.36):
+        half.square(MCON, x, y, CUT)
+
+
+def substrate_taps(cell, x0, x1, implant=None):
+    cell.box(TAP, x0, -0.22, x1, 0.22)
+    low, high = implant or (x0 - 0.125, x1 + 0.125)
+    cell.box(PSDM, low, -0.345, high, 0.345)
+    taps(cell, x0, x1, 0.0)
+
+
+def rails(cell, width):
+    cell.box(MET1, 0, -RAIL, width, RAIL)
+    for sign in (1, -1):
+        cell.box(MET1, 0, sign * HALF - RAIL, width, sign * HALF + RAIL)
+        cell.box(MET2, 0, sign * HALF - RAIL, width, sign * HALF + RAIL)
+
+
+# STAGE CELL
+def stage_cell(layout, name, devices, lag):
+    cell = Cell(layout, name)
+    rails(cell, WIDTH)
+    substrate_taps(cell, 0.0, KEEP1 + PITCH + SIDE)
+    substrate_taps(cell, INV2 - SIDE, RESISTOR - RES_SPACE, (INV2 - SIDE - 0.125, WIDTH))
+    n1, p1 = devices["n1p"][0], devices["p1p"][0]
+    n2, p2 = devices["n2p"][0], devices["p2p"][0]
+    kn_out, kp_out = devices["kn2"][0], devices["kp2"][0]
+    kn_mid, kp_mid = devices["kn4"][0], devices["kp4"][0]
+    for sign in (1, -1):
+        half = Half(cell, sign)
+
+        # INPUT SECTION
+        inv1 = inverter(half, INV1, 2, n1 / 2, p1 / 2, TRACK)
+        keep1 = inverter(half, KEEP1, 1, kn_mid, kp_mid, KEEP)
+        implants(half, inv1[0] - SIDE, keep1[-1] + SIDE)
+        mcon(half, inv1[1], TRACK)
+        mcon(half, keep1[1], TRACK)
+
+        # OUTPUT SECTION
+        inv2 = inverter(half, INV2, 2, n2 / 2, p2 / 2, TRACK)
+        keep2 = inverter(half, KEEP2, 1, kn_out, kp_out, KEEP)
+        implants(half, inv2[0] - SIDE, keep2[-1] + SIDE)
+        mcon(half, inv2[1], TRACK)
+        mcon(half, keep2[1], TRACK)
+
+        # SIGNAL TRACKS
+        half.box(MET1, 0, TRACK - 0.16, inv1[0] + 0.145, TRACK + 0.16)
+        half.box(MET1, inv1[1] - 0.145, TRACK - 0.16, inv2[0] + 0.145, TRACK + 0.16)
+        half.box(MET1, inv2[1] - 0.145, TRACK - 0.16, WIDTH, TRACK + 0.16)
+
+        # KEEPER GATES FROM THE OTHER HALF
+        # Both crossings rise beside the gate contact, one on each side, so that
+        # P and N carry the same metal and cross each other once.
+        for keeper in (keep1, keep2):
+            x = keeper[0]
+            riser = x - sign * CROSS
+            half.box(MET1, min(x, riser) - 0.13, KEEP - 0.16, max(x, riser) + 0.13, KEEP + 0.16)
+            via1(half, riser, KEEP)
+            via1(half, riser, -TRACK)
+            half.box(MET2, riser - 0.1, -TRACK, riser + 0.1, KEEP)
+
+    zone(cell, devices, lag)
+    filter_column(cell, lag)
+    return cell
+
+
+def zone(cell, devices, lag):
+    """Inner varactors on mid_p and mid_n, and the lag's output varactors on out_p and out_n."""
+    centre = snap((ZONE + INV2 - SIDE - WELL_OVER_PDIFF - WELL_TO_NDIFF) / 2)
+    inner_w, inner_l = devices["v1p"]
+    if lag:
+        # A B B A from the top: the two N units join into one device across the centre.
+        unit = snap(inner_w / 2)
+        units = [(1, 2.55, 2.55 + unit, TRACK), (-1, LOW_UNIT, LOW_UNIT + unit, LOW_PAD)]
+        body = [(-unit, unit)]
+    else:
+        units = [(1, 2.55, 2.55 + inner_w, TRACK), (-1, 2.55, 2.55 + inner_w, TRACK)]
+        body = []
+    sd = inner_l / 2 + 0.055 + CUT / 2
+    left, right = snap(centre - sd), snap(centre + sd)
+    for sign, y0, y1, pad in units:
+        half = Half(cell, sign)
+        half.box(DIFF, left - SIDE, y0, right + SIDE, y1)
+        half.box(POLY, centre - inner_l / 2, y0 - 0.13, centre + inner_l / 2, y1 + 0.13)
+        for x in (left, right):
+            contact_column(half, x, y0, y1)
+        if pad == TRACK:
+            half.box(POLY, centre - 0.165, TRACK, centre + 0.165, y0)
+            poly_contact(half, centre, TRACK)
+    if lag:
+        # the lower A unit is a P unit, fed from mid_p across the centre
+        low = Half(cell, -1)
+        riser = snap(centre - 0.4)
+        low.box(POLY, riser - 0.165, LOW_UNIT + unit, riser + 0.165, LOW_PAD)
+        poly_contact(low, riser, LOW_PAD)
+        via1(low, riser, LOW_PAD)
+        via1(cell, riser, TRACK)
+        cell.box(MET2, riser - 0.1, -LOW_PAD, riser + 0.1, TRACK)
+        for y0, y1 in body:
+            cell.box(DIFF, left - SIDE, y0, right + SIDE, y1)
+            cell.box(POLY, centre - inner_l / 2, y0 - 0.13, centre + inner_l / 2, y1 + 0.13)
+            for x in (left, right):
+                contact_column(cell, x, y0, y1)
+            cell.box(POLY, centre - 0.075, -TRACK, centre + 0.075, y0)
+            poly_contact(Half(cell, -1), centre, TRACK)
+    top = LOW_UNIT + (unit if lag else inner_w)
+    cell.box(NSDM, KEEP1 + PITCH + SIDE + 0.125, -top - 0.125, INV2 - SIDE - 0.125, top + 0.125)
+
+    # source and drain to the local node, or to vctrl in the lead
+    for sign in (1, -1):
+        half = Half(cell, sign)
+        for x in (left, right):
+            half.box(LI, x - 0.085, 0.0 if lag else 2.55, x + 0.085, LOCAL + 0.165)
+        # the lag's lower line leaves room for the P unit's contact, and its
+        # upper line stops short of the resistor's vctrl end
+        first = right if lag and sign < 0 else left
+        for x in (first, right):
+            mcon(half, x, LOCAL)
+            via1(half, x, LOCAL)
+        last = RESISTOR - 0.3 if lag and sign > 0 else RESISTOR + 0.5 + 0.13
+        half.box(MET2, first - 0.13, LOCAL - 0.07, last, LOCAL + 0.07)
+
+    # vss up to the plate over the cell
+    via1(cell, ZONE - 0.3, 0.0)
+    via2(cell, ZONE - 0.3, 0.0)
+    plate = (ZONE - 0.6, -3.7, ZONE + 7.3, 3.7)
+    cell.box(MET3, *plate)
+    if lag:
+        side, height = devices["filter_c"]
+        capm = (plate[0] + 0.6, -height / 2, plate[0] + 0.6 + side, height / 2)
+        cell.box(CAPM, *capm)
+        cell.box(MET4, capm[0] + 0.195, capm[1] + 0.195, capm[2] - 0.195, capm[3] - 0.195)
+        for x in cuts(capm[0] + 0.4, capm[2] - 0.4, 0.8, 0.2):
+            for y in cuts(capm[1] + 0.4, capm[3] - 0.4, 0.8, 0.2):
+                cell.square(VIA3, x, y, 0.2)
+        # top plate to the local node through a metal-3 island, 1.2 um clear of the plate
+        island = snap(plate[2] + 1.5)
+        cell.box(MET4, capm[2] - 0.6, -3.3, island + 0.3, -2.7)
+        cell.box(MET4, island - 0.3, -LOCAL - 0.3, island + 0.3, -2.7)
+        cell.square(VIA3, island, -LOCAL, 0.2)
+        cell.box(MET3, island - 0.25, -LOCAL - 0.25, island + 0.25, -LOCAL + 0.25)
+        via2(cell, island, -LOCAL)
+
+    # OUTPUT VARACTORS
+    if lag:
+        out_w, out_l = devices["v2p"]
+        sd = out_l / 2 + 0.055 + CUT / 2
+        middle = snap(OUTVAR + SIDE + sd)
+        for sign in (1, -1):
+            half = Half(cell, sign)
+            y0, y1 = N_EDGE, N_EDGE + out_w
+            half.box(DIFF, middle - sd - SIDE, y0, middle + sd + SIDE, y1)
+            half.box(POLY, middle - out_l / 2, y0 - 0.13, middle + out_l / 2, y1 + 0.13)
+            half.box(POLY, middle - 0.075, y1, middle + 0.075, TRACK)
+            poly_contact(half, middle, TRACK)
+            half.box(NSDM, KEEP2 + PITCH + SIDE + 0.125, y0 - 0.125, middle + sd + SIDE + 0.125, y1 + 0.125)
+            for x in (snap(middle - sd), snap(middle + sd)):
+                contact_column(half, x, y0, y1)
+                half.box(LI, x - 0.085, y1 - 0.1, x + 0.085, LOCAL + 0.165)
+                mcon(half, x, LOCAL)
+                via1(half, x, LOCAL)
+
+
+def filter_column(cell, lag):
+    x = RESISTOR + 0.5
+    if not lag:
+        for sign in (1, -1):
+            half = Half(cell, sign)
+            half.box(MET2, x - 0.13, LOCAL - 0.07, x + 0.13, HALF)
+        return
+    resistor = RESISTOR_CELL
+    cell.cell.insert(db.CellInstArray(resistor.cell_index(), db.Trans(nm(RESISTOR), nm(-5.08))))
+    top = Half(cell, 1)
+    via1(top, x, 4.75)
+    top.box(MET2, x - 0.13, 4.75, x + 0.13, HALF)
+    low = Half(cell, -1)
+    via1(low, x, 4.75)
+    low.box(MET2, x - 0.13, LOCAL - 0.07, x + 0.13, 4.75)
+
+
+RESISTOR_CELL = None
+
+
+def resistor_cell(layout, length, width):
+    """High-resistance poly with slotted contacts, as the kit's generator draws it."""
+    cell = Cell(layout, "filter_resistor")
+    end = 2.08
+    total = length + 2 * end
+    cell.box(POLY, 0, 0, width, total)
+    cell.box(POLY_RES, 0, end, width, end + length)
+    cell.box(RPM, -0.2, -0.2, width + 0.2, total + 0.2)
+    cell.box(PSDM, -0.11, -0.11, width + 0.11, total + 0.11)
+    cell.box(NPC, -0.095, -0.095, width + 0.095, total + 0.095)
+    for y0 in (0.0, total - end - 0.08):
+        cell.box(LICON, width / 2 - 0.095, y0 + 0.08, width / 2 + 0.095, y0 + 2.08)
+        cell.box(LI, 0, y0, width, y0 + 2.16)
+        for y in cuts(y0 + 0.095 - 0.085 + 0.085, y0 + 2.065, 0.36):
+            for x in (width / 2 - 0.18, width / 2 + 0.18):
+                cell.square(MCON, x, y, CUT)
+        cell.box(MET1, 0.05, y0 + 0.03, width - 0.05, y0 + 2.135)
+    return cell.cell
+
+
+# GAP BETWEEN COLUMNS
+def gap_cell(layout, name, devices, load):
+    cell = Cell(layout, name)
+    rails(cell, GAP)
+    substrate_taps(cell, 0.0, GAP, (0.0, GAP))
+    for sign in (1, -1):
+        half = Half(cell, sign)
+        if load:
+            xs = inverter(half, LOAD, 2, devices["n"][0] / 2, devices["p"][0] / 2, TRACK)
+            implants(half, xs[0] - SIDE, xs[-1] + SIDE)
+        else:
+            implants(half, LOAD - SIDE, LOAD + 2 * PITCH + SIDE)
+    return cell
+
+
+def filler_cell(layout, width):
+    cell = Cell(layout, "filler_%d" % nm(width))
+    rails(cell, width)
+    substrate_taps(cell, 0.0, width, (0.0, width))
+    return cell
 
 
 # FLOORPLAN
-# Row 1 holds the leaf pairs, each level-2 output pair between the two leaf pairs
-# that it drives and the tap pair between leaves 7 and 0, each tap stage beside the
-# leaf that feeds it, with the guard at the row end beside leaf 4. Row 0 holds the
-# level-1 chain and the first level-2 pairs, each block under the one named in
-# ALIGN, so that a level-2 chain rises straight across the channel and every link
-# of the level-1 chain spans at most two blocks.
-ROWS = [
-    [("xbranch10_1", "xbranch11_1"), ("xbranch0_3", "xbranch1_3"), ("xbranch0_4", "xbranch1_4"),
-     ("xbranch0_2", "xbranch1_2"), ("xbranch00_1", "xbranch01_1"), ("xbranch0_1", "xbranch1_1")],
-    [(None, "xguard"), ("xleaf4", "xleaf5"), ("xbranch10_2", "xbranch11_2"), ("xleaf6", "xleaf7"),
-     ("xreplica", "xreference"), ("xleaf0", "xleaf1"), ("xbranch00_2", "xbranch01_2"), ("xleaf2", "xleaf3")],
-]
-ALIGN = {"xbranch10_1": "xbranch10_2", "xbranch0_3": "xleaf6", "xbranch0_4": "xreplica",
-         "xbranch0_2": "xleaf0", "xbranch00_1": "xbranch00_2", "xbranch0_1": "xleaf2"}
-CHANNEL_MARGIN = 0.6   # rail to the first shield centre
-MARGIN = 2.4
-LANE = 6              # tracks of the global channel taken by one P and N pair and its shield
+# Column by depth, row in leaf rows. Both level-1 chains sit midway between the
+# chains they feed, as the input stage sits between them.
+PLACE = {"xinput": (0, 3)}
+for chain, row in (("0", 1), ("1", 5)):
+    for k in range(1, 5):
+        PLACE["xbranch%s_%d" % (chain, k)] = (k, row)
+for chain, row in (("00", 0), ("01", 2), ("10", 4), ("11", 6)):
+    for k in range(1, 3):
+        PLACE["xbranch%s_%d" % (chain, k)] = (4 + k, row)
+for leaf in range(8):
+    PLACE["xleaf%d" % leaf] = (7, leaf)
+PLACE.update({"xreplica": (8, 7), "xguard": (8, 4), "xreference": (8, 0)})
+COLUMNS = 9
+ROWS = 8
 
 
-def column_pitch(column):
-    if column["kind"] == "varactor":
-        return 2 * diff_half(column["l"]) + DIFF_SPACE
-    return 2 * max(diff_half(column["n"][1]), diff_half(column["p"][1])) + DIFF_SPACE
-
-
-def column_vias(column):
-    x = column["x"]
-    if column["kind"] == "varactor":
-        c = contact_offset(column["l"])
-        return [(column["gate"], x), (column["sd"], x - c), (column["sd"], x + c)]
-    if column["kind"] == "dummy":
-        return []
-    vias = [(column["gate"], x)]
-    if column["kind"] == "inverter":
-        c = contact_offset(column["n"][1])
-        vias.append((column["drain"], x - c if column.get("flip") else x + c))
-    return vias
-
-
-class Frame:
-    """Vertical positions of one row, relative to the nfet row's edge."""
-
-    def __init__(self, tallest_n, tallest_p):
-        self.n_top = tallest_n
-        self.p_edge = snap(max(4.0, tallest_n + 1.4))
-        self.p_top = self.p_edge + tallest_p
-        self.vss = (-0.90, -0.20)
-        self.vdd = (self.p_top + 0.20, self.p_top + 0.90)
-        self.bottom = -0.90
-        self.top = self.p_top + 1.0
-        # The local tracks are centred between the device rows, and a vdd
-        # strip mirrors the vss rail about their centre, so that a P track
-        # and its N twin see the same metal below and above.
-        self.middle = (self.n_top + self.p_edge) / 2
-        self.first_track = snap(self.middle - (2 * len(ROLES) - 1) / 2 * TRACK_PITCH)
-        self.shield = (2 * self.middle - self.vss[1], 2 * self.middle - self.vss[0])
-        self.anchor = self.shield[1] + 0.45
-
-
-def read_balance(path=os.path.join(ROOT, "layout", "balance.csv")):
-    if not os.path.exists(path):
-        return {}
-    extra = {}
-    for line in open(path):
-        if line.strip() and not line.startswith("#"):
-            net, length = line.split(",")
-            extra[net.strip()] = float(length)
-    return extra
-
-
-TAPS = ("xreplica", "xreference", "xguard")
-
-
-def block_is_tap(block):
-    return any(name in TAPS for name in block["pair"])
-
-
-def twin(net, nets):
-    for a, b in (("_p", "_n"), ("_n", "_p")):
-        if a in net and net.replace(a, b, 1) in nets:
-            return net.replace(a, b, 1)
-    if net + "_n" in nets:
-        return net + "_n"
-    if net.endswith("_n") and net[:-2] in nets:
-        return net[:-2]
-    return None
-
-
-def build(rows=ROWS, top_name="phase_tree", netlist="cells/phase_tree.spice"):
+def build(netlist="cells/phase_tree.spice"):
+    global RESISTOR_CELL
     subckts = read_subckts(os.path.join(ROOT, netlist),
-                           os.path.join(ROOT, "cells", "phase_tree.spice"),
                            os.path.join(ROOT, "cells", "stage_lead.spice"),
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
-    tree = subckts[top_name]
+    tree = subckts["phase_tree"]
     stages = {d["name"]: d for d in tree["devices"] if d["model"] in ("stage_lead", "stage_lag")}
-    loads = {d["nets"][0]: d for d in tree["devices"] if d["model"].startswith("tree_input")}
-    load_sizes = {model: [(d["w"], d["l"]) for d in cell["devices"]]
-                  for model, cell in subckts.items() if model.startswith("tree_input")}
-    load_n, load_p = load_sizes["tree_input"]
+    loads = {d["nets"][0] for d in tree["devices"] if d["model"] == "tree_input"}
+    load_sizes = {d["name"][1:]: (d["w"], d["l"]) for d in subckts["tree_input"]["devices"]}
+    missing = set(stages) - set(PLACE)
+    if missing:
+        sys.exit("layout: no place for " + " ".join(sorted(missing)))
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = Cell(layout, "phase_tree")
+    filters = [d for d in subckts["stage_lag"]["devices"] if d["model"].endswith("res_high_po")]
+    RESISTOR_CELL = resistor_cell(layout, filters[0]["l"], filters[0]["w"])
+    cells = {model: stage_cell(layout, "cell_" + model.split("_")[1], sizes(subckts[model]), model == "stage_lag")
+             for model in ("stage_lead", "stage_lag")}
+    gaps = {True: gap_cell(layout, "gap_load", load_sizes, True),
+            False: gap_cell(layout, "gap_plain", load_sizes, False)}
+    filler = filler_cell(layout, WIDTH)
+    gap_filler = filler_cell(layout, GAP)
+    pitch = WIDTH + GAP
+
+    def origin(column, row):
+        return snap(column * pitch), snap(row * 2 * HALF)
+
+    def place(cell, x, y):
+        top.cell.insert(db.CellInstArray(cell.cell.cell_index(), db.Trans(nm(x), nm(y))))
+
+    # CELLS, AND EMPTY PLACES WITH THE RAILS RUNNING THROUGH
+    taken = {}
+    for name, (column, row) in PLACE.items():
+        taken[(column, row)] = name
+        place(cells[stages[name]["model"]], *origin(column, row))
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            if (column, row) not in taken:
+                place(filler, *origin(column, row))
+
+    # GAPS: a load inverter where the schematic has a dummy input
+    nets_at = {}
+    for name, (column, row) in PLACE.items():
+        nets = dict(zip(subckts[stages[name]["model"]]["ports"], stages[name]["nets"]))
+        nets_at[(column, row)] = nets
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            x, y = origin(column, row)
+            nets = nets_at.get((column, row))
+            load = bool(nets) and nets["out_p"] in loads
+            place(gaps[load] if nets else gap_filler, x + WIDTH, y)
+
+    # LINKS
+    # A stage output runs on its track across the gap to the stage in the same
+    # row, and on metal 3 in the gap to the stages in other rows.
+    drivers = {}
+    for (column, row), nets in nets_at.items():
+        drivers[nets["out_p"]] = (column, row, 1)
+        drivers[nets["out_n"]] = (column, row, -1)
+    sinks = {}
+    for (column, row), nets in nets_at.items():
+        sinks.setdefault(nets["in_p"], []).append((column, row, 1))
+        sinks.setdefault(nets["in_n"], []).append((column, row, -1))
     ports = tree["ports"]
+    labels = []
+    end = origin(COLUMNS, 0)[0]
+    for net, (column, row, sign) in drivers.items():
+        x, y = origin(column, row)
+        gap = x + WIDTH
+        riser = gap + (RISER_P if sign > 0 else RISER_N)
+        own_y = y + sign * TRACK
+        stacks, reach = [], [own_y]
+        through = net in ports and column == COLUMNS - 1
+        for sink_column, sink_row, sink_sign in sinks.get(net, []):
+            if sink_column != column + 1:
+                sys.exit("layout: %s skips a column" % net)
+            sink_y = origin(sink_column, sink_row)[1] + sink_sign * TRACK
+            if sink_sign == sign:
+                top.box(MET1, gap, sink_y - 0.16, gap + GAP, sink_y + 0.16)
+                through = through or sink_row == row
+                if sink_row != row:
+                    stacks.append(sink_y)
+                continue
+            # the reference takes its leaf with P and N swapped
+            jog = sink_y + sink_sign * 0.6
+            edge = gap + GAP - 0.2
+            via2(top, riser, jog)
+            top.box(MET2, riser, jog - 0.185, edge, jog + 0.185)
+            via1(top, edge, jog)
+            top.box(MET1, edge - 0.13, min(jog, sink_y) - 0.16, edge + 0.13, max(jog, sink_y) + 0.16)
+            top.box(MET1, edge - 0.13, sink_y - 0.16, gap + GAP, sink_y + 0.16)
+            reach.append(jog)
+        top.box(MET1, gap, own_y - 0.16, gap + GAP if through else riser + 0.13, own_y + 0.16)
+        reach += stacks
+        if net in ports and column < COLUMNS - 1:
+            # the leaves run on over the tap column to the right edge
+            run = y + sign * PASS
+            reach.append(run)
+            top.box(MET3, riser - 0.15, run - 0.15, end, run + 0.15)
+            labels.append((MET3, end - 0.3, run, net))
+        elif net in ports:
+            labels.append((MET1, end - 0.05, own_y, net))
+        if len(reach) > 1:
+            for ry in [own_y] + stacks:
+                via1(top, riser, ry)
+                via2(top, riser, ry)
+            top.box(MET3, riser - 0.15, min(reach) - 0.2, riser + 0.15, max(reach) + 0.2)
 
-    # COLUMNS OF EVERY BLOCK
-    tallest_n = max(size[0][0] for size in load_sizes.values())
-    tallest_p = max(size[1][0] for size in load_sizes.values())
-    for model in ("stage_lead", "stage_lag"):
-        p_side, n_side, varactors, _ = stage_columns(subckts[model], 0)
-        tallest_n = max([tallest_n] + [c["n"][0] for c in p_side + n_side])
-        tallest_p = max([tallest_p] + [c["p"][0] for c in p_side + n_side])
-    frame = Frame(tallest_n, tallest_p)
+    # SUPPLY STRAPS
+    # Every row has rails of its own, joined by metal-3 straps left of the tree:
+    # vctrl nearest, since its rails are on metal 2 over the vdd rails.
+    low, high = origin(0, 0)[1] - HALF, origin(0, ROWS - 1)[1] + HALF
+    for x, level in ((-1.0, "vctrl"), (-2.0, "vss"), (-3.0, "vdd")):
+        top.box(MET3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
+    for row in range(ROWS):
+        centre = origin(0, row)[1]
+        top.box(MET1, -2.3, centre - RAIL, 0, centre + RAIL)
+        via1(top, -2.0, centre)
+        via2(top, -2.0, centre)
+    for edge in range(ROWS + 1):
+        y = origin(0, edge)[1] - HALF
+        top.box(MET2, -1.3, y - RAIL, 0, y + RAIL)
+        via2(top, -1.0, y)
+        top.box(MET1, -3.3, y - RAIL, 0, y + RAIL)
+        via1(top, -3.0, y)
+        via2(top, -3.0, y)
 
-    row_blocks = []
-    for row in rows:
-        blocks = []
-        for pair in row:
-            halves, units, nets = [], [], {}
-            for slot, name in enumerate(pair):
-                if name is None:
-                    halves.append([])
-                    continue
-                stage = stages[name]
-                p_side, n_side, varactors, stage_ports = stage_columns(subckts[stage["model"]], slot)
-                mapping = dict(zip(stage_ports, stage["nets"]))
-                for role in ROLES:
-                    nets[(slot, role)] = mapping.get(role, name + "/" + role)
-                # the second input on each output: a tree_input where the tree asks
-                # for one, else the same inverter tied off, so that every block is alike
-                ends = []
-                for role, flip in (("out_p", False), ("out_n", True)):
-                    kind = "load" if nets[(slot, role)] in loads else "tie"
-                    size_n, size_p = load_sizes[loads[nets[(slot, role)]]["model"]] if kind == "load" else (load_n, load_p)
-                    ends.append({"kind": kind, "gate": (slot, role), "n": size_n, "p": size_p, "flip": flip,
-                                 "open": loads[nets[(slot, role)]]["name"] + "/open" if kind == "load" else None})
-                half = [ends[0]] + p_side + n_side + [ends[1]]
-                if slot == 1:
-                    half = [dict(c, flip=not c.get("flip", False)) for c in half[::-1]]
-                halves.append([dict(c, slot=slot) for c in half])
-                units += varactors
-            blocks.append({"columns": halves[0] + varactor_units(units, tallest_n) + halves[1],
-                           "nets": nets, "pair": pair})
-        row_blocks.append(blocks)
-
-    # X PLACEMENT
-    dummy = {"kind": "dummy", "n": load_n, "p": load_p}
-    for blocks in row_blocks:
-        x = 0.0
-        for block in blocks:
-            block["x0"] = x
-            for column in block["columns"]:
-                pitch = column_pitch(column)
-                column["x"] = x + pitch / 2
-                x += pitch
-            block["x1"] = x
-            x += BLOCK_GAP
-    # Each block of row 0 sits under the block of row 1 that ALIGN names.
-    above = {name: block for block in row_blocks[1] for name in block["pair"] if name}
-    for block in row_blocks[0]:
-        target = above[ALIGN[block["pair"][0]]]
-        shift = target["x0"] - block["x0"]
-        block["x0"] += shift
-        block["x1"] += shift
-        for column in block["columns"]:
-            column["x"] += shift
-    low = min(b["x0"] for blocks in row_blocks for b in blocks) - column_pitch(dummy) - MARGIN
-    high = max(b["x1"] for blocks in row_blocks for b in blocks) + column_pitch(dummy) + MARGIN
-    span = snap(high - low)
-    ends = []
-    for blocks in row_blocks:
-        for block in blocks:
-            block["x0"] -= low
-            block["x1"] -= low
-            for column in block["columns"]:
-                column["x"] = snap(column["x"] - low)
-        ends.append([dict(dummy, x=snap(blocks[0]["x0"] - column_pitch(dummy) / 2)),
-                     dict(dummy, x=snap(blocks[-1]["x1"] + column_pitch(dummy) / 2))])
-
-    # LOCAL TRACKS
-    users = {}
-    for r, blocks in enumerate(row_blocks):
-        for b, block in enumerate(blocks):
-            block["vias"], block["reach"] = {}, {}
-            for column in block["columns"]:
-                for key, x in column_vias(column):
-                    block["reach"].setdefault(key, []).append(x)
-                    if column["kind"] != "tie":
-                        block["vias"].setdefault(key, []).append(x)
-            # vctrl takes the track of both stages wherever either has varactors,
-            # so that the input tracks on either side of it see the same neighbour
-            for key in [k for k in block["reach"] if k[1] == "vctrl"]:
-                other = (1 - key[0], "vctrl")
-                if other not in block["reach"] and None not in block["pair"]:
-                    block["reach"][other] = list(block["reach"][key])
-                    block["vias"][other] = list(block["vias"][key])
-                    block["nets"][other] = block["nets"][key]
-            for key in block["vias"]:
-                users.setdefault(block["nets"][key], []).append((r, b, key))
-    global_nets = {net for net, where in users.items() if len(where) > 1}
-    # Every leaf output rises into the channel, whether a tap stage takes it or not.
-    leaves = {net for net in ports if net.startswith("leaf_")}
-    global_nets |= leaves
-
-    # RISERS
-    # Each P riser is placed first, its N twin at the mirror image about the
-    # stage centre, and the lag's at the mirror image of the lead's about the
-    # block centre, so that every riser has mirrored neighbours. Risers of
-    # different rows meet only where both nets run between the rows.
-    rows_of = {}
-    for net, where in users.items():
-        rows_of[net] = {r for r, b, key in where}
-    mixed = {net for net in global_nets if len(rows_of[net]) > 1}
-    taken = {r: [] for r in range(len(row_blocks))}
-    risers = {}
-
-    def free(x, r, net):
-        others = taken[r] + [t for q in taken if q != r for t, n in risers_by_row[q] if n in mixed] \
-            if net in mixed else taken[r]
-        return all(abs(x - other) >= RISER_PITCH for other in others)
-
-    risers_by_row = {r: [] for r in range(len(row_blocks))}
-    for r, blocks in enumerate(row_blocks):
-        for b, block in enumerate(blocks):
-            centre = {}
-            for slot in (0, 1):
-                xs = [c["x"] for c in block["columns"] if c.get("slot") == slot]
-                if xs:
-                    centre[slot] = (min(xs) + max(xs)) / 2
-            middle = (block["x0"] + block["x1"]) / 2
-            keys = sorted((key for key in block["vias"] if block["nets"][key] in global_nets),
-                          key=lambda k: (k[0], (1 - k[0], k[1]) not in block["vias"],
-                                         {"p": 0, "n": 1}.get(side(k[1]), 2), ROLES.index(k[1])))
-
-            def place(key, x):
-                taken[r].append(x)
-                risers_by_row[r].append((x, block["nets"][key]))
-                risers[(r, b, key)] = x
-
-            for key in keys:
-                if (r, b, key) in risers:
-                    continue
-                net = block["nets"][key]
-                partner = (key[0], twin(key[1], ROLES))
-                paired = partner in block["vias"] and block["nets"][partner] in global_nets
-                image = (1 - key[0], key[1])
-                if key[0] == 1 and (r, b, image) in risers:
-                    x = snap(2 * middle - risers[(r, b, image)])
-                    if free(x, r, net):
-                        place(key, x)
-                        continue
-                own = [x for c in block["columns"] if c.get("slot") == key[0]
-                       for k, x in column_vias(c) if k == key] or block["vias"][key]
-                want = sum(own) / len(own)
-                for step in range(4000):
-                    x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
-                    if not free(x, r, net):
-                        continue
-                    if not paired:
-                        place(key, x)
-                        break
-                    other = snap(2 * centre[key[0]] - x)
-                    if abs(other - x) >= RISER_PITCH and free(other, r, block["nets"][partner]):
-                        place(key, x)
-                        place(partner, other)
-                        break
-                else:
-                    sys.exit("layout: no room for a riser of " + net)
-
-    # GLOBAL TRACKS
-    # A P net and its N twin take one lane, one track apart, between two vss
-    # shields one track away, so that both see the same metal beside them.
-    spans = {}
-    for (r, b, key), x in risers.items():
-        net = row_blocks[r][b]["nets"][key]
-        lo, hi = spans.get(net, (x, x))
-        spans[net] = (min(lo, x), max(hi, x))
-    for net in list(spans):
-        other = twin(net, spans)
-        if other:
-            spans[net] = (min(spans[net][0], spans[other][0]), max(spans[net][1], spans[other][1]))
-    # Every leaf then runs as far in the channel as the longest tap run, so that
-    # all sixteen leaves carry the same wire. A leaf without a tap stage has no
-    # second riser, and its dead end runs on by the channel length that holds a
-    # riser's capacitance.
-    run = max(spans[net][1] - spans[net][0] for net in leaves)
-    tapped = {block["nets"][key] for (r, b, key) in risers if block_is_tap(row_blocks[r][b])}
-    for net in leaves:
-        length = run if net in tapped else run + RISER_RUN
-        centre = (spans[net][0] + spans[net][1]) / 2
-        centre = min(max(centre, MARGIN + length / 2), span - MARGIN - length / 2)
-        spans[net] = (snap(centre - length / 2), snap(centre + length / 2))
-    groups = []
-    for net in sorted(spans):
-        other = twin(net, spans)
-        if other is None:
-            groups.append([net])
-        elif net < other:
-            first, second = (net, other) if "_p" in net or other.endswith("_n") else (other, net)
-            groups.append([first, second])
-    # Nets of row 0 alone run in a channel below it, so that the channel between the
-    # rows, which the level-2 chains cross, holds only the nets that need it. Nets
-    # that join the rows take its lower lanes, nets of the last row alone the upper ones.
-    def category(group):
-        where = set().union(*(rows_of[n] for n in group))
-        return 1 if len(where) > 1 else (0 if where == {0} else 2)
-
-    lanes = {"low": [], "main": []}
-    level_of, channel_of = {}, {}
-    for group in sorted(groups, key=lambda g: (category(g), min(spans[n][0] for n in g))):
-        lo = min(spans[n][0] for n in group)
-        hi = max(spans[n][1] for n in group)
-        name = "low" if category(group) == 0 and len(row_blocks) > 1 else "main"
-        taken_lanes = lanes[name]
-        for lane, (right, kind) in enumerate(taken_lanes):
-            if kind == category(group) and lo - right > 1.4:
-                taken_lanes[lane] = (hi, kind)
-                break
-        else:
-            taken_lanes.append((hi, category(group)))
-            lane = len(taken_lanes) - 1
-        for offset, net in enumerate(group):
-            level_of[net] = LANE * lane + 2 + 2 * offset
-            channel_of[net] = name
-    channel = frame.top - 0.1 + CHANNEL_MARGIN
-    floor = frame.bottom + 0.1 - CHANNEL_MARGIN
-    row_base = [0.0]
-    for _ in row_blocks[1:]:
-        row_base.append(snap(channel + LANE * len(lanes["main"]) * TRACK_PITCH + CHANNEL_MARGIN - frame.bottom))
-
-    def lane_y(net, level=None):
-        level = level_of[net] if level is None else level
-        return snap(floor - level * TRACK_PITCH) if channel_of[net] == "low" else snap(channel + level * TRACK_PITCH)
-
-    # DRAWING
-    lay = Layout(top_name)
-    labelled = set()
-    for r, blocks in enumerate(row_blocks):
-        base = row_base[r]
-        draw_row_frame(lay, frame, base, span)
-        for column in ends[r]:
-            draw_column(lay, frame, base, column, {})
-        for b, block in enumerate(blocks):
-            track_y = {key: snap(base + frame.first_track + track_level(key) * TRACK_PITCH)
-                       for key in block["reach"]}
-            anchor = base + frame.anchor
-            for column in block["columns"]:
-                draw_column(lay, frame, base, column, track_y, anchor)
-            extent = {}
-            for key, xs in block["reach"].items():
-                xs = list(xs)
-                if (r, b, key) in risers:
-                    x = risers[(r, b, key)]
-                    xs.append(x)
-                    top = lane_y(block["nets"][key])
-                    via2(lay, x, track_y[key])
-                    via2(lay, x, top)
-                    # A riser crosses the whole band, whichever track it leaves, so
-                    # that a P net and its N twin cross the same tracks.
-                    band = (base + frame.first_track, base + frame.first_track + (2 * len(ROLES) - 1) * TRACK_PITCH)
-                    lay.box(MET3, x - RISER / 2, min(top, band[0]) - 0.2, x + RISER / 2, max(top, band[1]) + 0.2)
-                extent[key] = [min(xs) - 0.2, max(xs) + 0.2]
-            # P and N twins share one extent, and the lead's tracks mirror the
-            # lag's about the block centre, so that both stages and both sides
-            # carry the same wire whatever the varactors ask of the lag.
-            middle = (block["x0"] + block["x1"]) / 2
-            for _ in range(2):
-                for key in extent:
-                    other = (key[0], twin(key[1], ROLES))
-                    mirror = (1 - key[0], key[1])
-                    if other in extent:
-                        extent[key] = [min(extent[key][0], extent[other][0]), max(extent[key][1], extent[other][1])]
-                    if mirror in extent and None not in block["pair"]:
-                        low, high = 2 * middle - extent[mirror][1], 2 * middle - extent[mirror][0]
-                        extent[key] = [min(extent[key][0], low), max(extent[key][1], high)]
-            for key, (x0, x1) in extent.items():
-                lay.box(MET2, snap(x0), track_y[key] - TRACK / 2, snap(x1), track_y[key] + TRACK / 2)
-                net = block["nets"][key]
-                if net in ports and net not in global_nets and net not in labelled:
-                    lay.label(MET2, x0 + 0.2, track_y[key], net)
-                    labelled.add(net)
-
-    # A run is widened toward its shield over the length that the balance table
-    # gives, which evens out the stage loads without moving any wire.
-    widen = read_balance()
-    for net, level in level_of.items():
-        y = lane_y(net)
-        lo, hi = spans[net]
-        lay.box(MET2, lo - 0.2, y - TRACK / 2, hi + 0.2, y + TRACK / 2)
-        length = min(widen.get(net, 0.0), hi - lo + 0.4)
-        if length > 0.5:
-            edge = -1 if level % LANE == 2 else 1
-            if channel_of[net] == "low":
-                edge = -edge
-            lay.box(MET2, lo - 0.2, y + edge * TRACK / 2, snap(lo - 0.2 + length), y + edge * (TRACK / 2 + TRACK_PITCH))
-        if net in ports:
-            lay.label(MET2, lo, y, net)
-            labelled.add(net)
-
-    # SUPPLY STRAPS BETWEEN THE ROWS, AND THE SHIELDS OF THE CHANNEL
-    if len(row_base) > 1:
-        shields = [snap(channel + LANE * lane * TRACK_PITCH) for lane in range(len(lanes["main"]) + 1)]
-        if lanes["low"]:
-            shields += [snap(floor - LANE * lane * TRACK_PITCH) for lane in range(len(lanes["low"]) + 1)]
-        for y in shields:
-            lay.box(MET2, 0.0, y - TRACK / 2, span, y + TRACK / 2)
-            via2(lay, 0.6, y)
-            via2(lay, span - 0.6, y)
-        for x, rail in ((0.6, "vss"), (1.5, "vdd"), (span - 0.6, "vss"), (span - 1.5, "vdd")):
-            ys = [base + sum(getattr(frame, rail)) / 2 for base in row_base]
-            for y in ys:
-                via2(lay, x, y)
-            if rail == "vss":
-                ys += shields
-            lay.box(MET3, x - RISER / 2, min(ys) - 0.25, x + RISER / 2, max(ys) + 0.25)
-    lay.label(MET1, 2.0, sum(frame.vss) / 2, "vss")
-    lay.label(MET1, 2.0, sum(frame.vdd) / 2, "vdd")
-    labelled |= {"vss", "vdd"}
-
-    missing = [port for port in ports if port not in labelled]
+    # PORTS
+    x, y = origin(*PLACE["xinput"])
+    labels += [(MET1, x + 0.05, y + TRACK, "in_p"), (MET1, x + 0.05, y - TRACK, "in_n")]
+    labels += [(MET1, 0.1, 0.0, "vss"), (MET1, 0.1, HALF, "vdd"), (MET2, 0.1, -HALF, "vctrl")]
+    for layer, lx, ly, text in labels:
+        top.label(layer, lx, ly, text)
+    missing = [port for port in ports if port not in {text for _, _, _, text in labels}]
     if missing:
         sys.exit("layout: ports without a label: " + " ".join(missing))
-    box = lay.top.bbox()
-    lay.size = (box.width() / 1000, box.height() / 1000)
-    return lay
-
-
-def draw_row_frame(lay, frame, base, span):
-    # substrate taps under vss
-    lay.box(TAP, 0.3, base - 0.71, span - 0.3, base - 0.27)
-    lay.box(PSDM, 0.175, base - 0.835, span - 0.175, base - 0.125)
-    # n-well taps under vdd
-    top = base + frame.p_top
-    lay.box(TAP, 0.3, top + 0.27, span - 0.3, top + 0.71)
-    lay.box(NSDM, 0.175, top + 0.125, span - 0.175, top + 0.835)
-    lay.box(NWELL, 0.0, base + frame.p_edge - 0.3, span, top + 0.99)
-    # implants of the device rows
-    lay.box(NSDM, 0.175, base - 0.125, span - 0.175, base + frame.n_top + 0.125)
-    lay.box(PSDM, 0.175, base + frame.p_edge - 0.125, span - 0.175, top + 0.125)
-
-    for y in (base - 0.49, top + 0.49):
-        lay.box(LI, 0.3, y - 0.165, span - 0.3, y + 0.165)
-        for x in cuts(0.3 + 0.06, span - 0.3 - 0.06, LICON_PITCH, CUT):
-            lay.square(LICON, x, y, CUT)
-        for x in cuts(0.3 + 0.06, span - 0.3 - 0.06, MCON_PITCH, CUT):
-            lay.square(MCON, x, y, CUT)
-    lay.box(MET2, 0.0, base + frame.shield[0], span, base + frame.shield[1])
-    for low, high in (frame.vss, frame.vdd):
-        lay.box(MET1, 0.0, base + low, span, base + high)
-        lay.box(MET2, 0.0, base + low, span, base + high)
-        for x in cuts(0.2, span - 0.2, 0.6, 0.15):
-            via1(lay, x, base + (low + high) / 2)
-
-
-def draw_column(lay, frame, base, column, track_y, anchor=None):
-    x = column["x"]
-    vss = base + sum(frame.vss) / 2
-    vdd = base + sum(frame.vdd) / 2
-
-    def tie(xs, span, key):
-        y = track_y[key]
-        via1(lay, xs, y)
-        stub(lay, xs, min(span[0], y - 0.16), max(span[1], y + 0.16))
-
-    if column["kind"] == "varactor":
-        # Every stub of a unit crosses the whole band, so that the P and N
-        # tracks above and below vctrl pass over the same metal.
-        c = contact_offset(column["l"])
-        device = mos(lay, x, base + frame.n_top - column["w"], column["w"], column["l"], True)
-        band = (base + frame.first_track - 0.16, base + frame.first_track + (2 * len(ROLES) - 1) * TRACK_PITCH + 0.16)
-        tie(x, (min(device["gate"][0], band[0]), max(device["gate"][1], band[1])), column["gate"])
-        for offset in (-c, c):
-            tie(x + offset, (min(device["sd"][0], band[0]), max(device["sd"][1], band[1])), column["sd"])
-            other = (1 - column["sd"][0], column["sd"][1])
-            if other in track_y:
-                via1(lay, x + offset, track_y[other])
-        return
-
-    wn, ln = column["n"]
-    wp, lp = column["p"]
-    n = mos(lay, x, base + frame.n_top - wn, wn, ln, True)
-    p = mos(lay, x, base + frame.p_edge + wp, wp, lp, False)
-    c = contact_offset(ln)
-    if contact_offset(lp) != c:
-        sys.exit("layout: an inverter column needs one length")
-    drain = x - c if column.get("flip") else x + c
-    source = x + c if column.get("flip") else x - c
-    stub(lay, source, vss, n["sd"][1])
-    stub(lay, source, p["sd"][0], vdd)
-    via1(lay, source, base + sum(frame.shield) / 2)
-    if column["kind"] in ("dummy", "tie"):
-        stub(lay, x, vss, n["gate"][1])
-        stub(lay, drain, vss, n["sd"][1])
-        stub(lay, x, p["gate"][0], vdd)
-        stub(lay, drain, p["sd"][0], vdd)
-        return
-
-    tie(x, (n["gate"][0], p["gate"][1]), column["gate"])
-    if column["kind"] == "inverter":
-        tie(drain, (n["sd"][0], p["sd"][1]), column["drain"])
-        return
-    # The open drain of a load still takes a via, since the metal rules ask one of every met1 piece.
-    stub(lay, drain, n["sd"][0], p["sd"][1])
-    if not n["sd"][0] + 0.16 < anchor < p["sd"][1] - 0.16:
-        sys.exit("layout: no room for the via of an open drain")
-    via1(lay, drain, anchor)
-    lay.box(MET2, drain - 0.13, anchor - 0.16, drain + 0.13, anchor + 0.16)
+    return layout, top
 
 
 def main():
     out = os.path.join(ROOT, "build", "gds", "phase_tree.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
-    lay = build()
-    lay.layout.write(out)
-    print("layout: wrote %s, %.1f x %.1f um" % (out, lay.size[0], lay.size[1]))
+    layout, top = build()
+    layout.write(out)
+    box = top.cell.dbbox()
+    print("layout: wrote %s, %.1f x %.1f um, %.0f um2" % (out, box.width(), box.height(), box.width() * box.height()))
 
 
 if __name__ == "__main__":
