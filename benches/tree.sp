@@ -117,7 +117,7 @@ dowhile runs < 3
   save v(ph_n0) v(ph_n1) v(ph_n2) v(ph_n3) v(ph_n4) v(ph_n5) v(ph_n6) v(ph_n7)
   save v(xbuf0.copy_p) v(xbuf0.copy_n) v(xbuf7.copy_p) v(xbuf7.copy_n)
   save v(xdetector.rep_copy) v(xdetector.rep_copy_n) v(xdetector.ref_copy) v(xdetector.ref_copy_n)
-  let stop_time = 12*lo_period
+  let stop_time = 13*lo_period
   tran 5p $&stop_time
   let half = supply/2
   let settled = 10*lo_period

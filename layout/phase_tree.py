@@ -63,8 +63,9 @@ CROSS = 0.23          # offset of a crossing riser from its keeper's gate contac
 # GAP BETWEEN COLUMNS
 GAP = 3.2
 LOAD = 0.45
-RISER_P = 1.85
-RISER_N = 2.55
+RISER_P = 0.4       # P and N risers far apart, since twins switch in opposition
+RISER_N = 2.6
+EDGE = 3.1
 PASS = 5.3            # leaf run over the tap column, on metal 3
 
 
@@ -373,23 +374,26 @@ def zone(cell, devices, lag):
         via2(cell, island, -LOCAL)
 
     # OUTPUT VARACTORS
-    if lag:
-        out_w, out_l = devices["v2p"]
-        sd = out_l / 2 + 0.055 + CUT / 2
-        middle = snap(OUTVAR + SIDE + sd)
-        for sign in (1, -1):
-            half = Half(cell, sign)
-            y0, y1 = N_EDGE, N_EDGE + out_w
+    # The lead carries the lag's wiring here without the device, so that both
+    # types load their outputs with the same metal.
+    out_w, out_l = SMALL_VARACTOR
+    sd = out_l / 2 + 0.055 + CUT / 2
+    middle = snap(OUTVAR + SIDE + sd)
+    for sign in (1, -1):
+        half = Half(cell, sign)
+        y0, y1 = N_EDGE, N_EDGE + out_w
+        if lag:
             half.box(DIFF, middle - sd - SIDE, y0, middle + sd + SIDE, y1)
             half.box(POLY, middle - out_l / 2, y0 - 0.13, middle + out_l / 2, y1 + 0.13)
-            half.box(POLY, middle - 0.075, y1, middle + 0.075, TRACK)
-            poly_contact(half, middle, TRACK)
             half.box(NSDM, KEEP2 + PITCH + SIDE + 0.125, y0 - 0.125, middle + sd + SIDE + 0.125, y1 + 0.125)
-            for x in (snap(middle - sd), snap(middle + sd)):
+        half.box(POLY, middle - 0.075, y1 if lag else y1 + 0.13, middle + 0.075, TRACK)
+        poly_contact(half, middle, TRACK)
+        for x in (snap(middle - sd), snap(middle + sd)):
+            if lag:
                 contact_column(half, x, y0, y1)
-                half.box(LI, x - 0.085, y1 - 0.1, x + 0.085, LOCAL + 0.165)
-                mcon(half, x, LOCAL)
-                via1(half, x, LOCAL)
+            half.box(LI, x - 0.085, y1 - 0.1 if lag else y0 + 0.075, x + 0.085, LOCAL + 0.165)
+            mcon(half, x, LOCAL)
+            via1(half, x, LOCAL)
 
 
 def filter_column(cell, lag):
@@ -410,6 +414,7 @@ def filter_column(cell, lag):
 
 
 RESISTOR_CELL = None
+SMALL_VARACTOR = None
 
 
 def resistor_cell(layout, length, width):
@@ -472,7 +477,7 @@ ROWS = 8
 
 
 def build(netlist="cells/phase_tree.spice"):
-    global RESISTOR_CELL
+    global RESISTOR_CELL, SMALL_VARACTOR
     subckts = read_subckts(os.path.join(ROOT, netlist),
                            os.path.join(ROOT, "cells", "stage_lead.spice"),
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
@@ -488,6 +493,7 @@ def build(netlist="cells/phase_tree.spice"):
     layout.dbu = 0.001
     top = Cell(layout, "phase_tree")
     filters = [d for d in subckts["stage_lag"]["devices"] if d["model"].endswith("res_high_po")]
+    SMALL_VARACTOR = sizes(subckts["stage_lag"])["v2p"]
     RESISTOR_CELL = resistor_cell(layout, filters[0]["l"], filters[0]["w"])
     cells = {model: stage_cell(layout, "cell_" + model.split("_")[1], sizes(subckts[model]), model == "stage_lag")
              for model in ("stage_lead", "stage_lag")}
@@ -545,7 +551,8 @@ def build(netlist="cells/phase_tree.spice"):
         riser = gap + (RISER_P if sign > 0 else RISER_N)
         own_y = y + sign * TRACK
         stacks, reach = [], [own_y]
-        through = net in ports and column == COLUMNS - 1
+        through = net in ports
+        leaf = net in ports and column < COLUMNS - 1
         for sink_column, sink_row, sink_sign in sinks.get(net, []):
             if sink_column != column + 1:
                 sys.exit("layout: %s skips a column" % net)
@@ -557,15 +564,20 @@ def build(netlist="cells/phase_tree.spice"):
                     stacks.append(sink_y)
                 continue
             # the reference takes its leaf with P and N swapped
+            edge = gap + EDGE
             jog = sink_y + sink_sign * 0.6
-            edge = gap + GAP - 0.2
-            via2(top, riser, jog)
-            top.box(MET2, riser, jog - 0.185, edge, jog + 0.185)
             via1(top, edge, jog)
             top.box(MET1, edge - 0.13, min(jog, sink_y) - 0.16, edge + 0.13, max(jog, sink_y) + 0.16)
             top.box(MET1, edge - 0.13, sink_y - 0.16, gap + GAP, sink_y + 0.16)
+            through = False
+        if leaf:
+            # Every leaf runs alike: its riser reaches past the twin's track to a
+            # jog toward the tap column, which only the reference row connects.
+            jog = y - sign * (TRACK + 0.6)
+            via2(top, riser, jog)
+            top.box(MET2, gap + RISER_P - 0.185, jog - 0.185, gap + EDGE + 0.13, jog + 0.185)
             reach.append(jog)
-        top.box(MET1, gap, own_y - 0.16, gap + GAP if through else riser + 0.13, own_y + 0.16)
+        top.box(MET1, gap, own_y - 0.16, gap + (GAP if through else GAP - 0.4 if leaf else RISER_N + 0.13), own_y + 0.16)
         reach += stacks
         if net in ports and column < COLUMNS - 1:
             # the leaves run on over the tap column to the right edge

@@ -1,0 +1,64 @@
+import re
+import sys
+from collections import defaultdict
+
+# SWITCHING NETS
+# A stage output, an inner node, the root and the leaves; the supplies, vctrl,
+# the lag's local node and the dummy inputs' open drains are not switching nets.
+OUTPUT = re.compile(r"^(root|branch\d+_\d|leaf|rep|grd|ref)")
+INNER = re.compile(r"^x\w+_mid_[pn]$")
+
+
+def wire(path):
+    total = defaultdict(float)
+    for line in open(path):
+        words = line.split()
+        if len(words) == 4 and words[0].upper().startswith("C"):
+            value = float(words[3])
+            for net in words[1:3]:
+                total[net] += value
+    return total
+
+
+def twin(net):
+    for a, b in (("_p", "_n"), ("_n", "_p")):
+        if net.endswith(a) or a + "" in net:
+            other = net[::-1].replace(a[::-1], b[::-1], 1)[::-1]
+            if other != net:
+                return other
+    if net in ("rep", "grd", "ref"):
+        return net + "_n"
+    return None
+
+
+def main(path):
+    total = wire(path)
+    outputs = {net: c for net, c in total.items() if OUTPUT.match(net) and not INNER.match(net)}
+    inner = {net: c for net, c in total.items() if INNER.match(net)}
+    print("| Net | P side (fF) | N side (fF) | P less N (fF) |")
+    print("|---|---|---|---|")
+    shown = set()
+    for net in sorted(outputs):
+        if net in shown:
+            continue
+        if net.endswith("_n") or re.search(r"_n\d$", net):
+            continue
+        other = net + "_n" if net in ("rep", "grd", "ref") else re.sub(r"_p(\d?)$", r"_n\1", net)
+        shown |= {net, other}
+        p, n = outputs[net] * 1e15, outputs.get(other, 0.0) * 1e15
+        print("| %s / %s | %.2f | %.2f | %+.2f |" % (net, other, p, n, p - n))
+    print()
+    print("| Inner nodes | Count | Smallest (fF) | Largest (fF) |")
+    print("|---|---|---|---|")
+    values = sorted(c * 1e15 for c in inner.values())
+    print("| mid_p and mid_n | %d | %.2f | %.2f |" % (len(values), values[0], values[-1]))
+    print()
+    out_sum = sum(outputs.values()) * 1e15
+    inner_sum = sum(inner.values()) * 1e15
+    print("Outputs %d nets, %.1f fF (%.2f to %.2f fF); inner nodes %d nets, %.1f fF; switching nets %.1f fF."
+          % (len(outputs), out_sum, min(outputs.values()) * 1e15, max(outputs.values()) * 1e15,
+             len(inner), inner_sum, out_sum + inner_sum))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1])
