@@ -460,13 +460,14 @@ def filler_cell(layout, width):
 
 
 # FLOORPLAN
-# Column by depth, row in leaf rows. Both level-1 chains sit midway between the
-# chains they feed, as the input stage sits between them.
-PLACE = {"xinput": (0, 3)}
-for chain, row in (("0", 1), ("1", 5)):
+# Column by depth, row in leaf rows, so that every branch point lies midway
+# between the two stages it drives. The columns before the leaves sit half a row
+# off, and their rails with them: both groups have straps of their own.
+PLACE = {"xinput": (0, 3.5)}
+for chain, row in (("0", 1.5), ("1", 5.5)):
     for k in range(1, 5):
         PLACE["xbranch%s_%d" % (chain, k)] = (k, row)
-for chain, row in (("00", 0), ("01", 2), ("10", 4), ("11", 6)):
+for chain, row in (("00", 0.5), ("01", 2.5), ("10", 4.5), ("11", 6.5)):
     for k in range(1, 3):
         PLACE["xbranch%s_%d" % (chain, k)] = (4 + k, row)
 for leaf in range(8):
@@ -474,6 +475,13 @@ for leaf in range(8):
 PLACE.update({"xreplica": (8, 7), "xguard": (8, 4), "xreference": (8, 0)})
 COLUMNS = 9
 ROWS = 8
+LEAVES = 7            # first column on whole rows
+
+
+def slots(column):
+    if column < LEAVES:
+        return [row + 0.5 for row in range(ROWS - 1)]
+    return list(range(ROWS))
 
 
 def build(netlist="cells/phase_tree.spice"):
@@ -515,7 +523,7 @@ def build(netlist="cells/phase_tree.spice"):
         taken[(column, row)] = name
         place(cells[stages[name]["model"]], *origin(column, row))
     for column in range(COLUMNS):
-        for row in range(ROWS):
+        for row in slots(column):
             if (column, row) not in taken:
                 place(filler, *origin(column, row))
 
@@ -524,8 +532,11 @@ def build(netlist="cells/phase_tree.spice"):
     for name, (column, row) in PLACE.items():
         nets = dict(zip(subckts[stages[name]["model"]]["ports"], stages[name]["nets"]))
         nets_at[(column, row)] = nets
+    # The gap before the leaves joins the two groups of rails, so it holds no rails.
     for column in range(COLUMNS):
-        for row in range(ROWS):
+        if column == LEAVES - 1:
+            continue
+        for row in slots(column):
             x, y = origin(column, row)
             nets = nets_at.get((column, row))
             load = bool(nets) and nets["out_p"] in loads
@@ -594,28 +605,39 @@ def build(netlist="cells/phase_tree.spice"):
             top.box(MET3, riser - 0.15, min(reach) - 0.2, riser + 0.15, max(reach) + 0.2)
 
     # SUPPLY STRAPS
-    # Every row has rails of its own, joined by metal-3 straps left of the tree:
-    # vctrl nearest, since its rails are on metal 2 over the vdd rails.
-    low, high = origin(0, 0)[1] - HALF, origin(0, ROWS - 1)[1] + HALF
-    for x, level in ((-1.0, "vctrl"), (-2.0, "vss"), (-3.0, "vdd")):
-        top.box(MET3, x - 0.2, low - 0.2, x + 0.2, high + 0.2)
-    for row in range(ROWS):
-        centre = origin(0, row)[1]
-        top.box(MET1, -2.3, centre - RAIL, 0, centre + RAIL)
-        via1(top, -2.0, centre)
-        via2(top, -2.0, centre)
-    for edge in range(ROWS + 1):
-        y = origin(0, edge)[1] - HALF
-        top.box(MET2, -1.3, y - RAIL, 0, y + RAIL)
-        via2(top, -1.0, y)
-        top.box(MET1, -3.3, y - RAIL, 0, y + RAIL)
-        via1(top, -3.0, y)
-        via2(top, -3.0, y)
+    # Every row has rails of its own, joined by metal-3 straps, left of the tree
+    # for the columns before the leaves and right of it for the rest: vctrl
+    # nearest, since its rails are on metal 2 over the vdd rails. Metal-4 bars
+    # above the tree join the two sides.
+    bars = origin(0, ROWS - 1)[1] + HALF + 0.8
+    for side, edge, columns in ((-1, 0.0, range(LEAVES)), (1, end, range(LEAVES, COLUMNS))):
+        rows = slots(columns[0])
+        low, high = origin(0, rows[0])[1] - HALF, origin(0, rows[-1])[1] + HALF
+        for offset, level in ((1.0, 0), (2.0, 1), (3.0, 2)):
+            x = edge + side * offset
+            y = bars + 0.7 * level
+            top.box(MET3, x - 0.2, low - 0.2, x + 0.2, max(high + 0.2, y + 0.2))
+            top.square(VIA3, x, y, 0.2)
+            top.box(MET4, x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+        reach = edge + side * 3.3
+        for row in rows:
+            centre = origin(0, row)[1]
+            top.box(MET1, min(edge, edge + side * 2.3), centre - RAIL, max(edge, edge + side * 2.3), centre + RAIL)
+            via1(top, edge + side * 2.0, centre)
+            via2(top, edge + side * 2.0, centre)
+        for y in [origin(0, row)[1] - HALF for row in rows] + [high]:
+            top.box(MET2, min(edge, edge + side * 1.3), y - RAIL, max(edge, edge + side * 1.3), y + RAIL)
+            via2(top, edge + side * 1.0, y)
+            top.box(MET1, min(edge, reach), y - RAIL, max(edge, reach), y + RAIL)
+            via1(top, edge + side * 3.0, y)
+            via2(top, edge + side * 3.0, y)
+    for level in range(3):
+        top.box(MET4, -1.18 - level, bars + 0.7 * level - 0.18, end + 1.18 + level, bars + 0.7 * level + 0.18)
 
     # PORTS
     x, y = origin(*PLACE["xinput"])
     labels += [(MET1, x + 0.05, y + TRACK, "in_p"), (MET1, x + 0.05, y - TRACK, "in_n")]
-    labels += [(MET1, 0.1, 0.0, "vss"), (MET1, 0.1, HALF, "vdd"), (MET2, 0.1, -HALF, "vctrl")]
+    labels += [(MET1, 0.1, HALF, "vss"), (MET1, 0.1, 0.0, "vdd"), (MET2, 0.1, 2 * HALF, "vctrl")]
     for layer, lx, ly, text in labels:
         top.label(layer, lx, ly, text)
     missing = [port for port in ports if port not in {text for _, _, _, text in labels}]

@@ -20,31 +20,16 @@ def wire(path):
     return total
 
 
-def twin(net):
-    for a, b in (("_p", "_n"), ("_n", "_p")):
-        if net.endswith(a) or a + "" in net:
-            other = net[::-1].replace(a[::-1], b[::-1], 1)[::-1]
-            if other != net:
-                return other
-    if net in ("rep", "grd", "ref"):
-        return net + "_n"
-    return None
-
-
 def main(path):
     total = wire(path)
     outputs = {net: c for net, c in total.items() if OUTPUT.match(net) and not INNER.match(net)}
     inner = {net: c for net, c in total.items() if INNER.match(net)}
     print("| Net | P side (fF) | N side (fF) | P less N (fF) |")
     print("|---|---|---|---|")
-    shown = set()
     for net in sorted(outputs):
-        if net in shown:
-            continue
         if net.endswith("_n") or re.search(r"_n\d$", net):
             continue
         other = net + "_n" if net in ("rep", "grd", "ref") else re.sub(r"_p(\d?)$", r"_n\1", net)
-        shown |= {net, other}
         p, n = outputs[net] * 1e15, outputs.get(other, 0.0) * 1e15
         print("| %s / %s | %.2f | %.2f | %+.2f |" % (net, other, p, n, p - n))
     print()
