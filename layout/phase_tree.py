@@ -328,6 +328,10 @@ def zone(cell, devices, lag):
         via1(low, riser, LOW_PAD)
         via1(cell, riser, TRACK)
         cell.box(MET2, riser - 0.1, -LOW_PAD, riser + 0.1, TRACK)
+        twin = snap(2 * centre - riser)
+        via1(cell, twin, -TRACK)
+        via1(cell, twin, LOW_PAD)
+        cell.box(MET2, twin - 0.1, -TRACK, twin + 0.1, LOW_PAD)
         for y0, y1 in body:
             cell.box(DIFF, left - SIDE, y0, right + SIDE, y1)
             cell.box(POLY, centre - inner_l / 2, y0 - 0.13, centre + inner_l / 2, y1 + 0.13)
@@ -345,7 +349,10 @@ def zone(cell, devices, lag):
             half.box(LI, x - 0.085, 0.0 if lag else 2.55, x + 0.085, LOCAL + 0.165)
         # the lag's lower line leaves room for the P unit's contact, and its
         # upper line stops short of the resistor's vctrl end
-        first = right if lag and sign < 0 else left
+        first = right if lag else left
+        if lag and sign > 0:
+            # the lag's left column joins the right one under the centre rail
+            cell.box(LI, left - 0.085, -0.085, right + 0.085, 0.085)
         for x in (first, right):
             mcon(half, x, LOCAL)
             via1(half, x, LOCAL)
