@@ -299,65 +299,73 @@ def stage_cell(layout, name, devices, lag):
 def zone(cell, devices, lag):
     """Inner varactors on mid_p and mid_n, and the lag's output varactors on out_p and out_n."""
     centre = snap((ZONE + INV2 - SIDE - WELL_OVER_PDIFF - WELL_TO_NDIFF) / 2)
-    inner_w, inner_l = devices["v1p"]
-    if lag:
-        # A B B A from the top: the two N units join into one device across the centre.
-        unit = snap(inner_w / 2)
-        units = [(1, 2.55, 2.55 + unit, TRACK), (-1, LOW_UNIT, LOW_UNIT + unit, LOW_PAD)]
-        body = [(-unit, unit)]
-    else:
-        units = [(1, 2.55, 2.55 + inner_w, TRACK), (-1, 2.55, 2.55 + inner_w, TRACK)]
-        body = []
-    sd = inner_l / 2 + 0.055 + CUT / 2
-    left, right = snap(centre - sd), snap(centre + sd)
-    for sign, y0, y1, pad in units:
-        half = Half(cell, sign)
-        half.box(DIFF, left - SIDE, y0, right + SIDE, y1)
-        half.box(POLY, centre - inner_l / 2, y0 - 0.13, centre + inner_l / 2, y1 + 0.13)
-        for x in (left, right):
-            contact_column(half, x, y0, y1)
-        if pad == TRACK:
-            half.box(POLY, centre - 0.165, TRACK, centre + 0.165, y0)
-            poly_contact(half, centre, TRACK)
-    if lag:
-        # the lower A unit is a P unit, fed from mid_p across the centre
-        low = Half(cell, -1)
-        riser = snap(centre - 0.4)
-        low.box(POLY, riser - 0.165, LOW_UNIT + unit, riser + 0.165, LOW_PAD)
-        poly_contact(low, riser, LOW_PAD)
-        via1(low, riser, LOW_PAD)
-        via1(cell, riser, TRACK)
-        cell.box(MET2, riser - 0.1, -LOW_PAD, riser + 0.1, TRACK)
-        twin = snap(2 * centre - riser)
-        via1(cell, twin, -TRACK)
-        via1(cell, twin, LOW_PAD)
-        cell.box(MET2, twin - 0.1, -TRACK, twin + 0.1, LOW_PAD)
-        for y0, y1 in body:
-            cell.box(DIFF, left - SIDE, y0, right + SIDE, y1)
-            cell.box(POLY, centre - inner_l / 2, y0 - 0.13, centre + inner_l / 2, y1 + 0.13)
-            for x in (left, right):
-                contact_column(cell, x, y0, y1)
-            cell.box(POLY, centre - 0.075, -TRACK, centre + 0.075, y0)
-            poly_contact(Half(cell, -1), centre, TRACK)
-    top = LOW_UNIT + (unit if lag else inner_w)
-    cell.box(NSDM, KEEP1 + PITCH + SIDE + 0.125, -top - 0.125, INV2 - SIDE - 0.125, top + 0.125)
 
-    # source and drain to the local node, or to vctrl in the lead
+    # A B B A from the top in the lag: the two N units join into one device
+    # across the centre. The lead carries the same contacts, risers and source
+    # and drain columns around its smaller units, so that only the gates differ.
+    unit = snap(LAG_INNER[0] / 2)
+    sd = LAG_INNER[1] / 2 + 0.055 + CUT / 2
+    left, right = snap(centre - sd), snap(centre + sd)
+    upper = (2.55, 2.55 + unit)
+    lower = (LOW_UNIT, LOW_UNIT + unit)
+    top, low = Half(cell, 1), Half(cell, -1)
+
+    # GATE CONTACTS
+    top.box(POLY, centre - 0.165, TRACK, centre + 0.165, upper[0])
+    poly_contact(top, centre, TRACK)
+    low.box(POLY, centre - 0.075, TRACK, centre + 0.075, unit if lag else 0.21)
+    poly_contact(low, centre, TRACK)
+    # the lower A unit is a P unit, fed from mid_p across the centre, and
+    # mid_n has a riser of the same length beside it
+    riser = snap(centre - 0.4)
+    low.box(POLY, riser - 0.165, lower[1], riser + 0.165, LOW_PAD)
+    poly_contact(low, riser, LOW_PAD)
+    via1(low, riser, LOW_PAD)
+    via1(cell, riser, TRACK)
+    cell.box(MET2, riser - 0.1, -LOW_PAD, riser + 0.1, TRACK)
+    twin = snap(2 * centre - riser)
+    via1(cell, twin, -TRACK)
+    via1(cell, twin, LOW_PAD)
+    cell.box(MET2, twin - 0.1, -TRACK, twin + 0.1, LOW_PAD)
+
+    # DEVICES
+    if lag:
+        length = LAG_INNER[1]
+        for half, (y0, y1) in ((top, upper), (low, lower)):
+            half.box(DIFF, left - SIDE, y0, right + SIDE, y1)
+            half.box(POLY, centre - length / 2, y0 - 0.13, centre + length / 2, y1 + 0.13)
+            for x in (left, right):
+                contact_column(half, x, y0, y1)
+        cell.box(DIFF, left - SIDE, -unit, right + SIDE, unit)
+        cell.box(POLY, centre - length / 2, -unit - 0.13, centre + length / 2, unit + 0.13)
+        for x in (left, right):
+            contact_column(cell, x, -unit, unit)
+    else:
+        width, length = devices["v1p"]
+        small = length / 2 + 0.055 + CUT / 2
+        for half, y0 in ((top, upper[0]), (cell, -width / 2)):
+            y1 = y0 + width
+            half.box(DIFF, centre - small - SIDE, y0, centre + small + SIDE, y1)
+            half.box(POLY, centre - length / 2, y0 - 0.13, centre + length / 2, y1 + 0.13)
+            for x in (snap(centre - small), snap(centre + small)):
+                contact_column(half, x, y0, y1)
+            middle = (y0 + y1) / 2
+            half.box(LI, left, middle - 0.085, snap(centre - small), middle + 0.085)
+            half.box(LI, snap(centre + small), middle - 0.085, right, middle + 0.085)
+    cell.box(NSDM, KEEP1 + PITCH + SIDE + 0.125, -lower[1] - 0.125, INV2 - SIDE - 0.125, upper[1] + 0.125)
+
+    # source and drain to the local node, or to vctrl in the lead; the left
+    # column joins the right one under the centre rail
+    cell.box(LI, left - 0.085, -0.085, right + 0.085, 0.085)
     for sign in (1, -1):
         half = Half(cell, sign)
         for x in (left, right):
-            half.box(LI, x - 0.085, 0.0 if lag else 2.55, x + 0.085, LOCAL + 0.165)
-        # the lag's lower line leaves room for the P unit's contact, and its
-        # upper line stops short of the resistor's vctrl end
-        first = right if lag else left
-        if lag and sign > 0:
-            # the lag's left column joins the right one under the centre rail
-            cell.box(LI, left - 0.085, -0.085, right + 0.085, 0.085)
-        for x in (first, right):
-            mcon(half, x, LOCAL)
-            via1(half, x, LOCAL)
+            half.box(LI, x - 0.085, 0.0, x + 0.085, LOCAL + 0.165)
+        mcon(half, right, LOCAL)
+        via1(half, right, LOCAL)
+        # the lag's upper line stops short of the resistor's vctrl end
         last = RESISTOR - 0.3 if lag and sign > 0 else RESISTOR + 0.5 + 0.13
-        half.box(MET2, first - 0.13, LOCAL - 0.07, last, LOCAL + 0.07)
+        half.box(MET2, right - 0.13, LOCAL - 0.07, last, LOCAL + 0.07)
 
     # vss up to the plate over the cell
     via1(cell, ZONE - 0.3, 0.0)
@@ -422,6 +430,7 @@ def filter_column(cell, lag):
 
 RESISTOR_CELL = None
 SMALL_VARACTOR = None
+LAG_INNER = None
 
 
 def resistor_cell(layout, length, width):
@@ -492,7 +501,7 @@ def slots(column):
 
 
 def build(netlist="cells/phase_tree.spice"):
-    global RESISTOR_CELL, SMALL_VARACTOR
+    global RESISTOR_CELL, SMALL_VARACTOR, LAG_INNER
     subckts = read_subckts(os.path.join(ROOT, netlist),
                            os.path.join(ROOT, "cells", "stage_lead.spice"),
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
@@ -509,6 +518,7 @@ def build(netlist="cells/phase_tree.spice"):
     top = Cell(layout, "phase_tree")
     filters = [d for d in subckts["stage_lag"]["devices"] if d["model"].endswith("res_high_po")]
     SMALL_VARACTOR = sizes(subckts["stage_lag"])["v2p"]
+    LAG_INNER = sizes(subckts["stage_lag"])["v1p"]
     RESISTOR_CELL = resistor_cell(layout, filters[0]["l"], filters[0]["w"])
     cells = {model: stage_cell(layout, "cell_" + model.split("_")[1], sizes(subckts[model]), model == "stage_lag")
              for model in ("stage_lead", "stage_lag")}
