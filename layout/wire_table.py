@@ -1,6 +1,9 @@
+import os
 import re
 import sys
 from collections import defaultdict
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # SWITCHING NETS
 # A stage output, an inner node, the root and the leaves; the supplies, vctrl,
@@ -33,10 +36,14 @@ def main(path):
         p, n = outputs[net] * 1e15, outputs.get(other, 0.0) * 1e15
         print("| %s / %s | %.2f | %.2f | %+.2f |" % (net, other, p, n, p - n))
     print()
-    print("| Inner nodes | Count | Smallest (fF) | Largest (fF) |")
-    print("|---|---|---|---|")
-    values = sorted(c * 1e15 for c in inner.values())
-    print("| mid_p and mid_n | %d | %.2f | %.2f |" % (len(values), values[0], values[-1]))
+    print("| Inner nodes | Count | Smallest (fF) | Mean (fF) | Largest (fF) |")
+    print("|---|---|---|---|---|")
+    schematic = open(os.path.join(ROOT, "cells", "phase_tree.spice")).read()
+    kinds = dict(re.findall(r"^(x\w+) .* (stage_lead|stage_lag)$", schematic, re.M))
+    for kind in ("stage_lead", "stage_lag"):
+        values = sorted(c * 1e15 for net, c in inner.items() if kinds.get(net.rsplit("_mid_", 1)[0]) == kind)
+        print("| %s, mid_p and mid_n | %d | %.2f | %.2f | %.2f |"
+              % (kind, len(values), values[0], sum(values) / len(values), values[-1]))
     print()
     out_sum = sum(outputs.values()) * 1e15
     inner_sum = sum(inner.values()) * 1e15

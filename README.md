@@ -12,7 +12,7 @@ lo_p,lo_n -> lo_rx -> stage_lead -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[
 |---|---|
 | lo_rx | AC-coupled inverters self-biased by 21 kΩ of res_high_po feedback, then squaring inverters and drivers |
 | stage_lead, stage_lag | one pseudo-differential stage: two inverters a side and keepers between P and N on both nodes; the lag stage adds a long varactor on its inner node and a small one on its output |
-| phase_tree | 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every output sees two stage inputs, wider inside the lag chains and longer on the reference; driven through a stage_lead; drawn by layout/phase_tree.py |
+| phase_tree | 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every output sees two stage inputs; driven through a stage_lead; drawn by layout/phase_tree.py |
 | phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters; the ramps and StrongARMs stop once half is set |
 | trim_dac | 9-bit res_high_po ladder of identical units with inverter switches, binary-weighted legs for the four top bits over an R-2R, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
 | out_buf | one per leaf pair: a differential stage_lead copy under a two-input load, then drivers on both sides with weak P/N cross-coupled pairs, each output into a 30 fF mixer switch |
@@ -43,9 +43,9 @@ The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty
 
 cal_time is the last code edge after the release of rst_n, as the specification words it. The ladder's settling after each trial is held by dac_settle. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 20.15 mA.
 
-On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The drawn tree's wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The cure is a stage cell with local wiring, which is not drawn yet (phase tree layout note).
+On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The figures of the drawn tree in the table are from its first drawing, whose wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The tree is now drawn again as one stage cell with local wiring, placed in columns by depth, and its switching nets carry 0.88 pF. top, mismatch and jitter have not been run on the second drawing yet (phase tree layout note).
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist the P to N step difference is 0.16, 0.55 and 0.39 ps at tt, ss_cold and ff_hot against 0.72 ps. The spread of the sixteen steps at mid-span vctrl is 3.06, 3.49 and 2.21 ps against 2.9 ps. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist (commit 1c306a5) the tree bench, locked through trim_dac, reads the P to N step difference at 0.16 to 0.27 ps at tt, ss_cold and ff_hot, at 860 and 960 MHz, against 0.72 ps. The spread of the sixteen steps reads 3.83 to 6.03 ps against 2.9 ps, and the schematic reads 4.60 and 6.01 ps at tt and 960 MHz and at ss_cold and 860 MHz, so the spread is the schematic's. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 
@@ -108,7 +108,7 @@ make test       # builds the FSM, runs its testbench around the model and the me
 | benches/ | ngspice decks, one per bench of the sign-off and records configurations |
 | phasetree/ | measurements behind the top, top_from_ramp, model, mismatch and jitter benches, the model's parameter generator and the plot generators |
 | tests/ | unit tests of the measurements; tests/fsm holds the FSM's testbenches, tests/cases the model's parameter files and tests/faults the planted faults |
-| layout/ | the tree's layout generator, the widening table with its generator (layout/balance.py, `make layout-balance`), and the plot |
+| layout/ | the tree's layout generator, the table of every switching net's wire from the extraction (layout/wire_table.py, `make wire-table`), and the plot |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
 | records/ | configurations of long runs kept out of CI |
 | doc/ | datasheet, design review, design notes and plots |

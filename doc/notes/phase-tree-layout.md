@@ -1,110 +1,129 @@
 # Phase tree layout
 
-The phase tree is drawn by `layout/phase_tree.py` with klayout.db, straight from the kit's layers and rules, because the kit's KLayout PCells do not work here. The script reads every device size and every net from cells/phase_tree.spice, cells/stage_lead.spice and cells/stage_lag.spice, so the layout follows the schematic when a size changes. `make layout` writes build/gds/phase_tree.gds and `make layout-plot` redraws doc/plots/layout.png.
+The phase tree is drawn by `layout/phase_tree.py` with klayout.db from the kit's layers and rules, because the kit's KLayout PCells do not work here. The script reads every device size from cells/phase_tree.spice, cells/stage_lead.spice and cells/stage_lag.spice. `make layout` writes build/gds/phase_tree.gds, `make layout-plot` redraws doc/plots/layout.png, and `make wire-table` extracts the tree through signoff and prints the capacitance of every switching net (layout/wire_table.py).
+
+## Stage cell
+
+One cell outline serves both stage types. The P side is drawn in the upper half and the N side is its mirror image in the lower half, so every net of one side has a twin at the same place in the other. vss runs along the centre, vdd along both edges with vctrl over it on metal 2, and cells that touch above or below share these rails. Each half holds two device sections, the input inverter with the inner keeper and the output inverter with the output keeper. An nfet and its pfet share one poly column, the drains of an inverter join on li1 across the gap between the nfet and pfet rows, and the sources run on li1 to the taps under the rails. Each inverter of the tree is drawn in two fingers that share their drain, so the drawn drain is 0.18 um2 on the 2.6 um nfet, against 0.754 um2 in the schematic.
+
+| Pin | Layer | Height from the cell centre |
+|---|---|---|
+| in_p, out_p | metal 1, left and right edge | +2.27 um |
+| in_n, out_n | metal 1, left and right edge | -2.27 um |
+| vss | metal 1 | 0 |
+| vdd | metal 1 | +/-6.36 um (row boundary) |
+| vctrl | metal 2 | +/-6.36 um (row boundary) |
+
+The signal runs on one metal-1 track per half, from in on the left edge through the inner node to out on the right edge, so a chain is made by abutment. Each keeper takes its gate from the other half. The two crossings of a pair rise on metal 2 either side of the gate contact, one for P and one for N, so both cross the same metal and each other once.
+
+The inner varactors sit between the two sections in a zone clear of both wells. In the lag the units are placed A B B A from the top: one P unit of 1.735 x 3 um above the centre, the two N units joined into one device across the centre, and the second P unit below it. The lower P unit takes mid_p on a metal-2 riser, and mid_n has a riser of the same length beside it, so that both inner nodes carry the same wire. The lead has its P unit of 0.42 x 0.5 um in the upper A place and its N unit in the middle, inside the same contacts, risers and source and drain columns as the lag, so that only the gates differ. The lag's output varactors (0.42 x 1 um) sit after the output keeper, and the lead carries the same poly and li1 there without the device, so that both types load their outputs alike. The lag's vctrl low-pass follows: the res_high_po (1 x 6 um, slotted contacts as the kit's generator draws them) runs from the vctrl rail at the top edge to the local node at the bottom, and the 7 x 7 um MIM lies over the cell on metal 3 and metal 4, its bottom plate on vss. The lead has the same metal-3 plate, so that every signal under it sees the same metal above. The cell is 12.935 x 12.72 um.
 
 ## Floorplan
 
-Every device is one finger. An nfet and the pfet that shares its gate and drain form a column, with the nfet row at the bottom, the pfet row at the top and continuous tap rows under the vss and vdd rails. Each column brings its gate and drain up on metal 1 to horizontal metal 2 tracks in a band between the two device rows, and its sources to the rails.
+The tree is placed in columns by depth, each cell by translation only: the input stage, four columns of level 1, two of level 2, the leaves and the taps. In leaf rows, the input stage sits at row 3.5, the level-1 chains at 1.5 and 5.5, the level-2 chains at 0.5, 2.5, 4.5 and 6.5 and the leaves at 0 to 7, so every branch point lies midway between its two children. The replica sits beside leaf 7, the guard beside leaf 4 and the reference beside leaf 0. Empty places hold a filler with the rails and the substrate tap.
 
-A block holds one lead and lag pair of the tree. The lead's columns sit on the left, the lag's on the right as their mirror image, and the varactor units between them. Within a stage the P-side columns come first and the N-side columns follow as their mirror image. Each stage output has a second input inverter at the block edge, a tree_input where the schematic has one and the same inverter tied to the rails where it does not, so that every block carries the same metal.
+Between two columns lies a gap of 3.2 um. A chain link runs on its track straight across the gap. A branch link crosses the gap on its track at the parent and at each child and joins them on a metal-3 riser, P at 0.4 um and N at 2.6 um into the gap, far apart because twins switch in opposition. Where the schematic has a dummy input, a tree_input is drawn in the gap on the driving stage's track, so every stage output drives two inputs. Each leaf rises to a metal-3 run over the tap column to the right edge, where out_buf and phase_det take it, and every leaf riser reaches past its twin's track to a jog toward the tap column. Only the reference row connects the jogs, with P and N swapped as the schematic asks, so that every leaf carries the same run.
 
-| Row | Blocks, left to right |
-|---|---|
-| 1 (upper) | guard, leaf4/5, branch10_2/11_2, leaf6/7, replica/reference, leaf0/1, branch00_2/01_2, leaf2/3 |
-| 0 (lower) | branch10_1/11_1, branch0_3/1_3, branch0_4/1_4, branch0_2/1_2, branch00_1/01_1, branch0_1/1_1 |
+The columns before the leaves sit half a row off, and their vss and vdd rails with them, so the two groups of columns have rails at different heights. The gap before the leaves carries no rails. Metal-3 straps at the left edge join the rails of the first group, straps at the right edge those of the second, and metal-4 bars above the tree join the two sides.
 
-Every level-2 pair of row 1 sits between the two leaf pairs that it drives, lead output to the left, and the tap pair sits between leaf 7 and leaf 0, turned so that the replica is beside leaf 7 and the reference beside leaf 0. The guard sits at the row end beside leaf 4. Each block of row 0 sits exactly under a block of row 1: the first pair of each level-2 chain under the second, so that the chain's links rise straight across the channel, and the level-1 chain around the tap pair, so that its last pair feeds both level-2 chains over two blocks each and no link of the chain spans more than two blocks. The left end of row 0 stays empty.
-
-Nets that join the rows rise on metal 3 into the channel between them, and nets of row 1 alone take its upper lanes. Nets of row 0 alone run in a second channel under row 0, so that the channel between the rows, which the level-2 chains cross, holds five lanes instead of eleven. A dummy column stands at each row end, and metal 3 straps at both ends join the rails of the two rows and the vss shields of both channels. The tree measures 370.8 x 53.9 um (19,973 um2).
-
-The first floorplan put the level-1 chain alone in row 0 and the first level-2 pairs at the far ends of row 1. Its level-1 outputs ran 205 and 251 um, the first level-2 links 101 um and every leaf 88 um, and the tree carried 2.49 pF of wire on its switching nets, summed over the nets with each coupling capacitor counted on both of its nets. The present floorplan carries 2.24 pF with the same count. The rest sits mostly in the blocks themselves: an inner node carries 9 to 15 fF, because every track of a block spans half the block and the varactor zone so that the lead's tracks mirror the lag's (dropping the mirror saves 0.23 pF, but it lightens the lead stages and so lengthens the step at every code and moves the lock toward the end of the trim span, and it was not tried in top).
-
-## Common-centroid varactors
-
-The lag stage's varactors are split into units. Each varactor at least 0.84 um wide is split into two units, or more if one unit would be taller than the nfet row, and its units are placed in mirror order on both sides of the block centre, which gives ABBA for a P and N pair. Narrower varactors stay whole, P just left and N just right of the centre. The lag's inner varactors (3.27 um by 3 um) become four units of 1.635 um, and the output varactors (0.42 um, the narrowest transistor) stay whole. The units of both stages of a block are placed about the same centre, so a varactor on the lead stage would share the lag's centroid without a change to the script.
-
-## Matching P and N
-
-A step that differs between the P and N sides cannot be calibrated out, because the lock is set by the replica after leaf_p7 against the reference after leaf_n0. The tree's row holds the largest P to N difference of the sixteen leaf steps to 0.72 ps, the 0.25 deg at 960 MHz that the step budget leaves over. Most of the layout serves that row:
-
-- Track levels in the band mirror about its centre, P below and N above, lead and lag alternating, and the band is centred between the two device rows. A vdd strip on metal 2 mirrors the vss rail about the same centre.
-- The nfets are aligned to the channel side, as the pfets are, so that the source metal under a P track mirrors the source metal over an N track.
-- A P track and its N twin span the same x range, and the lead's tracks mirror the lag's about the block centre, so both stages carry the same wire and the step comes from the varactors alone.
-- Risers are placed in mirrored pairs, and each crosses the whole band. Every varactor stub crosses the whole band too.
-- In the channel a P net and its N twin share a lane, one track apart, between vss shields.
-- vctrl takes both stages' centre tracks, so that the input tracks on either side of it see the same neighbour.
-
-## Equal loads on the stage outputs
-
-A stage's delay moves by about 1.2 ps for each femtofarad on its output at tt, and the stage after it by another 0.5 ps, so the lag and lead outputs of every pair must carry the same wire to well under a femtofarad. Two measures serve that:
-
-- Every leaf output rises into the channel and runs there as far as the longest tap run (41 um), whether a tap stage takes it or not. A leaf without a tap stage has no second riser, so its run is 20 um longer.
-- Every channel run can be widened toward its shield by one track over part of its length. layout/balance.py reads Magic's extraction of the tree and sets the widened length of each run in layout/balance.csv, so that every lag output carries the median lag-over-lead excess (1.31 fF) over its lead twin, less a trim where the table in balance.py names one. The table is generated, and `make layout-balance` takes one more step of it. Five steps from an empty table settle every entry within 0.02 fF.
-
-The runs are too short to bring every pair to one total load, so the pairs differ in their common load, from 19 fF on the leaves to 42 fF on the last level-1 pair, and equal excess loads do not give equal steps. With them, the testbench read the level-1 step 9.4 ps long at tt and mid-span vctrl. The table in balance.py therefore sets some lag outputs off the median excess, by amounts found with the tree testbench at each corner's lock vctrl at 960 and 860 MHz:
-
-| Lag outputs | Excess against the median |
-|---|---|
-| level-1 chain, branch1_1 to branch1_4 | 1.7 fF less |
-| second stage of the level-2 chain of leaves 2 and 3 (branch01_2) | 1.2 fF more |
-| second stage of the level-2 chain of leaves 6 and 7 (branch11_2) | 0.7 fF less |
-
-The replica follows a lag leaf and the reference a lead leaf, so the eighth step read 2.4 to 6.9 ps long at the locks. The reference's dummy input is drawn 0.23 um long instead of 0.15 um (tree_input_ref), which puts about 2 fF more on the reference's outputs than on the replica's.
+The tree measures 151.8 x 104.6 um (15,874 um2).
 
 ## Results
 
-The tree testbench drives phase_tree at a fixed vctrl through a stage_lead, as in the IP, from an LO pulse through 50 ohm, loads each leaf pair with its output buffer and the mixer switches, and the taps with the detector itself, held as after calibration. It reads the sixteen steps at the buffer outputs, as top reads its phases, and takes the eighth step of each side from the replica and the reference after their stage_lead copies in the detector, as calibration sees it. A first version of the testbench loaded the taps with a copy of the detector's input stage written into the deck. On the extracted tree it read the same figures within 0.02 ps, and the detector took its place so that the testbench holds no copy of a cell. The steps read at the leaves themselves alternated by 6 ps between even and odd steps, because a lag leaf's edge has another shape than a lead leaf's, and the buffers, like any next stage, respond to that shape. On the schematic, before the input stage was added, the testbench read a spread of 4.2 ps at tt, where top read steps within 0.85° (2.5 ps) of 22.5° at the lock.
+The figures below are from commit 1c306a5. The extraction is `signoff run signoff/phase_tree.toml --only drc,lvs,pex`, which passes DRC (KLayout deck and Magic's rules) and matches in LVS. A net's wire is the sum of its capacitors in build/signoff/phase_tree/netlists/phase_tree.spice, each coupling capacitor counted on both of its nets, as `make wire-table` prints it.
 
-From `signoff run signoff/phase_tree.toml` in `.ci/run` on a fresh clone of commit 902a30d, extracted tree (capacitance only), P-side steps:
+| Net | P side (fF) | N side (fF) | P less N (fF) |
+|---|---|---|---|
+| branch00_1_p / branch00_1_n | 6.43 | 6.52 | -0.08 |
+| branch00_2_p / branch00_2_n | 8.55 | 8.69 | -0.14 |
+| branch01_1_p / branch01_1_n | 6.74 | 6.85 | -0.11 |
+| branch01_2_p / branch01_2_n | 8.91 | 9.02 | -0.11 |
+| branch0_1_p / branch0_1_n | 6.43 | 6.52 | -0.09 |
+| branch0_2_p / branch0_2_n | 6.43 | 6.52 | -0.09 |
+| branch0_3_p / branch0_3_n | 6.43 | 6.52 | -0.09 |
+| branch0_4_p / branch0_4_n | 9.94 | 10.08 | -0.14 |
+| branch10_1_p / branch10_1_n | 6.43 | 6.52 | -0.09 |
+| branch10_2_p / branch10_2_n | 8.55 | 8.69 | -0.14 |
+| branch11_1_p / branch11_1_n | 6.74 | 6.85 | -0.11 |
+| branch11_2_p / branch11_2_n | 8.93 | 9.02 | -0.10 |
+| branch1_1_p / branch1_1_n | 6.74 | 6.85 | -0.11 |
+| branch1_2_p / branch1_2_n | 6.74 | 6.85 | -0.11 |
+| branch1_3_p / branch1_3_n | 6.74 | 6.85 | -0.11 |
+| branch1_4_p / branch1_4_n | 10.29 | 10.39 | -0.11 |
+| grd / grd_n | 5.99 | 6.09 | -0.10 |
+| leaf_p0 / leaf_n0 | 9.56 | 9.38 | +0.18 |
+| leaf_p1 / leaf_n1 | 9.44 | 9.33 | +0.10 |
+| leaf_p2 / leaf_n2 | 9.11 | 8.99 | +0.11 |
+| leaf_p3 / leaf_n3 | 9.45 | 9.32 | +0.13 |
+| leaf_p4 / leaf_n4 | 9.48 | 9.37 | +0.10 |
+| leaf_p5 / leaf_n5 | 9.44 | 9.34 | +0.10 |
+| leaf_p6 / leaf_n6 | 9.12 | 8.99 | +0.13 |
+| leaf_p7 / leaf_n7 | 9.86 | 9.70 | +0.16 |
+| ref / ref_n | 5.69 | 5.76 | -0.08 |
+| rep / rep_n | 6.00 | 6.09 | -0.09 |
+| root_p / root_n | 12.46 | 12.60 | -0.14 |
 
-| Corner | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Mean step at mid-span | Level-1 step | Level-2 steps | Eighth step |
-|---|---|---|---|---|---|---|
-| tt | 0.162 ps | 3.06 ps | 72.6 ps | 74.1 ps | 73.2, 72.8 ps | 71.0 ps |
-| ss_cold | 0.553 ps | 3.48 ps | 93.6 ps | 93.4 ps | 94.2, 95.5 ps | 93.8 ps |
-| ff_hot | 0.390 ps | 2.21 ps | 61.3 ps | 62.6 ps | 61.5, 61.6 ps | 61.7 ps |
-
-The layout has no errors in the KLayout deck or in Magic's rules, and LVS matches. tree_pn_step holds at every corner, and the planted fault (tests/faults/leaf_detour.patch, leaf_p3 run 150 um further through the channel, which LVS cannot see) makes it fail. tree_step_spread is missed at tt and ss_cold. The trims were set at each corner's lock rather than at mid-span, where the row reads, because the lock is where top reads its steps. At the six locks (vctrl of 0.15 to 0.443 vdd) the same testbench reads 1.8 to 3.7 ps.
-
-## Top on the extracted tree
-
-signoff/phasetree.toml gives phase_tree its layout, so top, mismatch and jitter simulate the extracted tree, with every other block from its schematic. The wire estimates at the tree's ports stay, since they stand for the wires between the tree and the blocks it drives, and vctrl's estimate covers only its run to the buffers and the detector.
-
-| Figure, tt and 960 MHz | Schematic (sign-off run of ded8a61) | First floorplan, scratch configuration | Present floorplan, first sign-off run (1674fa1) | With the input stage (902a30d) |
+| Inner nodes | Count | Smallest (fF) | Mean (fF) | Largest (fF) |
 |---|---|---|---|---|
-| final code | 255.5 | 170.5 | 189.5 | 195.5 |
-| step_error_max_deg | 0.85 | 1.10 | 1.42 | 0.26 |
-| idd_ma | 14.29 | 21.58 | 20.51 | 20.02 |
+| stage_lead, mid_p and mid_n | 28 | 6.76 | 6.88 | 7.06 |
+| stage_lag, mid_p and mid_n | 28 | 8.20 | 8.30 | 8.51 |
 
-In the run of 902a30d step_error reads 0.35° and 0.26° at tt (860 and 960 MHz), 1.43° and 0.77° at ss_cold and 0.26° and 0.22° at ff_hot. At ss_cold and 860 MHz the level-1 step is 1.4° long and the first level-2 step 1.1° short, while the tree testbench at that lock's vctrl, with its LO at 960 MHz, reads both within 1 ps of the mean, and the cause was not found.
+The 56 stage outputs carry 454 fF (5.69 to 12.60 fF) and the 56 inner nodes 425 fF, so the switching nets carry 879 fF in all. The drawn drain of each inverter is 0.182 um2 on the nfet and 0.364 um2 on the pfet, below the schematic's 0.754 and 1.508 um2; the schematic's ad, as, pd and ps were left as they are.
 
-The supply current cannot hold with this tree. It carries 2.24 pF of wire on its switching nets, and most of it sits inside the blocks, where each column brings its gate and drain up across the whole band on metal 1 and every track runs half a block. A stage cell with its gate and drain wiring local, and a tree of such cells, must come before the current row can be met. The slower edges also raise the mismatch figure (mismatch_rms 0.68 to 2.01° in the eight samples, against 0.72 to 1.39° on the schematic), because each device's threshold mismatch moves a slow edge further.
+The tree bench runs on the extracted tree with `signoff sim signoff/phase_tree.toml tree --corner C --at flo_mhz=F`, and on the schematic with `--schematic` added. It finds the lock through trim_dac and reads the sixteen steps at the output buffers.
+
+| Corner, LO | Lock code | vctrl (V) | Ripple (mV) | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Schematic spread |
+|---|---|---|---|---|---|---|
+| tt, 960 MHz | 183.5 | 0.576 | 14.8 | 0.16 ps | 4.91 ps | 4.60 ps (code 224.5) |
+| tt, 860 MHz | 237.5 | 0.481 | 14.0 | 0.18 ps | 5.25 ps | not run |
+| ss_cold, 960 MHz | 58.5 | 0.717 | 5.9 | 0.25 ps | 5.45 ps | not run |
+| ss_cold, 860 MHz | 110.5 | 0.635 | 6.4 | 0.27 ps | 6.03 ps | 6.01 ps (code 163.5) |
+| ff_hot, 960 MHz | 257.5 | 0.490 | 22.0 | 0.19 ps | 3.83 ps | not run |
+| ff_hot, 860 MHz | 323.5 | 0.361 | 16.2 | 0.17 ps | 3.92 ps | 3.20 ps (code 390.5) |
+
+The sixteen steps in ps, P side first and then N side, each in phase order with the wrap step last:
+
+| Corner, LO | Side | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 | wrap |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 960 MHz | P | 66.81 | 64.08 | 65.98 | 62.03 | 66.94 | 63.80 | 64.96 | 66.52 |
+| tt, 960 MHz | N | 66.65 | 64.07 | 65.87 | 62.04 | 66.84 | 63.78 | 64.91 | 66.41 |
+| tt, 860 MHz | P | 74.49 | 71.65 | 73.58 | 69.47 | 74.72 | 71.24 | 72.62 | 74.12 |
+| tt, 860 MHz | N | 74.31 | 71.67 | 73.47 | 69.53 | 74.59 | 71.28 | 72.54 | 74.00 |
+| ss_cold, 960 MHz | P | 66.74 | 64.00 | 66.31 | 61.67 | 66.93 | 64.41 | 64.66 | 66.54 |
+| ss_cold, 960 MHz | N | 66.58 | 63.78 | 66.09 | 61.48 | 66.73 | 64.20 | 64.72 | 66.29 |
+| ss_cold, 860 MHz | P | 74.48 | 71.35 | 73.95 | 68.85 | 74.72 | 71.63 | 72.29 | 74.30 |
+| ss_cold, 860 MHz | N | 74.25 | 71.14 | 73.70 | 68.69 | 74.45 | 71.41 | 72.38 | 74.04 |
+| ff_hot, 960 MHz | P | 66.42 | 64.32 | 65.69 | 62.72 | 66.55 | 64.14 | 65.01 | 66.23 |
+| ff_hot, 960 MHz | N | 66.23 | 64.34 | 65.60 | 62.73 | 66.45 | 64.11 | 64.93 | 66.17 |
+| ff_hot, 860 MHz | P | 74.14 | 71.83 | 73.37 | 70.38 | 74.30 | 71.52 | 72.68 | 73.91 |
+| ff_hot, 860 MHz | N | 73.97 | 71.83 | 73.29 | 70.40 | 74.17 | 71.55 | 72.56 | 73.84 |
+
+tree_pn_step holds at all six points. tree_step_spread is missed, and the schematic misses it by as much: the level-1 step (3-4) is 3 to 4 ps short and the leaf steps (0-1, 2-3, 4-5) are long on the schematic too, so most of the spread is the schematic's. The drawing adds 0.31 ps at tt and 960 MHz, 0.02 ps at ss_cold and 860 MHz and 0.72 ps at ff_hot and 860 MHz. The schematic runs at tt and ss_cold are from commit 05f04e9, whose schematic is the same, and the one at ff_hot from 1c306a5.
+
+## Unmet targets
+
+The drawing meets DRC and LVS, keeps every cell in one orientation, keeps the drawn junctions below the schematic's, and holds P and N together closely enough for tree_pn_step. It misses these targets of the drawn core:
+
+- The switching nets carry 879 fF against 500 fF, and the inner nodes 6.8 to 8.5 fF against 2 fF. The signal track of each half runs the length of the cell, the drains of an inverter join across both device rows, and each inner node also carries its keeper's crossing and the varactor zone's contacts and risers.
+- The stage outputs carry 5.69 to 12.60 fF against 6 fF and within 1 fF of each other. A chain link carries 6.4 fF (lead) to 6.7 fF (lag). A branch link adds about 1.8 fF for each leaf row its riser spans, so the root (four rows) carries 12.5 fF, the last level-1 outputs 10 fF and the last level-2 outputs 8.6 to 9.0 fF. The leaves carry 9.1 to 9.9 fF with their run over the tap column. Drawing every output out to the root's wire would break the 6 fF limit and the total, so the shorter links were left short.
+- Each stage's P and N outputs differ by -0.14 to +0.18 fF against 0.1 fF. In the cell the N output carries 0.08 to 0.11 fF more than the P output, from the keeper crossings, and the leaf runs carry 0.10 to 0.18 fF more on P.
+- The lag's inner nodes carry 1.4 fF more than the lead's, from the lag's wider gates and the contacts beside them.
+- The tree measures 15,874 um2 against 10,000 um2. The cell is 12.9 x 12.7 um, set by the resistor (10.2 um with its contacts) and the varactor zone, and each gap between columns is 3.2 um.
+- No dummy row or dummy column is drawn at the edges, so the P halves of the top row and the N halves of the bottom row face no cell. No decoupling or added vctrl capacitance is drawn in the empty places.
+- The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um) adds 12 fF to leaf_p3 and is not caught by tree_pn_step: on commit 05f04e9 at tt and 960 MHz the row reads 0.29 ps with and without it, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together. tree_step_spread catches it (21.95 ps, against 5.06 ps without it), but that row misses without the fault too.
+
+## First drawing
+
+The first drawing was a strip of 370.8 x 53.9 um with every device in one finger. Every gate and drain was brought up across a band of metal-2 tracks that spanned half a block, and long channel runs joined the blocks. Its switching nets carried 2.27 pF (stage outputs 19 to 43 fF, inner nodes about 14 fF), and its drawn diffusions were larger than the schematic's (1.22 against 0.75 um2 on a 2.6 um nfet). That cost 3.9 mA of supply current, halved the edge rates and needed a table of widened runs and trimmed dummies, set at the six locks, which still left tree_step_spread and step_error at ss_cold and 860 MHz unmet. The tree was redrawn as a stage cell with local wiring, and the table is gone.
 
 ## Failures met
 
-Each line gives the P to N figure at tt after the change, from `signoff sim signoff/phase_tree.toml tree --corner tt`.
-
-- The first cut ordered the tracks as the nets came, put the lag's tracks across the varactor units only, and ran P and N twins side by side in the channel. Its 16-step spread was 61 ps, and the P to N figure 5.63 ps once the columns were mirrored. The twins coupled by up to 30 fF.
-- One empty track between twins and two between lanes: 2.39 ps.
-- The lead's tracks mirrored onto the lag's: the mean leaf step fell from 82 to 70 ps, near the schematic's 63 ps, but the P to N figure rose to 4.18 ps because the lead and lag levels alternated the same way on both sides.
-- nfets aligned to the channel and a vdd strip mirroring the vss rail: 3.96 ps.
-- Track levels mirrored P to N, lead for lead: 0.96 ps.
-- vss shields between lanes: 1.85 ps. The shields stayed, since the figure then came from the risers.
-- Risers placed in mirrored pairs, varactor stubs and risers across the whole band: 0.64 ps at tt, but 0.93 ps at ss_cold.
-- Risers extended to both lane tracks of their twin: 1.06 ps at ss_cold, dropped.
-- Inner varactors in four units each, placed ABBA BAAB so that P mirrors N: 3.82 ps at ss_cold, dropped, because the wider zone lengthened every track and the layout grew to 619 um.
-- vctrl on both centre tracks: 0.664, 0.676 and 0.596 ps at tt, ss_cold and ff_hot, kept.
-- The tap pair turned, so that the replica sits beside leaf 7 and the reference beside leaf 0: leaves 0 and 7 went from about 21 to 13 ps late, and the row from 0.664 to 0.558 ps at tt, kept.
-- The guard moved into row 0, below leaf 4: leaf 4 went from 25 to 16 ps late, but the row rose to 0.779 ps at ss_cold, dropped.
-
-The spread of the sixteen steps (tree_step_spread) was taken on at tt, ss_cold and ff_hot. The first line is from the testbench that read the leaves directly, the others from the testbench that reads the buffer outputs.
-
-1. Every leaf runs 68 um in the channel, a leaf without a tap 20 um more: 47.3 to 28.5 ps at tt (leaves read directly). Read at the buffers, 20.9 ps at tt and 24.8 ps at ss_cold, with 0.55 ps between P and N at ss_cold.
-2. Each run widened toward its shield until every lag output carries the median excess over its lead twin: 6.67, 7.42 and 5.29 ps. The P to N figure rose to 0.86 ps at ss_cold.
-3. The replica and reference outputs taken into the channel too and balanced to the leaves' mean load, with per-pair trims set at tt from the step errors: 5.1 ps at tt but 15.0 ps at ss_cold, because the errors that the trims cancel do not scale from corner to corner as the load does, dropped.
-4. Each P and N run balanced on its own load, not on the mean of the twins: 6.82 ps at tt and 1.01 ps between P and N at ss_cold, dropped. An extra 0.25 fF on every N-side lag output left that at 0.99 ps, dropped.
-5. Runs widened about their centre, 0.3 um from the twin, instead of toward the shield: 9.13, 13.76 and 7.56 ps, with the widening too short to balance every pair, dropped.
-6. Attempt 2 with the lag outputs of the level-2 chain of leaves 4 to 7 set 1.5 fF lighter, and the level-1 lag-chain dummies at 1.05 times: 3.35, 7.30 and 4.16 ps, kept until the floorplan changed. The P to N figure reads 0.95 ps at ss_cold.
-7. The present floorplan, with equal excess loads: 12.1, 17.1 and 9.7 ps, with the P to N figure at 0.16, 0.41 and 0.35 ps, so that row holds at every corner. The level-1 step read 9.4 ps long at tt. With the level-1 lag outputs set 2.0 fF and the second lag output of the level-2 chain of leaves 4 to 7 1.6 fF below the median excess: 3.46, 8.38 and 4.80 ps. Top on this layout missed step_error at every corner (tree input driver note).
-8. A stage_lead driving the tree, as in the IP, the trims of the table above set at the six locks, and the reference's longer dummy: 3.06, 3.48 and 2.21 ps at mid-span vctrl, and 1.8 to 3.7 ps at the locks. The P to N figure reads 0.16, 0.55 and 0.39 ps. Kept.
-
-The planted fault (tests/faults/leaf_detour.patch) runs leaf_p3 150 um further the long way round through the channel. LVS cannot see it, and the tree_pn_step row caught it while that row held.
+- The inner node did not reach the output inverter's gate, because the track stopped short of its contact. LVS found it, and the track now ends on the contact.
+- Each row had rails of its own, and only the labelled ones reached the ports. Straps at both ends of the tree now join them.
+- At tt and 960 MHz the tree bench could not read the N-side reference copy: with this drawing's delay the first P edge falls late in the period, and the copy crossed after the 12-period run ended. The bench now runs 13 periods.
+- The lag's outputs carried 0.73 fF more than the lead's, from the output varactors' poly and contacts. The lead now carries the same wiring without the device, which leaves 0.31 fF.
+- The P and N risers of a branch ran 0.7 um apart, and the root carried 5.4 fF of coupling to its twin (14.3 fF in all). With the risers 2.2 um apart the root carries 12.5 fF.
+- Only one polarity of each leaf had a jog toward the reference, so the P leaves carried 0.28 fF more than the N leaves. Both jogs now span the gap in every leaf row, which leaves 0.10 to 0.18 fF.
+- The lower P varactor's riser put 1.5 fF more on the lag's mid_p than on mid_n. At ss_cold and 860 MHz the N-side steps read about 0.7 ps longer than the P-side steps and tree_pn_step 0.97 ps (commit 6ec28eb). A riser of the same length on mid_n brought it to 0.55 ps (commit 05f04e9).
+- The lag's inner nodes then carried 3 fF more than the lead's, and at ss_cold and 960 MHz the bench locked at code 6.5 of 511 (commit 05f04e9), at the end of the trim range. The lead's varactor zone now carries the lag's contacts, risers and columns, and the lock is at code 58.5.
+- Metal-4 bars joining the two strap groups over the top half of the last row put 1.15 fF on leaf_p7. They now run above the tree.
