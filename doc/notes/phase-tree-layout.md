@@ -110,7 +110,7 @@ The drawing meets DRC and LVS, keeps every cell in one orientation, keeps the dr
 - The lag's inner nodes carry 1.4 fF more than the lead's, from the lag's wider gates and the contacts beside them.
 - The tree measures 15,874 um2 against 10,000 um2. The cell is 12.9 x 12.7 um, set by the resistor (10.2 um with its contacts) and the varactor zone, and each gap between columns is 3.2 um.
 - No dummy row or dummy column is drawn at the edges, so the P halves of the top row and the N halves of the bottom row face no cell. No decoupling or added vctrl capacitance is drawn in the empty places.
-- The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um) adds 12 fF to leaf_p3 and is not caught by tree_pn_step: on commit 05f04e9 at tt and 960 MHz the row reads 0.29 ps with and without it, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together. tree_step_spread catches it (21.95 ps, against 5.06 ps without it), but that row misses without the fault too.
+- The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um) adds 12 fF to leaf_p3 and is not caught by tree_pn_step: on commit 05f04e9 at tt and 960 MHz the row reads 0.29 ps with and without it, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together. tree_step_spread catches it (21.95 ps, against 5.06 ps without it), but that row misses without the fault too. A second planted fault (tests/faults/inner_twin.patch) leaves out the lag's mid_n riser, so that the lag's mid_p carries about 1.5 fF more than its mid_n in every lag stage. On commit 1c306a5 at ss_cold and 860 MHz tree_pn_step reads 1.03 ps with it, against 0.27 ps without it, so the row catches it. The same riser left out of both stage types gives 0.41 ps, which the row does not catch.
 
 ## First drawing
 
