@@ -33,7 +33,6 @@ LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5)}
 CUT = 0.17            # licon and mcon
 PITCH = 0.43          # contact to contact across one gate
 SIDE = 0.145          # diffusion beyond the outer contact centre
-DIFF_SPACE = 0.27
 WELL_TO_NDIFF = 0.34
 WELL_OVER_PDIFF = 0.18
 RES_SPACE = 0.53      # high-resistance poly to any diffusion, with the implant margin
@@ -193,7 +192,7 @@ def fet_row(half, x0, fingers, y0, y1, length=0.15):
     return xs
 
 
-def inverter(half, x0, fingers, wn, wp, gate_y, pad_x=None):
+def inverter(half, x0, fingers, wn, wp, gate_y):
     """nfet and pfet on one poly, drains joined on li1 across the gap, sources to the rails."""
     n_top = N_EDGE + wn
     p_bottom = P_TOP - wp
@@ -208,21 +207,20 @@ def inverter(half, x0, fingers, wn, wp, gate_y, pad_x=None):
             half.box(LI, x - 0.085, P_TOP - 0.2, x + 0.085, HALF)
         else:
             half.box(LI, x - 0.085, N_EDGE + 0.1, x + 0.085, P_TOP - 0.1)
-    pad = xs[0] if pad_x is None else pad_x
-    half.box(POLY, min(pad, gates[0]) - 0.075, gate_y - 0.075, max(pad, gates[-1]) + 0.075, gate_y + 0.075)
-    poly_contact(half, pad, gate_y)
+    # the gate contact sits over the first source, which stays clear of the gap
+    half.box(POLY, xs[0] - 0.075, gate_y - 0.075, gates[-1] + 0.075, gate_y + 0.075)
+    poly_contact(half, xs[0], gate_y)
     return xs
 
 
-def implants(half, x0, x1, wells=True):
-    """nsdm over the nfet row, psdm over the pfet row, and the well, for one device section."""
+def implants(half, x0, x1):
+    """nsdm over the nfet row, psdm over the pfet row, and the well with its tap, for one device section."""
     half.box(NSDM, x0 - 0.125, N_EDGE - 0.125, x1 + 0.125, 2.53)
     half.box(PSDM, x0 - 0.125, 2.53, x1 + 0.125, P_TOP + 0.145)
-    if wells:
-        half.box(NWELL, x0 - WELL_OVER_PDIFF, 3.09, x1 + WELL_OVER_PDIFF, HALF + 0.4)
-        half.box(TAP, x0, HALF - 0.22, x1, HALF + 0.22)
-        half.box(NSDM, x0 - 0.125, P_TOP + 0.145, x1 + 0.125, HALF + 0.345)
-        taps(half, x0, x1, HALF)
+    half.box(NWELL, x0 - WELL_OVER_PDIFF, 3.09, x1 + WELL_OVER_PDIFF, HALF + 0.4)
+    half.box(TAP, x0, HALF - 0.22, x1, HALF + 0.22)
+    half.box(NSDM, x0 - 0.125, P_TOP + 0.145, x1 + 0.125, HALF + 0.345)
+    taps(half, x0, x1, HALF)
 
 
 def taps(half, x0, x1, y):
@@ -249,7 +247,8 @@ def rails(cell, width):
 
 
 # STAGE CELL
-def stage_cell(layout, name, devices, lag):
+def stage_cell(layout, name, devices, lag, resistor):
+    """One stage of either type; the lead's devices come with the lag's sizes, so that both share the lag's wiring."""
     cell = Cell(layout, name)
     rails(cell, WIDTH)
     substrate_taps(cell, 0.0, KEEP1 + PITCH + SIDE)
@@ -292,7 +291,7 @@ def stage_cell(layout, name, devices, lag):
             half.box(MET2, riser - 0.1, -TRACK, riser + 0.1, KEEP)
 
     zone(cell, devices, lag)
-    filter_column(cell, lag)
+    filter_column(cell, lag, resistor)
     return cell
 
 
@@ -303,8 +302,8 @@ def zone(cell, devices, lag):
     # A B B A from the top in the lag: the two N units join into one device
     # across the centre. The lead carries the same contacts, risers and source
     # and drain columns around its smaller units, so that only the gates differ.
-    unit = snap(LAG_INNER[0] / 2)
-    sd = LAG_INNER[1] / 2 + 0.055 + CUT / 2
+    unit = snap(devices["lag_v1p"][0] / 2)
+    sd = devices["lag_v1p"][1] / 2 + 0.055 + CUT / 2
     left, right = snap(centre - sd), snap(centre + sd)
     upper = (2.55, 2.55 + unit)
     lower = (LOW_UNIT, LOW_UNIT + unit)
@@ -330,7 +329,7 @@ def zone(cell, devices, lag):
 
     # DEVICES
     if lag:
-        length = LAG_INNER[1]
+        length = devices["lag_v1p"][1]
         for half, (y0, y1) in ((top, upper), (low, lower)):
             half.box(DIFF, left - SIDE, y0, right + SIDE, y1)
             half.box(POLY, centre - length / 2, y0 - 0.13, centre + length / 2, y1 + 0.13)
@@ -391,7 +390,7 @@ def zone(cell, devices, lag):
     # OUTPUT VARACTORS
     # The lead carries the lag's wiring here without the device, so that both
     # types load their outputs with the same metal.
-    out_w, out_l = SMALL_VARACTOR
+    out_w, out_l = devices["lag_v2p"]
     sd = out_l / 2 + 0.055 + CUT / 2
     middle = snap(OUTVAR + SIDE + sd)
     for sign in (1, -1):
@@ -411,14 +410,13 @@ def zone(cell, devices, lag):
             via1(half, x, LOCAL)
 
 
-def filter_column(cell, lag):
+def filter_column(cell, lag, resistor):
     x = RESISTOR + 0.5
     if not lag:
         for sign in (1, -1):
             half = Half(cell, sign)
             half.box(MET2, x - 0.13, LOCAL - 0.07, x + 0.13, HALF)
         return
-    resistor = RESISTOR_CELL
     cell.cell.insert(db.CellInstArray(resistor.cell_index(), db.Trans(nm(RESISTOR), nm(-5.08))))
     top = Half(cell, 1)
     via1(top, x, 4.75)
@@ -428,9 +426,6 @@ def filter_column(cell, lag):
     low.box(MET2, x - 0.13, LOCAL - 0.07, x + 0.13, 4.75)
 
 
-RESISTOR_CELL = None
-SMALL_VARACTOR = None
-LAG_INNER = None
 
 
 def resistor_cell(layout, length, width):
@@ -501,7 +496,6 @@ def slots(column):
 
 
 def build(netlist="cells/phase_tree.spice"):
-    global RESISTOR_CELL, SMALL_VARACTOR, LAG_INNER
     subckts = read_subckts(os.path.join(ROOT, netlist),
                            os.path.join(ROOT, "cells", "stage_lead.spice"),
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
@@ -517,10 +511,11 @@ def build(netlist="cells/phase_tree.spice"):
     layout.dbu = 0.001
     top = Cell(layout, "phase_tree")
     filters = [d for d in subckts["stage_lag"]["devices"] if d["model"].endswith("res_high_po")]
-    SMALL_VARACTOR = sizes(subckts["stage_lag"])["v2p"]
-    LAG_INNER = sizes(subckts["stage_lag"])["v1p"]
-    RESISTOR_CELL = resistor_cell(layout, filters[0]["l"], filters[0]["w"])
-    cells = {model: stage_cell(layout, "cell_" + model.split("_")[1], sizes(subckts[model]), model == "stage_lag")
+    resistor = resistor_cell(layout, filters[0]["l"], filters[0]["w"])
+    lag = sizes(subckts["stage_lag"])
+    cells = {model: stage_cell(layout, "cell_" + model.split("_")[1],
+                               dict(sizes(subckts[model]), lag_v1p=lag["v1p"], lag_v2p=lag["v2p"]),
+                               model == "stage_lag", resistor)
              for model in ("stage_lead", "stage_lag")}
     gaps = {True: gap_cell(layout, "gap_load", load_sizes, True),
             False: gap_cell(layout, "gap_plain", load_sizes, False)}
