@@ -42,6 +42,8 @@ N_EDGE = 0.49         # nfets grow up from here, clear of the substrate tap
 TRACK = 2.27          # in, mid and out
 KEEP = 2.79           # keeper gates, fed across the centre
 P_TOP = 5.87
+N_TOP = 1.79          # widest nfet and pfet against the gap
+P_BOTTOM = 3.27
 HALF = 6.36           # the vdd rail and the row boundary
 RAIL = 0.25
 
@@ -194,19 +196,21 @@ def fet_row(half, x0, fingers, y0, y1, length=0.15):
 
 def inverter(half, x0, fingers, wn, wp, gate_y):
     """nfet and pfet on one poly, drains joined on li1 across the gap, sources to the rails."""
-    n_top = N_EDGE + wn
-    p_bottom = P_TOP - wp
-    xs = fet_row(half, x0, fingers, N_EDGE, n_top)
-    fet_row(half, x0, fingers, p_bottom, P_TOP)
+    # Both devices sit against the gap, so that a narrow inverter keeps its
+    # drain strip and its gate short; only the sources run out to the rails.
+    n_bottom, n_top = N_TOP - wn, N_TOP
+    p_bottom, p_top = P_BOTTOM, P_BOTTOM + wp
+    xs = fet_row(half, x0, fingers, n_bottom, n_top)
+    fet_row(half, x0, fingers, p_bottom, p_top)
     gates = [(xs[k] + xs[k + 1]) / 2 for k in range(fingers)]
     for gate in gates:
         half.box(POLY, gate - 0.075, n_top, gate + 0.075, p_bottom)
     for k, x in enumerate(xs):
         if k % 2 == 0:
-            half.box(LI, x - 0.085, 0.0, x + 0.085, N_EDGE + 0.2)
-            half.box(LI, x - 0.085, P_TOP - 0.2, x + 0.085, HALF)
+            half.box(LI, x - 0.085, 0.0, x + 0.085, n_bottom + 0.2)
+            half.box(LI, x - 0.085, p_top - 0.2, x + 0.085, HALF)
         else:
-            half.box(LI, x - 0.085, N_EDGE + 0.1, x + 0.085, P_TOP - 0.1)
+            half.box(LI, x - 0.085, n_bottom + 0.1, x + 0.085, p_top - 0.1)
     # the gate contact sits over the first source, which stays clear of the gap
     half.box(POLY, xs[0] - 0.075, gate_y - 0.075, gates[-1] + 0.075, gate_y + 0.075)
     poly_contact(half, xs[0], gate_y)
