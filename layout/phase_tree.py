@@ -607,10 +607,11 @@ def build(netlist="cells/phase_tree.spice"):
         top.box(MET1, gap, own_y - 0.16, gap + (GAP if through else GAP - 0.4 if leaf else RISER_N + 0.13), own_y + 0.16)
         reach += stacks
         if net in ports and column < COLUMNS - 1:
-            # the leaves run on over the tap column to the right edge
+            # The leaves run on over the tap column to the right edge. Both runs
+            # start at the P riser, so that P and N carry the same length.
             run = y + sign * PASS
             reach.append(run)
-            top.box(MET3, riser - 0.15, run - 0.15, end, run + 0.15)
+            top.box(MET3, gap + RISER_P - 0.15, run - 0.15, end, run + 0.15)
             labels.append((MET3, end - 0.3, run, net))
         elif net in ports:
             labels.append((MET1, end - 0.05, own_y, net))
