@@ -43,9 +43,9 @@ The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty
 
 cal_time is the last code edge after the release of rst_n, as the specification words it. The ladder's settling after each trial is held by dac_settle. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 20.15 mA.
 
-On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The figures of the drawn tree in the table are from its first drawing, whose wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The tree is now drawn again as one stage cell with local wiring, placed in columns by depth, and its switching nets carry 0.88 pF. top, mismatch and jitter have not been run on the second drawing yet (phase tree layout note).
+On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The figures of the drawn tree in the table are from its first drawing, whose wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The tree is now drawn again as one stage cell with local wiring, placed in columns by depth, and its switching nets carry 0.83 pF. top, mismatch and jitter have not been run on the second drawing yet (phase tree layout note).
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist (commit 1c306a5) the tree bench, locked through trim_dac, reads the P to N step difference at 0.16 to 0.27 ps at tt, ss_cold and ff_hot, at 860 and 960 MHz, against 0.72 ps. The spread of the sixteen steps reads 3.83 to 6.03 ps against 2.9 ps, and the schematic reads 4.60 and 6.01 ps at tt and 960 MHz and at ss_cold and 860 MHz, so the spread is the schematic's. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist (commit 72bad96) the tree bench, locked through trim_dac, reads the P to N step difference at 0.18 to 0.35 ps at tt, ss_cold and ff_hot, at 860 and 960 MHz, against 0.72 ps. The spread of the sixteen steps reads 3.79 to 6.08 ps against 2.9 ps, and the schematic reads 4.60 and 6.01 ps at tt and 960 MHz and at ss_cold and 860 MHz, so the spread is the schematic's. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
 
 The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
 

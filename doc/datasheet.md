@@ -86,7 +86,7 @@ Over the three corners of the table below: typical is tt, and min and max are ov
 
 The supply-current row of the specification is judged on phasetree_analog alone, the figure that top measures. With cal_fsm's 0.13 mA from the flow's power report the IP draws 20.15 mA at tt.
 
-Four figures miss their limit, and signoff/pending gives each reason: the step error at ss_cold and 860 MHz, the mismatch figure in four of eight samples, the supply current, and the drawn tree's step spread at tt and ss_cold. The first three follow from the wire of the first tree drawing, 2.24 pF on its switching nets. The tree is now drawn again with 0.88 pF, and top, mismatch and jitter have not been run on that drawing yet. The step spread is the schematic's, which misses by as much (phase tree layout note). On the schematic tree (sign-off run of ded8a61) the step error read 0.43° to 0.92° at every corner, the supply current 14.29 mA and the mismatch figure 0.72° to 1.39°.
+Four figures miss their limit, and signoff/pending gives each reason: the step error at ss_cold and 860 MHz, the mismatch figure in four of eight samples, the supply current, and the drawn tree's step spread at tt and ss_cold. The first three follow from the wire of the first tree drawing, 2.24 pF on its switching nets. The tree is now drawn again with 0.83 pF, and top, mismatch and jitter have not been run on that drawing yet. The step spread is the schematic's, which misses by as much (phase tree layout note). On the schematic tree (sign-off run of ded8a61) the step error read 0.43° to 0.92° at every corner, the supply current 14.29 mA and the mismatch figure 0.72° to 1.39°.
 
 ## cal_fsm
 

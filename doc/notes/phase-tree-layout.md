@@ -4,7 +4,7 @@ The phase tree is drawn by `layout/phase_tree.py` with klayout.db from the kit's
 
 ## Stage cell
 
-One cell outline serves both stage types. The P side is drawn in the upper half and the N side is its mirror image in the lower half, so every net of one side has a twin at the same place in the other. vss runs along the centre, vdd along both edges with vctrl over it on metal 2, and cells that touch above or below share these rails. Each half holds two device sections, the input inverter with the inner keeper and the output inverter with the output keeper. An nfet and its pfet share one poly column, the drains of an inverter join on li1 across the gap between the nfet and pfet rows, and the sources run on li1 to the taps under the rails. Each inverter of the tree is drawn in two fingers that share their drain, so the drawn drain is 0.18 um2 on the 2.6 um nfet, against 0.754 um2 in the schematic.
+One cell outline serves both stage types. The P side is drawn in the upper half and the N side is its mirror image in the lower half, so every net of one side has a twin at the same place in the other. vss runs along the centre, vdd along both edges with vctrl over it on metal 2, and cells that touch above or below share these rails. Each half holds two device sections, the input inverter with the inner keeper and the output inverter with the output keeper. An nfet and its pfet share one poly column and both sit against the gap between the device rows, so that a narrow keeper has short drains and a short gate. The drains of an inverter join on li1 across the gap, and the sources run on li1 to the taps under the rails. Each inverter of the tree is drawn in two fingers that share their drain, so the drawn drain is 0.18 um2 on the 2.6 um nfet, against 0.754 um2 in the schematic.
 
 | Pin | Layer | Height from the cell centre |
 |---|---|---|
@@ -30,87 +30,87 @@ The tree measures 151.8 x 104.6 um (15,874 um2).
 
 ## Results
 
-The figures below are from commit 1c306a5. The extraction is `signoff run signoff/phase_tree.toml --only drc,lvs,pex`, which passes DRC (KLayout deck and Magic's rules) and matches in LVS. A net's wire is the sum of its capacitors in build/signoff/phase_tree/netlists/phase_tree.spice, each coupling capacitor counted on both of its nets, as `make wire-table` prints it.
+The figures below are from commit 72bad96. The extraction is `signoff run signoff/phase_tree.toml --only drc,lvs,pex`, which passes DRC (KLayout deck and Magic's rules) and matches in LVS. A net's wire is the sum of its capacitors in build/signoff/phase_tree/netlists/phase_tree.spice, each coupling capacitor counted on both of its nets, as `make wire-table` prints it.
 
 | Net | P side (fF) | N side (fF) | P less N (fF) |
 |---|---|---|---|
-| branch00_1_p / branch00_1_n | 6.43 | 6.52 | -0.08 |
-| branch00_2_p / branch00_2_n | 8.55 | 8.69 | -0.14 |
-| branch01_1_p / branch01_1_n | 6.74 | 6.85 | -0.11 |
-| branch01_2_p / branch01_2_n | 8.91 | 9.02 | -0.11 |
-| branch0_1_p / branch0_1_n | 6.43 | 6.52 | -0.09 |
-| branch0_2_p / branch0_2_n | 6.43 | 6.52 | -0.09 |
-| branch0_3_p / branch0_3_n | 6.43 | 6.52 | -0.09 |
-| branch0_4_p / branch0_4_n | 9.94 | 10.08 | -0.14 |
-| branch10_1_p / branch10_1_n | 6.43 | 6.52 | -0.09 |
-| branch10_2_p / branch10_2_n | 8.55 | 8.69 | -0.14 |
-| branch11_1_p / branch11_1_n | 6.74 | 6.85 | -0.11 |
-| branch11_2_p / branch11_2_n | 8.93 | 9.02 | -0.10 |
-| branch1_1_p / branch1_1_n | 6.74 | 6.85 | -0.11 |
-| branch1_2_p / branch1_2_n | 6.74 | 6.85 | -0.11 |
-| branch1_3_p / branch1_3_n | 6.74 | 6.85 | -0.11 |
-| branch1_4_p / branch1_4_n | 10.29 | 10.39 | -0.11 |
-| grd / grd_n | 5.99 | 6.09 | -0.10 |
-| leaf_p0 / leaf_n0 | 9.56 | 9.38 | +0.18 |
-| leaf_p1 / leaf_n1 | 9.44 | 9.33 | +0.10 |
-| leaf_p2 / leaf_n2 | 9.11 | 8.99 | +0.11 |
-| leaf_p3 / leaf_n3 | 9.45 | 9.32 | +0.13 |
-| leaf_p4 / leaf_n4 | 9.48 | 9.37 | +0.10 |
-| leaf_p5 / leaf_n5 | 9.44 | 9.34 | +0.10 |
-| leaf_p6 / leaf_n6 | 9.12 | 8.99 | +0.13 |
-| leaf_p7 / leaf_n7 | 9.86 | 9.70 | +0.16 |
-| ref / ref_n | 5.69 | 5.76 | -0.08 |
-| rep / rep_n | 6.00 | 6.09 | -0.09 |
-| root_p / root_n | 12.46 | 12.60 | -0.14 |
+| branch00_1_p / branch00_1_n | 6.05 | 6.14 | -0.08 |
+| branch00_2_p / branch00_2_n | 8.18 | 8.32 | -0.14 |
+| branch01_1_p / branch01_1_n | 6.36 | 6.47 | -0.11 |
+| branch01_2_p / branch01_2_n | 8.54 | 8.65 | -0.11 |
+| branch0_1_p / branch0_1_n | 6.05 | 6.14 | -0.08 |
+| branch0_2_p / branch0_2_n | 6.05 | 6.14 | -0.08 |
+| branch0_3_p / branch0_3_n | 6.05 | 6.14 | -0.08 |
+| branch0_4_p / branch0_4_n | 9.56 | 9.69 | -0.13 |
+| branch10_1_p / branch10_1_n | 6.05 | 6.14 | -0.08 |
+| branch10_2_p / branch10_2_n | 8.18 | 8.32 | -0.14 |
+| branch11_1_p / branch11_1_n | 6.36 | 6.47 | -0.11 |
+| branch11_2_p / branch11_2_n | 8.55 | 8.65 | -0.09 |
+| branch1_1_p / branch1_1_n | 6.36 | 6.47 | -0.11 |
+| branch1_2_p / branch1_2_n | 6.36 | 6.47 | -0.11 |
+| branch1_3_p / branch1_3_n | 6.36 | 6.47 | -0.11 |
+| branch1_4_p / branch1_4_n | 9.91 | 10.01 | -0.10 |
+| grd / grd_n | 5.60 | 5.70 | -0.10 |
+| leaf_p0 / leaf_n0 | 9.19 | 9.23 | -0.03 |
+| leaf_p1 / leaf_n1 | 9.07 | 9.17 | -0.10 |
+| leaf_p2 / leaf_n2 | 8.74 | 8.83 | -0.09 |
+| leaf_p3 / leaf_n3 | 9.08 | 9.16 | -0.07 |
+| leaf_p4 / leaf_n4 | 9.10 | 9.22 | -0.12 |
+| leaf_p5 / leaf_n5 | 9.07 | 9.17 | -0.11 |
+| leaf_p6 / leaf_n6 | 8.76 | 8.83 | -0.08 |
+| leaf_p7 / leaf_n7 | 9.49 | 9.55 | -0.06 |
+| ref / ref_n | 5.30 | 5.38 | -0.07 |
+| rep / rep_n | 5.61 | 5.70 | -0.09 |
+| root_p / root_n | 12.08 | 12.21 | -0.13 |
 
 | Inner nodes | Count | Smallest (fF) | Mean (fF) | Largest (fF) |
 |---|---|---|---|---|
-| stage_lead, mid_p and mid_n | 28 | 6.76 | 6.88 | 7.06 |
-| stage_lag, mid_p and mid_n | 28 | 8.20 | 8.30 | 8.51 |
+| stage_lead, mid_p and mid_n | 28 | 6.21 | 6.33 | 6.48 |
+| stage_lag, mid_p and mid_n | 28 | 7.63 | 7.74 | 7.94 |
 
-The 56 stage outputs carry 454 fF (5.69 to 12.60 fF) and the 56 inner nodes 425 fF, so the switching nets carry 879 fF in all. The drawn drain of each inverter is 0.182 um2 on the nfet and 0.364 um2 on the pfet, below the schematic's 0.754 and 1.508 um2; the schematic's ad, as, pd and ps were left as they are.
+The 56 stage outputs carry 435 fF (5.30 to 12.21 fF) and the 56 inner nodes 394 fF, so the switching nets carry 829 fF in all. The drawn drain of each inverter is 0.182 um2 on the nfet and 0.364 um2 on the pfet, below the schematic's 0.754 and 1.508 um2; the schematic's ad, as, pd and ps were left as they are.
 
 The tree bench runs on the extracted tree with `signoff sim signoff/phase_tree.toml tree --corner C --at flo_mhz=F`, and on the schematic with `--schematic` added. It finds the lock through trim_dac and reads the sixteen steps at the output buffers.
 
 | Corner, LO | Lock code | vctrl (V) | Ripple (mV) | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Schematic spread |
 |---|---|---|---|---|---|---|
-| tt, 960 MHz | 183.5 | 0.576 | 14.8 | 0.16 ps | 4.91 ps | 4.60 ps (code 224.5) |
-| tt, 860 MHz | 237.5 | 0.481 | 14.0 | 0.18 ps | 5.25 ps | not run |
-| ss_cold, 960 MHz | 58.5 | 0.717 | 5.9 | 0.25 ps | 5.45 ps | not run |
-| ss_cold, 860 MHz | 110.5 | 0.635 | 6.4 | 0.27 ps | 6.03 ps | 6.01 ps (code 163.5) |
-| ff_hot, 960 MHz | 257.5 | 0.490 | 22.0 | 0.19 ps | 3.83 ps | not run |
-| ff_hot, 860 MHz | 323.5 | 0.361 | 16.2 | 0.17 ps | 3.92 ps | 3.20 ps (code 390.5) |
+| tt, 960 MHz | 182.5 | 0.578 | 14.8 | 0.19 ps | 5.05 ps | 4.60 ps (code 224.5) |
+| tt, 860 MHz | 236.5 | 0.483 | 13.8 | 0.23 ps | 5.24 ps | not run |
+| ss_cold, 960 MHz | 57.5 | 0.719 | 5.7 | 0.35 ps | 5.60 ps | not run |
+| ss_cold, 860 MHz | 109.5 | 0.637 | 6.5 | 0.33 ps | 6.08 ps | 6.01 ps (code 163.5) |
+| ff_hot, 960 MHz | 256.5 | 0.492 | 21.9 | 0.18 ps | 3.79 ps | not run |
+| ff_hot, 860 MHz | 323.5 | 0.363 | 15.4 | 0.19 ps | 3.92 ps | 3.20 ps (code 390.5) |
 
 The sixteen steps in ps, P side first and then N side, each in phase order with the wrap step last:
 
 | Corner, LO | Side | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 | wrap |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 960 MHz | P | 66.81 | 64.08 | 65.98 | 62.03 | 66.94 | 63.80 | 64.96 | 66.52 |
-| tt, 960 MHz | N | 66.65 | 64.07 | 65.87 | 62.04 | 66.84 | 63.78 | 64.91 | 66.41 |
-| tt, 860 MHz | P | 74.49 | 71.65 | 73.58 | 69.47 | 74.72 | 71.24 | 72.62 | 74.12 |
-| tt, 860 MHz | N | 74.31 | 71.67 | 73.47 | 69.53 | 74.59 | 71.28 | 72.54 | 74.00 |
-| ss_cold, 960 MHz | P | 66.74 | 64.00 | 66.31 | 61.67 | 66.93 | 64.41 | 64.66 | 66.54 |
-| ss_cold, 960 MHz | N | 66.58 | 63.78 | 66.09 | 61.48 | 66.73 | 64.20 | 64.72 | 66.29 |
-| ss_cold, 860 MHz | P | 74.48 | 71.35 | 73.95 | 68.85 | 74.72 | 71.63 | 72.29 | 74.30 |
-| ss_cold, 860 MHz | N | 74.25 | 71.14 | 73.70 | 68.69 | 74.45 | 71.41 | 72.38 | 74.04 |
-| ff_hot, 960 MHz | P | 66.42 | 64.32 | 65.69 | 62.72 | 66.55 | 64.14 | 65.01 | 66.23 |
-| ff_hot, 960 MHz | N | 66.23 | 64.34 | 65.60 | 62.73 | 66.45 | 64.11 | 64.93 | 66.17 |
-| ff_hot, 860 MHz | P | 74.14 | 71.83 | 73.37 | 70.38 | 74.30 | 71.52 | 72.68 | 73.91 |
-| ff_hot, 860 MHz | N | 73.97 | 71.83 | 73.29 | 70.40 | 74.17 | 71.55 | 72.56 | 73.84 |
+| tt, 960 MHz | P | 66.80 | 63.92 | 65.97 | 61.84 | 66.89 | 63.66 | 64.91 | 66.48 |
+| tt, 960 MHz | N | 66.61 | 63.92 | 65.85 | 61.87 | 66.78 | 63.68 | 64.85 | 66.34 |
+| tt, 860 MHz | P | 74.50 | 71.56 | 73.58 | 69.38 | 74.62 | 71.17 | 72.62 | 74.13 |
+| tt, 860 MHz | N | 74.27 | 71.60 | 73.47 | 69.42 | 74.49 | 71.22 | 72.51 | 73.95 |
+| ss_cold, 960 MHz | P | 66.80 | 63.84 | 66.34 | 61.52 | 67.03 | 64.27 | 64.64 | 66.55 |
+| ss_cold, 960 MHz | N | 66.59 | 63.66 | 66.09 | 61.43 | 66.68 | 64.13 | 64.70 | 66.26 |
+| ss_cold, 860 MHz | P | 74.52 | 71.17 | 74.00 | 68.69 | 74.66 | 71.55 | 72.31 | 74.30 |
+| ss_cold, 860 MHz | N | 74.20 | 71.04 | 73.67 | 68.58 | 74.37 | 71.39 | 72.30 | 73.99 |
+| ff_hot, 960 MHz | P | 66.40 | 64.22 | 65.73 | 62.72 | 66.48 | 63.97 | 64.98 | 66.22 |
+| ff_hot, 960 MHz | N | 66.22 | 64.23 | 65.63 | 62.69 | 66.40 | 63.94 | 64.90 | 66.07 |
+| ff_hot, 860 MHz | P | 74.14 | 71.76 | 73.37 | 70.29 | 74.20 | 71.51 | 72.64 | 73.87 |
+| ff_hot, 860 MHz | N | 73.95 | 71.78 | 73.28 | 70.28 | 74.08 | 71.52 | 72.56 | 73.76 |
 
-tree_pn_step holds at all six points. tree_step_spread is missed, and the schematic misses it by as much: the level-1 step (3-4) is 3 to 4 ps short and the leaf steps (0-1, 2-3, 4-5) are long on the schematic too, so most of the spread is the schematic's. The drawing adds 0.31 ps at tt and 960 MHz, 0.02 ps at ss_cold and 860 MHz and 0.72 ps at ff_hot and 860 MHz. The schematic runs at tt and ss_cold are from commit 05f04e9, whose schematic is the same, and the one at ff_hot from 1c306a5.
+tree_pn_step holds at all six points. tree_step_spread is missed, and the schematic misses it by as much: the level-1 step (3-4) is 3 to 4 ps short and the leaf steps (0-1, 2-3, 4-5) are long on the schematic too, so most of the spread is the schematic's. The drawing adds 0.45 ps at tt and 960 MHz, 0.07 ps at ss_cold and 860 MHz and 0.72 ps at ff_hot and 860 MHz. The schematic runs at tt and ss_cold are from commit 05f04e9 and the one at ff_hot from 1c306a5, whose schematic is the same.
 
 ## Unmet targets
 
 The drawing meets DRC and LVS, keeps every cell in one orientation, keeps the drawn junctions below the schematic's, and holds P and N together closely enough for tree_pn_step. It misses these targets of the drawn core:
 
-- The switching nets carry 879 fF against 500 fF, and the inner nodes 6.8 to 8.5 fF against 2 fF. The signal track of each half runs the length of the cell, the drains of an inverter join across both device rows, and each inner node also carries its keeper's crossing and the varactor zone's contacts and risers.
-- The stage outputs carry 5.69 to 12.60 fF against 6 fF and within 1 fF of each other. A chain link carries 6.4 fF (lead) to 6.7 fF (lag). A branch link adds about 1.8 fF for each leaf row its riser spans, so the root (four rows) carries 12.5 fF, the last level-1 outputs 10 fF and the last level-2 outputs 8.6 to 9.0 fF. The leaves carry 9.1 to 9.9 fF with their run over the tap column. Drawing every output out to the root's wire would break the 6 fF limit and the total, so the shorter links were left short.
-- Each stage's P and N outputs differ by -0.14 to +0.18 fF against 0.1 fF. In the cell the N output carries 0.08 to 0.11 fF more than the P output, from the keeper crossings, and the leaf runs carry 0.10 to 0.18 fF more on P.
+- The switching nets carry 829 fF against 500 fF, and the inner nodes 6.2 to 7.9 fF against 2 fF. The signal track of each half runs the length of the cell, the drains of each inverter join across the gap, and each inner node also carries its keeper's crossing and the varactor zone's contacts and risers.
+- The stage outputs carry 5.30 to 12.21 fF against 6 fF and within 1 fF of each other. A chain link carries 6.05 fF (lead) to 6.36 fF (lag). A branch link adds about 1.8 fF for each leaf row its riser spans, so the root (four rows) carries 12.1 fF, the last level-1 outputs 9.6 to 10.0 fF and the last level-2 outputs 8.2 to 8.7 fF. The leaves carry 8.7 to 9.6 fF with their run over the tap column. Drawing every output out to the root's wire would break the 6 fF limit and the total, so the shorter links were left short.
+- Each stage's N output carries 0.03 to 0.14 fF more than its P output, against 0.1 fF. Most of it is the output keepers' crossing: the riser of out_p passes over the keeper's gate and drain, that of out_n over field, and drawing them the other way round moves 0.09 fF to the P side instead.
 - The lag's inner nodes carry 1.4 fF more than the lead's, from the lag's wider gates and the contacts beside them.
 - The tree measures 15,874 um2 against 10,000 um2. The cell is 12.9 x 12.7 um, set by the resistor (10.2 um with its contacts) and the varactor zone, and each gap between columns is 3.2 um.
 - No dummy row or dummy column is drawn at the edges, so the P halves of the top row and the N halves of the bottom row face no cell. No decoupling or added vctrl capacitance is drawn in the empty places.
-- The planted fault (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um) adds 12 fF to leaf_p3 and is not caught by tree_pn_step: on commit 05f04e9 at tt and 960 MHz the row reads 0.29 ps with and without it, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together. tree_step_spread catches it (21.95 ps, against 5.06 ps without it), but that row misses without the fault too. A second planted fault (tests/faults/inner_twin.patch) leaves out the lag's mid_n riser, so that the lag's mid_p carries about 1.5 fF more than its mid_n in every lag stage. On commit 1c306a5 at ss_cold and 860 MHz tree_pn_step reads 1.03 ps with it, against 0.27 ps without it, so the row catches it. The same riser left out of both stage types gives 0.41 ps, which the row does not catch.
+- The planted fault of the first drawing (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um past the right edge) adds 11.8 fF to leaf_p3 and is not caught by tree_pn_step: at tt and 960 MHz the row reads 0.20 ps with it and 0.19 ps without it, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together, and steps 2-3 and 3-4 move by 9 ps on both sides. tree_step_spread catches it (22.01 ps against 5.05 ps), but that row misses without the fault too. A second planted fault (tests/faults/inner_twin.patch) leaves out the lag's mid_n riser, so that the lag's mid_p carries 1.26 fF more than its mid_n. At ss_cold and 860 MHz tree_pn_step reads 1.01 ps with it against 0.33 ps without it, so the row catches it. Both runs are on commit 72bad96 with the patch applied to a copy. The same riser left out of both stage types gave 0.41 ps on commit 1c306a5, which the row does not catch.
 
 ## First drawing
 
@@ -125,5 +125,7 @@ The first drawing was a strip of 370.8 x 53.9 um with every device in one finger
 - The P and N risers of a branch ran 0.7 um apart, and the root carried 5.4 fF of coupling to its twin (14.3 fF in all). With the risers 2.2 um apart the root carries 12.5 fF.
 - Only one polarity of each leaf had a jog toward the reference, so the P leaves carried 0.28 fF more than the N leaves. Both jogs now span the gap in every leaf row, which leaves 0.10 to 0.18 fF.
 - The lower P varactor's riser put 1.5 fF more on the lag's mid_p than on mid_n. At ss_cold and 860 MHz the N-side steps read about 0.7 ps longer than the P-side steps and tree_pn_step 0.97 ps (commit 6ec28eb). A riser of the same length on mid_n brought it to 0.55 ps (commit 05f04e9).
-- The lag's inner nodes then carried 3 fF more than the lead's, and at ss_cold and 960 MHz the bench locked at code 6.5 of 511 (commit 05f04e9), at the end of the trim range. The lead's varactor zone now carries the lag's contacts, risers and columns, and the lock is at code 58.5.
+- The lag's inner nodes then carried 3 fF more than the lead's, and at ss_cold and 960 MHz the bench locked at code 6.5 of 511 (commit 05f04e9), at the end of the trim range. The lead's varactor zone now carries the lag's contacts, risers and columns, and the lock is at code 57.5.
 - Metal-4 bars joining the two strap groups over the top half of the last row put 1.15 fF on leaf_p7. They now run above the tree.
+- The keepers' nfets sat at the rail and their pfets at the opposite rail, so their drain strips crossed both device rows. With every device against the gap the inner nodes carry 0.55 fF less and the outputs 0.35 fF less.
+- Each leaf's run over the tap column started at its own riser, so the P leaves carried 2.2 um more metal 3 and about 0.2 fF more than the N leaves. Both runs now start at the P riser.
