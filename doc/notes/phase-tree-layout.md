@@ -14,7 +14,7 @@ One cell outline serves both stage types. The P side is drawn in the upper half 
 | vdd | metal 1 | +/-6.36 um (row boundary) |
 | vctrl | metal 2 | +/-6.36 um (row boundary) |
 
-The signal runs on one metal-1 track per half, from in on the left edge through the inner node to out on the right edge, so a chain is made by abutment. Each keeper takes its gate from the other half. The two crossings of a pair rise on metal 2 either side of the gate contact, one for P and one for N, so both cross the same metal and each other once.
+The signal runs on one metal-1 track per half, from in on the left edge through the inner node to out on the right edge, so a chain is made by abutment. Each keeper takes its gate from the other half. The two crossings of a pair rise on metal 2 either side of the gate contact, one for P and one for N, and cross each other once.
 
 The inner varactors sit between the two sections in a zone clear of both wells. In the lag the units are placed A B B A from the top: one P unit of 1.735 x 3 um above the centre, the two N units joined into one device across the centre, and the second P unit below it. The lower P unit takes mid_p on a metal-2 riser, and mid_n has a riser of the same length beside it, so that both inner nodes carry the same wire. The lead has its P unit of 0.42 x 0.5 um in the upper A place and its N unit in the middle, inside the same contacts, risers and source and drain columns as the lag, so that only the gates differ. The lag's output varactors (0.42 x 1 um) sit after the output keeper, and the lead carries the same poly and li1 there without the device, so that both types load their outputs alike. The lag's vctrl low-pass follows: the res_high_po (1 x 6 um, slotted contacts as the kit's generator draws them) runs from the vctrl rail at the top edge to the local node at the bottom, and the 7 x 7 um MIM lies over the cell on metal 3 and metal 4, its bottom plate on vss. The lead has the same metal-3 plate, so that every signal under it sees the same metal above. The cell is 12.935 x 12.72 um.
 
