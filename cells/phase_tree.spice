@@ -47,22 +47,22 @@ xreference leaf_n0 leaf_p0 ref ref_n vctrl vdd vss stage_lead
 * DUMMY INPUTS
 * Every stage output carries two stage inputs. Where the tree has fewer, an input inverter of the stage's size fills in.
 * An open inverter draws more Miller charge than a stage input, and a lag stage's input the least, because
-* its inner node barely moves while the edge passes. The dummies inside the level-1 lag chain are therefore
-* wider and those on the leaves narrower, so that the leaves without a tap match the guard's and the
-* replica's leaves. The taps' outputs take no dummy: each drives its copy in the detector and about 100 um of
+* its inner node barely moves while the edge passes. The dummies inside the level-1 lead chain are therefore
+* narrower, so that its nodes carry the load of the lag chain's, and so are those on the leaves, so that the
+* leaves without a tap match the guard's and the replica's leaves. The taps' outputs take no dummy: each drives its copy in the detector and about 100 um of
 * wire to it, the load of a second stage input, and a dummy there made the replica's step 0.7 to 1.8 ps long.
-xdummy_branch0_1_p branch0_1_p vdd vss tree_input
-xdummy_branch0_1_n branch0_1_n vdd vss tree_input
-xdummy_branch0_2_p branch0_2_p vdd vss tree_input
-xdummy_branch0_2_n branch0_2_n vdd vss tree_input
-xdummy_branch0_3_p branch0_3_p vdd vss tree_input
-xdummy_branch0_3_n branch0_3_n vdd vss tree_input
-xdummy_branch1_1_p branch1_1_p vdd vss tree_input_level1
-xdummy_branch1_1_n branch1_1_n vdd vss tree_input_level1
-xdummy_branch1_2_p branch1_2_p vdd vss tree_input_level1
-xdummy_branch1_2_n branch1_2_n vdd vss tree_input_level1
-xdummy_branch1_3_p branch1_3_p vdd vss tree_input_level1
-xdummy_branch1_3_n branch1_3_n vdd vss tree_input_level1
+xdummy_branch0_1_p branch0_1_p vdd vss tree_input_level1
+xdummy_branch0_1_n branch0_1_n vdd vss tree_input_level1
+xdummy_branch0_2_p branch0_2_p vdd vss tree_input_level1
+xdummy_branch0_2_n branch0_2_n vdd vss tree_input_level1
+xdummy_branch0_3_p branch0_3_p vdd vss tree_input_level1
+xdummy_branch0_3_n branch0_3_n vdd vss tree_input_level1
+xdummy_branch1_1_p branch1_1_p vdd vss tree_input
+xdummy_branch1_1_n branch1_1_n vdd vss tree_input
+xdummy_branch1_2_p branch1_2_p vdd vss tree_input
+xdummy_branch1_2_n branch1_2_n vdd vss tree_input
+xdummy_branch1_3_p branch1_3_p vdd vss tree_input
+xdummy_branch1_3_n branch1_3_n vdd vss tree_input
 xdummy_branch00_1_p branch00_1_p vdd vss tree_input
 xdummy_branch00_1_n branch00_1_n vdd vss tree_input
 xdummy_branch01_1_p branch01_1_p vdd vss tree_input
@@ -90,10 +90,10 @@ xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
 .ends
 
-* 1.06 times wider: three lag-driven nodes in a row
+* 0.94 times the width: the level-1 lead chain, beside three lag-driven nodes in a row
 .subckt tree_input_level1 in vdd vss
-xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.76 l=0.15 ad=0.8004 as=0.8004 pd=6.1 ps=6.1
-xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=5.51 l=0.15 ad=1.5979 as=1.5979 pd=11.6 ps=11.6
+xn open in vss vss sky130_fd_pr__nfet_01v8 w=2.44 l=0.15 ad=0.7076 as=0.7076 pd=5.46 ps=5.46
+xp open in vdd vdd sky130_fd_pr__pfet_01v8 w=4.89 l=0.15 ad=1.4181 as=1.4181 pd=10.36 ps=10.36
 .ends
 
 * 0.95 times the width: a leaf without a tap stage

@@ -505,8 +505,7 @@ def build(netlist="cells/phase_tree.spice"):
                            os.path.join(ROOT, "cells", "stage_lag.spice"))
     tree = subckts["phase_tree"]
     stages = {d["name"]: d for d in tree["devices"] if d["model"] in ("stage_lead", "stage_lag")}
-    loads = {d["nets"][0] for d in tree["devices"] if d["model"] == "tree_input"}
-    load_sizes = {d["name"][1:]: (d["w"], d["l"]) for d in subckts["tree_input"]["devices"]}
+    loads = {d["nets"][0]: d["model"] for d in tree["devices"] if d["model"].startswith("tree_input")}
     missing = set(stages) - set(PLACE)
     if missing:
         sys.exit("layout: no place for " + " ".join(sorted(missing)))
@@ -521,8 +520,9 @@ def build(netlist="cells/phase_tree.spice"):
                                dict(sizes(subckts[model]), lag_v1p=lag["v1p"], lag_v2p=lag["v2p"]),
                                model == "stage_lag", resistor)
              for model in ("stage_lead", "stage_lag")}
-    gaps = {True: gap_cell(layout, "gap_load", load_sizes, True),
-            False: gap_cell(layout, "gap_plain", load_sizes, False)}
+    gaps = {model: gap_cell(layout, "gap_" + model, {d["name"][1:]: (d["w"], d["l"]) for d in subckts[model]["devices"]}, True)
+            for model in sorted(set(loads.values()))}
+    gaps[None] = gap_cell(layout, "gap_plain", None, False)
     filler = filler_cell(layout, WIDTH)
     gap_filler = filler_cell(layout, GAP)
     pitch = WIDTH + GAP
@@ -555,7 +555,7 @@ def build(netlist="cells/phase_tree.spice"):
         for row in slots(column):
             x, y = origin(column, row)
             nets = nets_at.get((column, row))
-            load = bool(nets) and nets["out_p"] in loads
+            load = loads.get(nets["out_p"]) if nets else None
             place(gaps[load] if nets else gap_filler, x + WIDTH, y)
 
     # LINKS
