@@ -1,13 +1,24 @@
 Slew carried into the output buffer, its duty cycle and its supply current
 
+* LOCK
+* vctrl sits at the lock of the corner and band edge, from the calibrations of the real-number
+* model at 860 and 960 MHz (model sweeps note), on the DAC fit of each corner's parameter file:
+* 0.3413 and 0.4468 V at tt, 0.5154 and 0.6011 V at ss_cold, 0.1546 and 0.3071 V at ff_hot.
+* The corner is told by its supply, so a crossing reads at the lock of the corner whose supply
+* it has. The drawn tree locks higher, at 0.15 to 0.443 vdd on the first drawing.
+.param lock_860={vdd < 1.71 ? 0.5154 : (vdd < 1.89 ? 0.3413 : 0.1546)}
+.param lock_960={vdd < 1.71 ? 0.6011 : (vdd < 1.89 ? 0.4468 : 0.3071)}
+.param lock={lock_860 + (lock_960 - lock_860) * (flo_mhz - 860) / 100}
+
 * SUPPLIES AND CONTROL
 vsupply vdd 0 {vdd}
 vbuffer vdd_buffer 0 {vdd}
-vtrim trim 0 {0.25*vdd}
+vtrim trim 0 {lock}
 rtrim trim vctrl 50
 
-* LO SOURCE, 960 MHz
-.param period = {1/960e6}
+* LO SOURCE
+.param period = {1e-6/flo_mhz}
+.csparam lo_period = {period}
 .param edge = 60p
 vlo_p source_p 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
 vlo_n source_n 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
@@ -53,9 +64,10 @@ xmixer8 0 buffer_lag_next_n 0 0 sky130_fd_pr__nfet_01v8 w=23.5 l=0.15 ad=6.815 a
 set num_threads=1
 save v(vdd) v(drive_p) v(lead_p) v(lead_n) v(lag_p) v(lag_n) v(buffer_lead_p) v(buffer_lead_n)
 + v(buffer_lag_p) v(buffer_lag_n) v(buffer_lead_next_p) v(buffer_lag_next_p) vbuffer#branch
-tran 2p 7.5n 2.5n
+let stop = 4n + 3*lo_period + 0.1n
+tran 2p $&stop 2.5n
 let half = v(vdd)[0]/2
-let period = 1/960e6
+let period = lo_period
 
 * EDGE TIMES
 meas tran input_rise when v(drive_p)=$&half rise=1 td=4n

@@ -1,21 +1,38 @@
 Phase detector: timing offset of the replica against the reference
-.param period={1/960e6}
+.param period={1e-6/flo_mhz}
+.csparam lo_period={period}
 .param edge=100p
-.param trim=0.25
-.param td_ref={period}
 .param rep_phase={period}
 .param grd_phase={period*13/16}
+.param ref_first={period}
+.param ref_trial={2*period}
+
+* LOCK
+* vctrl sits at the lock of the corner and band edge, from the calibrations of the real-number
+* model at 860 and 960 MHz (model sweeps note), on the DAC fit of each corner's parameter file:
+* 0.3413 and 0.4468 V at tt, 0.5154 and 0.6011 V at ss_cold, 0.1546 and 0.3071 V at ff_hot.
+* The corner is told by its supply, so a crossing reads at the lock of the corner whose supply
+* it has. The drawn tree locks higher, at 0.15 to 0.443 vdd on the first drawing.
+.param lock_860={vdd < 1.71 ? 0.5154 : (vdd < 1.89 ? 0.3413 : 0.1546)}
+.param lock_960={vdd < 1.71 ? 0.6011 : (vdd < 1.89 ? 0.4468 : 0.3071)}
+.param lock={lock_860 + (lock_960 - lock_860) * (flo_mhz - 860) / 100}
+.csparam lock_vctrl={lock}
 
 * SUPPLIES AND CONTROL
 vdd vdd 0 {vdd}
-vtrim trim 0 {trim*vdd}
+vtrim trim 0 {lock}
 rtrim trim vctrl 50
 * 2.2 pF: the tree's varactors, which hold vctrl against the lag stages' charge kicks
 xc_vctrl vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=33 l=33
 
 * SOURCES
-vref_p ref_src_p 0 pulse(0 {vdd} {td_ref} {edge} {edge} {period/2-edge} {period})
-vref_n ref_src_n 0 pulse({vdd} 0 {td_ref} {edge} {edge} {period/2-edge} {period})
+* The reference makes two edges, the one before a trial at ref_first and the trial's at ref_trial.
+vref_p ref_src_p 0 pwl(0 0 {ref_first} 0 {ref_first+edge} {vdd} {ref_first+period/2} {vdd}
++ {ref_first+period/2+edge} 0 {ref_trial} 0 {ref_trial+edge} {vdd} {ref_trial+period/2} {vdd}
++ {ref_trial+period/2+edge} 0)
+vref_n ref_src_n 0 pwl(0 {vdd} {ref_first} {vdd} {ref_first+edge} 0 {ref_first+period/2} 0
++ {ref_first+period/2+edge} {vdd} {ref_trial} {vdd} {ref_trial+edge} 0 {ref_trial+period/2} 0
++ {ref_trial+period/2+edge} {vdd})
 vrep_p rep_src_p 0 pulse(0 {vdd} {rep_phase} {edge} {edge} {period/2-edge} {period})
 vrep_n rep_src_n 0 pulse({vdd} 0 {rep_phase} {edge} {edge} {period/2-edge} {period})
 vgrd_p grd_src_p 0 pulse(0 {vdd} {grd_phase} {edge} {edge} {period/2-edge} {period})
@@ -55,19 +72,27 @@ xload_early pd_early 0 0 vdd vdd early_logic sky130_fd_sc_hd__buf_2
 xload_guard pd_guard 0 0 vdd vdd guard_logic sky130_fd_sc_hd__buf_2
 
 * LATCH START
+* A defined start only: every decision that is read follows one that the bench placed in the
+* cycle before.
 .ic v(xdut.q_early)=0 v(xdut.q_guard)=0 v(xdut.q_spare)=0
 
 .control
 set num_threads=1
-save v(vdd) v(ref) v(rep) v(pd_early)
+save v(vdd) v(ref) v(rep) v(pd_early) v(pd_guard)
 
-* Each trial decides on the first reference edge, at one period, and is read before the next.
-let period = 1/960e6
-let stop = 2.25 * period
-let read = 2.2 * period
+* Each trial decides on the reference edge at two periods and is read just before the period
+* ends. The reference edge before it leaves the latches in a chosen state, as in the pd bench,
+* and the search runs once after pd_early was left high and once after it was left low.
+let period = lo_period
+let trial_edge = 2 * period
+let stop = 3 * period
+let read = 2.95 * period
+let after = trial_edge - period / 4
 set period = $&period
+set trial_edge = $&trial_edge
 set stop = $&stop
 set read = $&read
+set after = $&after
 
 * SKEW OF THE TAP STAGES
 * The offset is taken between the edges at the detector's inputs, so the tap stages' own
@@ -76,32 +101,112 @@ set read = $&read
 tran 5p $stop
 let middle = v(vdd)[0] / 2
 set middle = $&middle
-meas tran ref_edge when v(ref)=$middle rise=1
-meas tran rep_edge when v(rep)=$middle rise=1
+meas tran ref_edge when v(ref)=$middle rise=1 td=$after
+meas tran rep_edge when v(rep)=$middle rise=1 td=$after
 let rep_skew = rep_edge - ref_edge
 set rep_skew = $&rep_skew
 
 * SEARCH
-* The replica is bisected against the reference, with the guard 3T/16 early as at the lock.
-set low = -32e-12
-set high = 32e-12
-let grd_phase = $period - 3 * $period / 16
-alterparam grd_phase = $&grd_phase
-repeat 11
-  let trial = ($low + $high) / 2
-  set trial = $&trial
-  let rep_phase = $period + $trial - $rep_skew
-  alterparam rep_phase = $&rep_phase
-  reset
-  tran 5p $stop
-  meas tran early_trial find v(pd_early) at=$read
-  if early_trial gt $middle
-    set low = $trial
+* The replica is bisected against the reference with the guard 3T/16 early, as at the lock.
+* Each trial reads both edges at the detector's inputs, so the offset holds whatever the earlier
+* reference edge's placement does to the tap stages.
+set preset_misses = 0
+let rep_td = $trial_edge - $rep_skew
+let rep_td = rep_td - $period * floor(rep_td / $period)
+let grd_td = $trial_edge - 3 * $period / 16
+let grd_td = grd_td - $period * floor(grd_td / $period)
+set rep_td = $&rep_td
+set grd_td = $&grd_td
+alterparam grd_phase = $grd_td
+* prior states: the earlier reference edge where both taps sit furthest from their own edges
+let first = $trial_edge - (vector(33) + 24) * $period / 32
+let rep_age = first - $rep_td
+let rep_on = rep_age ge 0
+let rep_at = rep_age - $period * floor(rep_age / $period)
+let rep_high = rep_on * ($period / 4 - abs(rep_at - $period / 4)) - (1 - rep_on) * $period / 4
+let rep_low = rep_on * ($period / 4 - abs(rep_at - 3 * $period / 4)) + (1 - rep_on) * $period / 4
+let grd_age = first - $grd_td
+let grd_on = grd_age ge 0
+let grd_at = grd_age - $period * floor(grd_age / $period)
+let grd_high = grd_on * ($period / 4 - abs(grd_at - $period / 4)) - (1 - grd_on) * $period / 4
+let grd_low = grd_on * ($period / 4 - abs(grd_at - 3 * $period / 4)) + (1 - grd_on) * $period / 4
+let margin_high_high = (rep_high + grd_high - abs(rep_high - grd_high)) / 2
+let margin_low_low = (rep_low + grd_low - abs(rep_low - grd_low)) / 2
+let margin_high_low = (rep_high + grd_low - abs(rep_high - grd_low)) / 2
+let margin_low_high = (rep_low + grd_high - abs(rep_low - grd_high)) / 2
+let apart = (vecmax(margin_high_high) + vecmax(margin_low_low) - abs(vecmax(margin_high_high) - vecmax(margin_low_low))) / 2
+let together = (vecmax(margin_high_low) + vecmax(margin_low_high) - abs(vecmax(margin_high_low) - vecmax(margin_low_high))) / 2
+if apart ge together
+  let first_high = vecmax((margin_high_high ge vecmax(margin_high_high)) * first)
+  let first_low = vecmax((margin_low_low ge vecmax(margin_low_low)) * first)
+  set guard_after_high = 0
+  set guard_after_low = 1
+else
+  let first_high = vecmax((margin_high_low ge vecmax(margin_high_low)) * first)
+  let first_low = vecmax((margin_low_high ge vecmax(margin_low_high)) * first)
+  set guard_after_high = 1
+  set guard_after_low = 0
+end
+set first_high = $&first_high
+set first_low = $&first_low
+foreach prior 1 0
+  if $prior eq 1
+    alterparam ref_first = $first_high
+    set guard_prior = $guard_after_high
   else
-    set high = $trial
+    alterparam ref_first = $first_low
+    set guard_prior = $guard_after_low
+  end
+  set low = -32e-12
+  set high = 32e-12
+  set low_seen = $low
+  set high_seen = $high
+  repeat 11
+    let trial = ($low + $high) / 2
+    set trial = $&trial
+    let rep_phase = $trial_edge + trial - $rep_skew
+    let rep_phase = rep_phase - $period * floor(rep_phase / $period)
+    alterparam rep_phase = $&rep_phase
+    reset
+    tran 5p $stop
+    meas tran early_before find v(pd_early) at=$trial_edge
+    meas tran guard_before find v(pd_guard) at=$trial_edge
+    meas tran early_trial find v(pd_early) at=$read
+    meas tran ref_trial_edge when v(ref)=$middle rise=1 td=$after
+    meas tran rep_trial_edge when v(rep)=$middle rise=1 td=$after
+    let missed = (((early_before gt $middle) ne $prior) + ((guard_before gt $middle) ne $guard_prior)) gt 0
+    let preset_misses = $preset_misses + missed
+    set preset_misses = $&preset_misses
+    let seen = rep_trial_edge - ref_trial_edge
+    if early_trial gt $middle
+      set low = $trial
+      set low_seen = $&seen
+    else
+      set high = $trial
+      set high_seen = $&seen
+    end
+  end
+  let offset = ($low_seen + $high_seen) / 2 * 1e12
+  if $prior eq 1
+    set offset_after_high = $&offset
+  else
+    set offset_after_low = $&offset
   end
 end
-let offset_ps = ($low + $high) / 2 * 1e12
+
+* The larger of the two offsets stands for the sample, so a state-dependent decision counts.
+let offset_after_high = $offset_after_high
+let offset_after_low = $offset_after_low
+let offset_ps = offset_after_high
+if abs(offset_after_low) gt abs(offset_after_high)
+  let offset_ps = offset_after_low
+end
+echo "offset_after_high_ps = $&offset_after_high"
+echo "offset_after_low_ps = $&offset_after_low"
+echo "preset_misses = $preset_misses"
+if $preset_misses gt 0
+  let offset_ps = 1e3
+end
 echo "offset_ps = $&offset_ps"
 .endc
 .end
