@@ -239,6 +239,10 @@ if abs(offset_after_low) gt abs(offset_after_high)
 end
 let offset_abs_ps = abs(offset_ps)
 let offset_prior_diff_ps = offset_after_high - offset_after_low
+* A search in which an earlier decision missed its state is void.
+if $preset_misses gt 0
+  let offset_abs_ps = 1e3
+end
 echo "offset_after_high_ps = $&offset_after_high"
 echo "offset_after_low_ps = $&offset_after_low"
 echo "offset_prior_diff_ps = $&offset_prior_diff_ps"

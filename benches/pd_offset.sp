@@ -204,6 +204,7 @@ end
 echo "offset_after_high_ps = $&offset_after_high"
 echo "offset_after_low_ps = $&offset_after_low"
 echo "preset_misses = $preset_misses"
+* A search in which an earlier decision missed its state is void.
 if $preset_misses gt 0
   let offset_ps = 1e3
 end
