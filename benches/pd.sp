@@ -2,7 +2,9 @@ Phase detector: decisions over the trim span, offset, latency, carried slew and 
 .param period={1e-6/flo_mhz}
 .csparam lo_period={period}
 .param edge=100p
-.param rep_phase={period}
+.param rep_first={period}
+.param rep_second={2*period}
+.param rep_third={3*period}
 .param grd_phase={period*13/16}
 .param ref_first={period}
 .param ref_trial={2*period}
@@ -35,8 +37,15 @@ vref_p ref_src_p 0 pwl(0 0 {ref_first} 0 {ref_first+edge} {vdd} {ref_first+perio
 vref_n ref_src_n 0 pwl(0 {vdd} {ref_first} {vdd} {ref_first+edge} 0 {ref_first+period/2} 0
 + {ref_first+period/2+edge} {vdd} {ref_trial} {vdd} {ref_trial+edge} 0 {ref_trial+period/2} 0
 + {ref_trial+period/2+edge} {vdd})
-vrep_p rep_src_p 0 pulse(0 {vdd} {rep_phase} {edge} {edge} {period/2-edge} {period})
-vrep_n rep_src_n 0 pulse({vdd} 0 {rep_phase} {edge} {edge} {period/2-edge} {period})
+* The replica makes three edges, a period apart except where the offset search nudges the first.
+vrep_p rep_src_p 0 pwl(0 0 {rep_first} 0 {rep_first+edge} {vdd} {rep_first+period/2} {vdd}
++ {rep_first+period/2+edge} 0 {rep_second} 0 {rep_second+edge} {vdd} {rep_second+period/2} {vdd}
++ {rep_second+period/2+edge} 0 {rep_third} 0 {rep_third+edge} {vdd} {rep_third+period/2} {vdd}
++ {rep_third+period/2+edge} 0)
+vrep_n rep_src_n 0 pwl(0 {vdd} {rep_first} {vdd} {rep_first+edge} 0 {rep_first+period/2} 0
++ {rep_first+period/2+edge} {vdd} {rep_second} {vdd} {rep_second+edge} 0 {rep_second+period/2} 0
++ {rep_second+period/2+edge} {vdd} {rep_third} {vdd} {rep_third+edge} 0 {rep_third+period/2} 0
++ {rep_third+period/2+edge} {vdd})
 vgrd_p grd_src_p 0 pulse(0 {vdd} {grd_phase} {edge} {edge} {period/2-edge} {period})
 vgrd_n grd_src_n 0 pulse({vdd} 0 {grd_phase} {edge} {edge} {period/2-edge} {period})
 rref_p ref_src_p ref_in_p 50
@@ -91,12 +100,9 @@ save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(xdut.ref_copy) v(xdut.rep_co
 + v(pd_early) v(pd_guard) vdetector#branch vcopies#branch
 
 * Every trial decides on the reference edge at two periods and is read just before the period
-* ends. The replica and guard switch every period from their own phase. The reference edge before
-* the trial is placed 0.75 to 1.75 periods earlier, where the replica and guard edges leave the
-* latches in a chosen state, and each trial runs once after pd_early was left high and once after
-* it was left low. The guard's latch is left in the opposite state in one run and in the same
-* state in the other, whichever the two phases allow with the wider margin, so each latch decides
-* from both states.
+* ends. Each trial runs once after the decision before it left pd_early high and once after it
+* left it low, and the bench checks that it did. The offset search and the sweep set that earlier
+* decision in two ways, described with each.
 let period = lo_period
 let trial_edge = 2 * period
 let stop = 3 * period
@@ -145,56 +151,22 @@ echo "carry_tree_ps = $&carry_tree_ps"
 echo "carry_diff_ps = $&carry_diff_ps"
 
 * OFFSET
-* The replica is bisected against the reference with the guard 3T/16 early, as at the lock. Each
-* trial reads both edges as a tree stage sees them, so the offset holds whatever the earlier
-* reference edge's placement does to the tap stages.
+* The replica is bisected against the reference with the guard 3T/16 early, as at the lock. The
+* replica's edge before the trial is nudged 16 ps early or late of balance, so the decision before
+* leaves pd_early high or low while every edge keeps its period within 24 ps. Moving the earlier
+* edges by a quarter period or more, as the sweep does, moved this balance by up to 1.5 ps at
+* ss_cold through the tap stages and ramps. Each trial reads both edges as a tree stage sees them.
 set preset_misses = 0
-let rep_td = $trial_edge - $rep_skew
-let rep_td = rep_td - $period * floor(rep_td / $period)
 let grd_td = $trial_edge - 3 * $period / 16 - $grd_skew
 let grd_td = grd_td - $period * floor(grd_td / $period)
-set rep_td = $&rep_td
-set grd_td = $&grd_td
-alterparam grd_phase = $grd_td
-* prior states: the earlier reference edge where both taps sit furthest from their own edges
-let first = $trial_edge - (vector(33) + 24) * $period / 32
-let rep_age = first - $rep_td
-let rep_on = rep_age ge 0
-let rep_at = rep_age - $period * floor(rep_age / $period)
-let rep_high = rep_on * ($period / 4 - abs(rep_at - $period / 4)) - (1 - rep_on) * $period / 4
-let rep_low = rep_on * ($period / 4 - abs(rep_at - 3 * $period / 4)) + (1 - rep_on) * $period / 4
-let grd_age = first - $grd_td
-let grd_on = grd_age ge 0
-let grd_at = grd_age - $period * floor(grd_age / $period)
-let grd_high = grd_on * ($period / 4 - abs(grd_at - $period / 4)) - (1 - grd_on) * $period / 4
-let grd_low = grd_on * ($period / 4 - abs(grd_at - 3 * $period / 4)) + (1 - grd_on) * $period / 4
-let margin_high_high = (rep_high + grd_high - abs(rep_high - grd_high)) / 2
-let margin_low_low = (rep_low + grd_low - abs(rep_low - grd_low)) / 2
-let margin_high_low = (rep_high + grd_low - abs(rep_high - grd_low)) / 2
-let margin_low_high = (rep_low + grd_high - abs(rep_low - grd_high)) / 2
-let apart = (vecmax(margin_high_high) + vecmax(margin_low_low) - abs(vecmax(margin_high_high) - vecmax(margin_low_low))) / 2
-let together = (vecmax(margin_high_low) + vecmax(margin_low_high) - abs(vecmax(margin_high_low) - vecmax(margin_low_high))) / 2
-if apart ge together
-  let first_high = vecmax((margin_high_high ge vecmax(margin_high_high)) * first)
-  let first_low = vecmax((margin_low_low ge vecmax(margin_low_low)) * first)
-  set guard_after_high = 0
-  set guard_after_low = 1
-else
-  let first_high = vecmax((margin_high_low ge vecmax(margin_high_low)) * first)
-  let first_low = vecmax((margin_low_high ge vecmax(margin_low_high)) * first)
-  set guard_after_high = 1
-  set guard_after_low = 0
-end
-set first_high = $&first_high
-set first_low = $&first_low
+alterparam grd_phase = $&grd_td
 foreach prior 1 0
   if $prior eq 1
-    alterparam ref_first = $first_high
-    set guard_prior = $guard_after_high
+    let rep_first = $period - 16e-12 - $rep_skew
   else
-    alterparam ref_first = $first_low
-    set guard_prior = $guard_after_low
+    let rep_first = $period + 16e-12 - $rep_skew
   end
+  alterparam rep_first = $&rep_first
   set low = -8e-12
   set high = 8e-12
   set low_seen = $low
@@ -202,9 +174,10 @@ foreach prior 1 0
   repeat 9
     let trial = ($low + $high) / 2
     set trial = $&trial
-    let rep_phase = $trial_edge + trial - $rep_skew
-    let rep_phase = rep_phase - $period * floor(rep_phase / $period)
-    alterparam rep_phase = $&rep_phase
+    let rep_second = $trial_edge + trial - $rep_skew
+    let rep_third = rep_second + $period
+    alterparam rep_second = $&rep_second
+    alterparam rep_third = $&rep_third
     reset
     tran 5p $stop
     meas tran early_before find v(pd_early) at=$trial_edge
@@ -212,7 +185,7 @@ foreach prior 1 0
     meas tran early_trial find v(pd_early) at=$read
     meas tran ref_trial_seen when v(tree_ref)=$middle rise=1 td=$after
     meas tran rep_trial_seen when v(tree_rep)=$middle rise=1 td=$after
-    let missed = (((early_before gt $middle) ne $prior) + ((guard_before gt $middle) ne $guard_prior)) gt 0
+    let missed = (((early_before gt $middle) ne $prior) + (guard_before gt $middle)) gt 0
     let preset_misses = $preset_misses + missed
     set preset_misses = $&preset_misses
     let seen = rep_trial_seen - ref_trial_seen
@@ -256,9 +229,13 @@ echo "offset_abs_ps = $&offset_abs_ps"
 * A band of 1 ps either side of T/16 is left out: it is 8 ps in 8 Delta, 2.3 sigma of the
 * offset row's 3.5 ps limit, and the detector's device noise is far below that. Each trial
 * places the replica at 8 Delta and the guard at 5 Delta behind leaf 0, as a tree stage sees
-* them, modulo one period. The 40 ps trial after pd_early was left low also gives the latency
-* and the current, and the 3T/16 trial is the wrap case (eight steps of 1.5 periods), which must
-* read too large after either state.
+* them, modulo one period. The reference edge before the trial is placed 0.75 to 1.75 periods
+* earlier, where the replica and guard edges leave the latches in a chosen state. The guard's latch
+* is left opposite to pd_early in one run and alike in the other, whichever the two phases allow
+* with the wider margin, so each latch decides from both states. The trials lie at least 8 ps of
+* replica phase from balance, well clear of what this placement does to the edges. The 40 ps
+* trial after pd_early was left low also gives the latency and the current, and the 3T/16 trial
+* is the wrap case (eight steps of 1.5 periods), which must read too large after either state.
 let period_ps = $period * 1e12
 let threshold_ps = period_ps / 16
 let count = floor((period_ps / 4 - 40) / 10) + 1
@@ -286,11 +263,18 @@ foreach delta_ps $deltas
   let delta = $delta_ps * 1e-12
   let rep_td = 8 * delta + $period / 2 - $rep_skew
   let rep_td = rep_td - $period * floor(rep_td / $period)
+  if rep_td lt 1e-15
+    let rep_td = rep_td + $period
+  end
   let grd_td = 5 * delta + $period / 2 - $grd_skew
   let grd_td = grd_td - $period * floor(grd_td / $period)
   set rep_td = $&rep_td
   set grd_td = $&grd_td
-  alterparam rep_phase = $rep_td
+  let rep_second = rep_td + $period
+  let rep_third = rep_td + 2 * $period
+  alterparam rep_first = $&rep_td
+  alterparam rep_second = $&rep_second
+  alterparam rep_third = $&rep_third
   alterparam grd_phase = $grd_td
   * prior states: the earlier reference edge where both taps sit furthest from their own edges
   let first = $trial_edge - (vector(33) + 24) * $period / 32
@@ -377,10 +361,13 @@ echo "wrap_reads_large = $wrap_reads_large"
 * CURRENT AFTER CALIBRATION
 let supply = v(vdd)[0]
 let ref_first = $period
-let rep_phase = $period
+let rep_second = 2 * $period
+let rep_third = 3 * $period
 let grd_phase = 13 * $period / 16
 alterparam ref_first = $&ref_first
-alterparam rep_phase = $&rep_phase
+alterparam rep_first = $&ref_first
+alterparam rep_second = $&rep_second
+alterparam rep_third = $&rep_third
 alterparam grd_phase = $&grd_phase
 reset
 alter vhalf dc = $&supply

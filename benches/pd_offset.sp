@@ -2,7 +2,9 @@ Phase detector: timing offset of the replica against the reference
 .param period={1e-6/flo_mhz}
 .csparam lo_period={period}
 .param edge=100p
-.param rep_phase={period}
+.param rep_first={period}
+.param rep_second={2*period}
+.param rep_third={3*period}
 .param grd_phase={period*13/16}
 .param ref_first={period}
 .param ref_trial={2*period}
@@ -33,8 +35,15 @@ vref_p ref_src_p 0 pwl(0 0 {ref_first} 0 {ref_first+edge} {vdd} {ref_first+perio
 vref_n ref_src_n 0 pwl(0 {vdd} {ref_first} {vdd} {ref_first+edge} 0 {ref_first+period/2} 0
 + {ref_first+period/2+edge} {vdd} {ref_trial} {vdd} {ref_trial+edge} 0 {ref_trial+period/2} 0
 + {ref_trial+period/2+edge} {vdd})
-vrep_p rep_src_p 0 pulse(0 {vdd} {rep_phase} {edge} {edge} {period/2-edge} {period})
-vrep_n rep_src_n 0 pulse({vdd} 0 {rep_phase} {edge} {edge} {period/2-edge} {period})
+* The replica makes three edges, a period apart except where the offset search nudges the first.
+vrep_p rep_src_p 0 pwl(0 0 {rep_first} 0 {rep_first+edge} {vdd} {rep_first+period/2} {vdd}
++ {rep_first+period/2+edge} 0 {rep_second} 0 {rep_second+edge} {vdd} {rep_second+period/2} {vdd}
++ {rep_second+period/2+edge} 0 {rep_third} 0 {rep_third+edge} {vdd} {rep_third+period/2} {vdd}
++ {rep_third+period/2+edge} 0)
+vrep_n rep_src_n 0 pwl(0 {vdd} {rep_first} {vdd} {rep_first+edge} 0 {rep_first+period/2} 0
++ {rep_first+period/2+edge} {vdd} {rep_second} {vdd} {rep_second+edge} 0 {rep_second+period/2} 0
++ {rep_second+period/2+edge} {vdd} {rep_third} {vdd} {rep_third+edge} 0 {rep_third+period/2} 0
++ {rep_third+period/2+edge} {vdd})
 vgrd_p grd_src_p 0 pulse(0 {vdd} {grd_phase} {edge} {edge} {period/2-edge} {period})
 vgrd_n grd_src_n 0 pulse({vdd} 0 {grd_phase} {edge} {edge} {period/2-edge} {period})
 rref_p ref_src_p ref_in_p 50
@@ -81,8 +90,8 @@ set num_threads=1
 save v(vdd) v(ref) v(rep) v(pd_early) v(pd_guard)
 
 * Each trial decides on the reference edge at two periods and is read just before the period
-* ends. The reference edge before it leaves the latches in a chosen state, as in the pd bench,
-* and the search runs once after pd_early was left high and once after it was left low.
+* ends. The search runs once after the decision before it left pd_early high and once after it
+* left it low, set as in the pd bench's offset search.
 let period = lo_period
 let trial_edge = 2 * period
 let stop = 3 * period
@@ -107,56 +116,20 @@ let rep_skew = rep_edge - ref_edge
 set rep_skew = $&rep_skew
 
 * SEARCH
-* The replica is bisected against the reference with the guard 3T/16 early, as at the lock.
-* Each trial reads both edges at the detector's inputs, so the offset holds whatever the earlier
-* reference edge's placement does to the tap stages.
+* The replica is bisected against the reference with the guard 3T/16 early, as at the lock. The
+* replica's edge before the trial is nudged 16 ps early or late of balance, so that decision leaves
+* pd_early high or low. Each trial reads both edges at the detector's inputs.
 set preset_misses = 0
-let rep_td = $trial_edge - $rep_skew
-let rep_td = rep_td - $period * floor(rep_td / $period)
 let grd_td = $trial_edge - 3 * $period / 16
 let grd_td = grd_td - $period * floor(grd_td / $period)
-set rep_td = $&rep_td
-set grd_td = $&grd_td
-alterparam grd_phase = $grd_td
-* prior states: the earlier reference edge where both taps sit furthest from their own edges
-let first = $trial_edge - (vector(33) + 24) * $period / 32
-let rep_age = first - $rep_td
-let rep_on = rep_age ge 0
-let rep_at = rep_age - $period * floor(rep_age / $period)
-let rep_high = rep_on * ($period / 4 - abs(rep_at - $period / 4)) - (1 - rep_on) * $period / 4
-let rep_low = rep_on * ($period / 4 - abs(rep_at - 3 * $period / 4)) + (1 - rep_on) * $period / 4
-let grd_age = first - $grd_td
-let grd_on = grd_age ge 0
-let grd_at = grd_age - $period * floor(grd_age / $period)
-let grd_high = grd_on * ($period / 4 - abs(grd_at - $period / 4)) - (1 - grd_on) * $period / 4
-let grd_low = grd_on * ($period / 4 - abs(grd_at - 3 * $period / 4)) + (1 - grd_on) * $period / 4
-let margin_high_high = (rep_high + grd_high - abs(rep_high - grd_high)) / 2
-let margin_low_low = (rep_low + grd_low - abs(rep_low - grd_low)) / 2
-let margin_high_low = (rep_high + grd_low - abs(rep_high - grd_low)) / 2
-let margin_low_high = (rep_low + grd_high - abs(rep_low - grd_high)) / 2
-let apart = (vecmax(margin_high_high) + vecmax(margin_low_low) - abs(vecmax(margin_high_high) - vecmax(margin_low_low))) / 2
-let together = (vecmax(margin_high_low) + vecmax(margin_low_high) - abs(vecmax(margin_high_low) - vecmax(margin_low_high))) / 2
-if apart ge together
-  let first_high = vecmax((margin_high_high ge vecmax(margin_high_high)) * first)
-  let first_low = vecmax((margin_low_low ge vecmax(margin_low_low)) * first)
-  set guard_after_high = 0
-  set guard_after_low = 1
-else
-  let first_high = vecmax((margin_high_low ge vecmax(margin_high_low)) * first)
-  let first_low = vecmax((margin_low_high ge vecmax(margin_low_high)) * first)
-  set guard_after_high = 1
-  set guard_after_low = 0
-end
-set first_high = $&first_high
-set first_low = $&first_low
+alterparam grd_phase = $&grd_td
 foreach prior 1 0
   if $prior eq 1
-    alterparam ref_first = $first_high
-    set guard_prior = $guard_after_high
+    let rep_first = $period - 16e-12 - $rep_skew
   else
-    alterparam ref_first = $first_low
-    set guard_prior = $guard_after_low
+    let rep_first = $period + 16e-12 - $rep_skew
   end
+  alterparam rep_first = $&rep_first
   set low = -32e-12
   set high = 32e-12
   set low_seen = $low
@@ -164,9 +137,10 @@ foreach prior 1 0
   repeat 11
     let trial = ($low + $high) / 2
     set trial = $&trial
-    let rep_phase = $trial_edge + trial - $rep_skew
-    let rep_phase = rep_phase - $period * floor(rep_phase / $period)
-    alterparam rep_phase = $&rep_phase
+    let rep_second = $trial_edge + trial - $rep_skew
+    let rep_third = rep_second + $period
+    alterparam rep_second = $&rep_second
+    alterparam rep_third = $&rep_third
     reset
     tran 5p $stop
     meas tran early_before find v(pd_early) at=$trial_edge
@@ -174,7 +148,7 @@ foreach prior 1 0
     meas tran early_trial find v(pd_early) at=$read
     meas tran ref_trial_edge when v(ref)=$middle rise=1 td=$after
     meas tran rep_trial_edge when v(rep)=$middle rise=1 td=$after
-    let missed = (((early_before gt $middle) ne $prior) + ((guard_before gt $middle) ne $guard_prior)) gt 0
+    let missed = (((early_before gt $middle) ne $prior) + (guard_before gt $middle)) gt 0
     let preset_misses = $preset_misses + missed
     set preset_misses = $&preset_misses
     let seen = rep_trial_edge - ref_trial_edge
