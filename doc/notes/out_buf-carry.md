@@ -58,6 +58,21 @@ From `signoff sim signoff/phasetree.toml buf --corner CORNER` on the schematic, 
 
 The buffer has no resistor or capacitor of the kit, so the passives crossings repeat ff_hot and ss_cold. The buffer's current at tt is 3 % above the 456 uA of the previous cell, about 0.11 mA more for eight buffers. Its output duty error stays below its leaf's at every case. This balance leans on the tree stage's own slew, so it must be checked again whenever stage_lead changes.
 
-The testbench holds vctrl at a quarter of vdd. A copy of it with vctrl at 0.05, 0.15, 0.35 and 0.45 vdd read at most 0.231 ps at ss_cold (at 0.05 vdd) and 0.105 ps at tt. That copy is not part of sign-off, and ff_hot was not swept.
+The figures above were read with vctrl at a quarter of vdd and the LO at 960 MHz. A copy of the testbench with vctrl at 0.05, 0.15, 0.35 and 0.45 vdd read at most 0.231 ps at ss_cold (at 0.05 vdd) and 0.105 ps at tt. That copy is not part of sign-off, and ff_hot was not swept.
+
+## At the lock, at both band edges
+
+The testbench now holds vctrl at the lock of the corner and band edge, taken from the real-number model's calibrations on each corner's DAC fit (0.3413 and 0.4468 V at tt, 0.5154 and 0.6011 V at ss_cold, 0.1546 and 0.3071 V at ff_hot, for 860 and 960 MHz), and its LO runs at the band edge. The deck tells the corner by its supply.
+
+| Corner, LO | carry_diff_ps | rising | falling | output duty error | leaf duty error | one buffer's current | CPU time |
+|---|---|---|---|---|---|---|---|
+| tt, 860 MHz | 0.064 | 0.064 | 0.064 | 0.03 % | 0.71 % | 422 uA | 9 s |
+| tt, 960 MHz | 0.055 | 0.041 | 0.055 | 0.04 % | 0.80 % | 470 uA | 8 s |
+| ss_cold, 860 MHz | 0.120 | 0.120 | 0.075 | 0.83 % | 1.73 % | 355 uA | 8 s |
+| ss_cold, 960 MHz | 0.101 | 0.101 | 0.066 | 0.93 % | 1.94 % | 396 uA | 8 s |
+| ff_hot, 860 MHz | 0.025 | 0.025 | 0.017 | 0.13 % | 0.38 % | 503 uA | 9 s |
+| ff_hot, 960 MHz | 0.010 | 0.010 | 0.004 | 0.14 % | 0.50 % | 561 uA | 8 s |
+
+From `signoff sim signoff/phasetree.toml buf --corner CORNER --at flo_mhz=F` on commit f07ee97. The worst case is ss_cold at 860 MHz, 0.12 ps against the 0.3 ps row. The drawn tree locks at a higher vctrl than the schematic (0.15 to 0.443 vdd on the first drawing), which lies inside the span that the sweep above covered.
 
 With this cell the jitter estimate at tt reads 0.142 ps at 860 MHz and 0.137 ps at 960 MHz, against 0.4 ps. The top testbench was not run with it, so the whole circuit's current and duty cycle are not yet measured on this cell.

@@ -10,7 +10,7 @@ The detector now has a third StrongARM, so the three form a ring: replica agains
 
 ## Latch state on the StrongARM outputs
 
-The StrongARM outputs drove the NAND holding latches directly, so the regenerating nodes saw a load that depended on the held decision. Each output now drives a small inverter, and NOR latches hold the decision. At decision time every inverter input sits at its precharged level, whatever the latch holds. We ran the offset search once with the early latch starting low and once starting high, at ff_hot, and both ended at the same trial (-10.516 ps between the inputs, with the lag-stage replica).
+The StrongARM outputs drove the NAND holding latches directly, so the regenerating nodes saw a load that depended on the held decision. Each output now drives a small inverter, and NOR latches hold the decision. At decision time every inverter input sits at its precharged level, whatever the latch holds. We ran the offset search once with the early latch starting low and once starting high, both set by .ic at the operating point, at ff_hot, and both ended at the same trial (-10.516 ps between the inputs, with the lag-stage replica).
 
 ## Charge kicks on the bench's vctrl
 
@@ -28,7 +28,7 @@ With the final 70 fF ramps the same bench read -0.141, -0.141 and -0.047 ps at t
 
 At ss_cold (1.62 V, -40 C) the StrongARM's latch pair sits close to both thresholds once the ramps are high. Near balance, set and reset hovered at about 0.8 V and their difference grew with a time constant of about 130 ps, so the pair had not resolved when the clock fell, and the holding latch kept its previous decision. The bench starts the early latch low, so it read one edge of that window. With standard devices the offset search gave -0.61 ps with the latch starting low and -0.29 ps with it starting high.
 
-The latch pairs of all three StrongARMs are now LVT devices (nfet_01v8_lvt 1 um by 0.15 um, pfet_01v8_lvt 1 um by 0.35 um). Both starting states then end on the same trial at every corner (-0.44, -0.066 and 0.009 ps at ss_cold, tt and ff_hot, from a seven-step search on a copy of the bench).
+The latch pairs of all three StrongARMs are now LVT devices (nfet_01v8_lvt 1 um by 0.15 um, pfet_01v8_lvt 1 um by 0.35 um). Both starting states, set by .ic, then end on the same trial at every corner (-0.44, -0.066 and 0.009 ps at ss_cold, tt and ff_hot, from a seven-step search on a copy of the bench). A start from .ic does not show what a real earlier decision leaves behind, which the next section takes up.
 
 ## Carry past the input copies
 
@@ -54,21 +54,64 @@ A ramp inverter with a lower threshold responds lower on the edge, but it also l
 
 The reference of one tree stage is itself a choice. We put a second tree stage behind the first on each tap. Where the detector balances at ss_cold, the first stage sees the replica 0.40 ps early and the second 0.98 ps late. The second stage's keepers average in the N-side edge, and at the first stage's output the replica's N-side edge trails its P-side edge by about 4 ps more than the reference's does.
 
+## Decisions after an earlier decision
+
+The pd and pd_offset benches first started each trial from an operating point, with the latches set by .ic. They now hold vctrl at the lock of each corner and band edge, run at 860 and 960 MHz, and take every decision after one that the detector made itself in the cycle before. Each offset search runs twice, once after a decision that left pd_early high and once after one that left it low, and the bench checks the latch before every trial. The row's figure is the larger of the two balances, so a decision that depends on the earlier one counts against it.
+
+The first way of setting the earlier decision moved the reference edge before the trial by a quarter period or more, to where the replica's and guard's edges gave the wanted states. The two balances then lay 0.25 to 0.28 ps apart at tt and 0.95 to 1.37 ps apart at ss_cold. Moving the replica's earlier edge by a quarter period instead, with the reference on its period, gave the opposite sign at ss_cold and 960 MHz (0.07 ps after high, 1.58 ps after low). Most of the difference was therefore the history of the edges, which reaches the ramps through the tap stages and the ramp buffers, and not the latch. In the IP every edge keeps its period, and the phase moves by a few picoseconds from one trial to the next.
+
+The offset search now nudges the replica's edge before the trial 16 ps early or late of balance and leaves every other edge on its period. The sweep keeps the moved reference edge, because its trials lie at least 8 ps of replica phase from balance. At ss_cold and 960 MHz the two balances stay 0.43 to 0.47 ps apart whatever the nudge, so this part is the detector's own memory:
+
+| Nudge, ss_cold, 960 MHz | after high (ps) | after low (ps) |
+|---|---|---|
+| 10 ps | 0.146 | -0.301 |
+| 16 ps (bench) | 0.154 | -0.313 |
+| 24 ps | 0.133 | -0.299 |
+
+This is the window of unresolved decisions described above. Near balance the StrongARM does not resolve within the half period at ss_cold and 960 MHz, so the held decision stands over about 0.45 ps. At 860 MHz the half period is 61 ps longer and the window closes to 0.03 ps. A copy of the cell with 2 um LVT latch pairs, run with the moved reference edge, widened the gap at ss_cold and 960 MHz from 1.37 to 1.76 ps and was not kept.
+
+## Fixed skew on the reference path
+
+The last attempt of the table above, the drain of a 0.42 um nfet on the reference ramp inverter's output (ref_fall), was run again on the present bench at every corner and band edge. It moves the balance by about +0.3 ps at ff_hot, +0.4 ps at tt and +0.6 ps at ss_cold, so it overshoots at tt (0.349 ps) and at ss_cold and 960 MHz (0.735 ps), and it was not kept.
+
+| Figure (ps) | tt 860 | tt 960 | ss_cold 860 | ss_cold 960 | ff_hot 860 | ff_hot 960 |
+|---|---|---|---|---|---|---|
+| after high, present cell | -0.102 | -0.062 | -0.304 | 0.154 | -0.019 | 0.007 |
+| after low, present cell | -0.086 | -0.056 | -0.338 | -0.313 | 0.004 | -0.005 |
+| after high, with the drain | 0.295 | 0.338 | 0.257 | 0.735 | 0.289 | 0.286 |
+| after low, with the drain | 0.315 | 0.349 | 0.254 | 0.296 | 0.283 | 0.303 |
+
+The attempt's rows come from a scratch configuration that swaps in the modified cell and runs the pd bench's offset search alone, on the deck of commit a876f60.
+
 ## Results
+
+| Figure | tt 860 | tt 960 | ss_cold 860 | ss_cold 960 | ff_hot 860 | ff_hot 960 |
+|---|---|---|---|---|---|---|
+| lock vctrl (V) | 0.3413 | 0.4468 | 0.5154 | 0.6011 | 0.1546 | 0.3071 |
+| offset_abs_ps (row 0.33) | 0.102 | 0.062 | **0.338** | 0.313 | 0.019 | 0.007 |
+| carry_diff_ps | 0.005 | 0.004 | 0.032 | 0.033 | 0.012 | 0.005 |
+| wrong_decisions over the sweep's trials | 0 of 66 | 0 of 60 | 0 of 66 | 0 of 60 | 0 of 66 | 0 of 60 |
+| wrap_reads_large | 1 | 1 | 1 | 1 | 1 | 1 |
+| latency_ns | 0.347 | 0.348 | 0.492 | 0.503 | 0.277 | 0.277 |
+| idd_ua | 1525 | 1694 | 1314 | 1424 | 1729 | 1924 |
+| idd_stopped_ua | 745 | 832 | 687 | 771 | 902 | 1007 |
+| CPU time | 162 s | 138 s | 158 s | 133 s | 160 s | 141 s |
+
+Each sweep trial counts twice, once after each earlier state, and no earlier decision missed its state. The offset is taken between the replica and the reference as a tree stage sees them, so it holds the detector's own offset and the slew that the copies carry unlike a tree stage. Each search is resolved to 0.03 ps, so the miss at ss_cold and 860 MHz is within one step of the row. The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER --at flo_mhz=F` on commit a876f60.
+
+Over eight mismatch samples at tt the pd_offset sigma is 1.047 ps at 960 MHz and 1.050 ps at 860 MHz (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8 --at flo_mhz=F`, commit a876f60, 31 and 34 s of CPU a sample). The two earlier states give balances within 0.025 ps of each other in every sample.
+
+The figures below were read on the earlier bench, from .ic starts, at a quarter of vdd and 960 MHz alone.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | offset_ps | -0.078 | -0.453 | 0.016 |
 | offset_ps before the LVT latch pairs | -0.078 | -0.609 | 0.016 |
 | carry_diff_ps | 0.002 | 0.045 | 0.005 |
-| wrong_decisions | 0 | 0 | 0 |
-| wrap_reads_large | 1 | 1 | 1 |
 | latency_ns | 0.344 | 0.498 | 0.276 |
 | idd_ua | 1715 | 1493 | 1939 |
 | idd_stopped_ua | 868 | 1036 | 1009 |
 
-The offset is taken between the replica and the reference as a tree stage sees them, so it holds the detector's own offset and the slew that the copies carry unlike a tree stage. The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER` (offset_ps and offset_abs_ps), resolved to 0.03 ps.
+At the crossings that bench read -0.078 ps (ss, -40 C, 1.98 V), -0.141 ps (ss, 85 C, 1.62 V), -0.047 ps (ff, 85 C, 1.62 V), -0.078 ps (ff, -40 C, 1.98 V), 0.016 ps (ff_hot with res and cap high) and -0.453 ps (ss_cold with res and cap low), with no wrong decision and the wrap case read as too large in every run. The present bench was not run at the crossings. It tells the corner by its supply, so a crossing takes the lock vctrl of the sign-off corner with the same supply.
 
-At the crossings the offset reads -0.078 ps (ss, -40 C, 1.98 V), -0.141 ps (ss, 85 C, 1.62 V), -0.047 ps (ff, 85 C, 1.62 V), -0.078 ps (ff, -40 C, 1.98 V), 0.016 ps (ff_hot with res and cap high) and -0.453 ps (ss_cold with res and cap low), with no wrong decision and the wrap case read as too large in every run.
-
-The LVT latch pairs add 3 to 10 uA at these corners. Over eight mismatch samples at tt the pd_offset sigma is 1.04 ps, against 0.96 ps with the standard latch pairs (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8`).
+The LVT latch pairs add 3 to 10 uA at these corners. On the earlier bench the pd_offset sigma was 1.04 ps with them, against 0.96 ps with the standard latch pairs.
