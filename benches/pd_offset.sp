@@ -117,8 +117,8 @@ set rep_skew = $&rep_skew
 
 * SEARCH
 * The replica is bisected against the reference with the guard 3T/16 early, as at the lock. The
-* replica's edge before the trial is nudged 16 ps early or late of balance, so that decision leaves
-* pd_early high or low. Each trial reads both edges at the detector's inputs.
+* replica's edge before the trial is placed 16 ps ahead of or behind the reference's, so that
+* decision leaves pd_early high or low. Each trial reads both edges at the detector's inputs.
 set preset_misses = 0
 let grd_td = $trial_edge - 3 * $period / 16
 let grd_td = grd_td - $period * floor(grd_td / $period)
