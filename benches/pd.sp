@@ -153,10 +153,10 @@ echo "carry_diff_ps = $&carry_diff_ps"
 * OFFSET
 * The replica is bisected against the reference with the guard 3T/16 early, as at the lock. The
 * replica's edge before the trial is placed 16 ps ahead of or behind the reference's, so the
-* decision before leaves pd_early high or low while every edge keeps its period within 24 ps. Moving the earlier
-* edges by a quarter period or more, as the sweep does, moved this balance by up to 1.5 ps at
-* ss_cold through the tap stages and ramps. Each trial reads both edges as a tree stage sees them,
-* and twelve trials resolve the balance to 0.004 ps.
+* decision before leaves pd_early high or low while every edge keeps its period within 24 ps.
+* Moving the earlier edges by a quarter period or more, as the sweep does, moved this balance by
+* up to 1.5 ps at ss_cold through the tap stages and ramps. Each trial reads both edges as a tree
+* stage sees them, and twelve trials resolve the balance to 0.004 ps.
 set preset_misses = 0
 let grd_td = $trial_edge - 3 * $period / 16 - $grd_skew
 let grd_td = grd_td - $period * floor(grd_td / $period)
