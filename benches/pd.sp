@@ -99,14 +99,14 @@ set num_threads=1
 save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(xdut.ref_copy) v(xdut.rep_copy)
 + v(pd_early) v(pd_guard) vdetector#branch vcopies#branch
 
-* Every trial decides on the reference edge at two periods and is read just before the period
-* ends. Each trial runs once after the decision before it left pd_early high and once after it
+* Every trial decides on the reference edge at two periods and is read 0.85 period later, when
+* the slowest corner has settled. Each trial runs once after the decision before it left pd_early high and once after it
 * left it low, and the bench checks that it did. The offset search and the sweep set that earlier
 * decision in two ways, described with each.
 let period = lo_period
 let trial_edge = 2 * period
-let stop = 3 * period
-let read = 2.95 * period
+let stop = 2.9 * period
+let read = 2.85 * period
 let after = trial_edge - period / 4
 let window_start = trial_edge - period / 8
 let window_end = trial_edge + 7 * period / 8
@@ -156,7 +156,7 @@ echo "carry_diff_ps = $&carry_diff_ps"
 * decision before leaves pd_early high or low while every edge keeps its period within 24 ps.
 * Moving the earlier edges by a quarter period or more, as the sweep does, moved this balance by
 * up to 1.5 ps at ss_cold through the tap stages and ramps. Each trial reads both edges as a tree
-* stage sees them, and twelve trials resolve the balance to 0.004 ps.
+* stage sees them, and eleven trials over 8 ps resolve the balance to 0.004 ps.
 set preset_misses = 0
 let grd_td = $trial_edge - 3 * $period / 16 - $grd_skew
 let grd_td = grd_td - $period * floor(grd_td / $period)
@@ -168,11 +168,11 @@ foreach prior 1 0
     let rep_first = $period + 16e-12 - $rep_skew
   end
   alterparam rep_first = $&rep_first
-  set low = -8e-12
-  set high = 8e-12
+  set low = -4e-12
+  set high = 4e-12
   set low_seen = $low
   set high_seen = $high
-  repeat 12
+  repeat 11
     let trial = ($low + $high) / 2
     set trial = $&trial
     let rep_second = $trial_edge + trial - $rep_skew

@@ -81,7 +81,11 @@ The last attempt of the table above, the drain of a 0.42 um nfet on the referenc
 | after high, with the drain | 0.295 | 0.338 | 0.257 | 0.735 | 0.289 | 0.286 |
 | after low, with the drain | 0.315 | 0.349 | 0.254 | 0.296 | 0.283 | 0.303 |
 
-The attempt's rows come from a scratch configuration that swaps in the modified cell and runs the pd bench's offset search alone, on the deck of commit a876f60.
+The attempt's rows come from a scratch configuration that swaps in the modified cell and runs the pd bench's offset search alone, on the deck of commit a876f60, whose search took nine trials (0.03 ps). The present cell's rows are that commit's pd runs.
+
+## Input pairs as LVT devices
+
+The window at ss_cold and 960 MHz opens because the StrongARM input pairs conduct only once the ramps pass their threshold, late in the half period. A copy of the cell with all six input devices as nfet_01v8_lvt (4 um by 0.3 um, as before) narrowed it from 0.47 to 0.18 ps (-0.104 ps after high, -0.282 ps after low) and left ss_cold at 860 MHz, tt and ff_hot within 0.02 ps of the present cell. The sweep stayed without a wrong decision at all six points. The pd_offset sigma rose from 1.047 to 1.183 ps at 960 MHz and from 1.050 to 1.194 ps at 860 MHz, which the mismatch_rms row would pay, while the row that the change helps already holds at ss_cold and 960 MHz. It was not kept. These runs used a scratch configuration that swaps in the modified cell, on the deck of commit a876f60.
 
 ## Results
 
