@@ -97,23 +97,21 @@ xload_guard pd_guard 0 0 vdd vdd guard_logic sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(xdut.ref_copy) v(xdut.rep_copy)
-+ v(pd_early) v(pd_guard) vdetector#branch vcopies#branch
++ v(pd_early) v(pd_guard) v(xdut.clk) vdetector#branch vcopies#branch
 
-* Every trial decides on the reference edge at two periods and is read 0.85 period later, when
-* the slowest corner has settled. Each trial runs once after the decision before it left pd_early
+* Every trial decides on the reference edge at two periods. It is read 200 ps after the StrongARM
+* clock that this edge raised has fallen again, when the held decision is final. Each trial runs once after the decision before it left pd_early
 * high and once after it left it low, and the bench checks that it did. The offset search and the
 * sweep set that earlier decision in two ways, described with each.
 let period = lo_period
 let trial_edge = 2 * period
-let stop = 2.9 * period
-let read = 2.85 * period
+let stop = 3.1 * period
 let after = trial_edge - period / 4
 let window_start = trial_edge - period / 8
 let window_end = trial_edge + 7 * period / 8
 set period = $&period
 set trial_edge = $&trial_edge
 set stop = $&stop
-set read = $&read
 set after = $&after
 set window_start = $&window_start
 set window_end = $&window_end
@@ -135,6 +133,14 @@ meas tran ref_seen when v(tree_ref)=$middle rise=1 td=$after
 meas tran rep_seen when v(tree_rep)=$middle rise=1 td=$after
 meas tran ref_copy when v(xdut.ref_copy)=$middle rise=1 td=$after
 meas tran rep_copy when v(xdut.rep_copy)=$middle rise=1 td=$after
+meas tran clock_fall when v(xdut.clk)=$middle fall=1 td=$trial_edge
+let read = clock_fall + 200e-12
+let stop = read + 10e-12
+if stop lt $window_end + 10e-12
+  let stop = $window_end + 10e-12
+end
+set read = $&read
+set stop = $&stop
 let rep_skew = rep_seen - ref_seen
 let grd_skew = rep_skew
 set rep_skew = $&rep_skew

@@ -87,20 +87,18 @@ xload_guard pd_guard 0 0 vdd vdd guard_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-save v(vdd) v(ref) v(rep) v(pd_early) v(pd_guard)
+save v(vdd) v(ref) v(rep) v(pd_early) v(pd_guard) v(xdut.clk)
 
-* Each trial decides on the reference edge at two periods and is read just before the period
-* ends. The search runs once after the decision before it left pd_early high and once after it
+* Each trial decides on the reference edge at two periods. It is read 200 ps after the StrongARM
+* clock that this edge raised has fallen again, when the held decision is final. The search runs once after the decision before it left pd_early high and once after it
 * left it low, set as in the pd bench's offset search.
 let period = lo_period
 let trial_edge = 2 * period
-let stop = 3 * period
-let read = 2.95 * period
+let stop = 3.1 * period
 let after = trial_edge - period / 4
 set period = $&period
 set trial_edge = $&trial_edge
 set stop = $&stop
-set read = $&read
 set after = $&after
 
 * SKEW OF THE TAP STAGES
@@ -114,6 +112,11 @@ meas tran ref_edge when v(ref)=$middle rise=1 td=$after
 meas tran rep_edge when v(rep)=$middle rise=1 td=$after
 let rep_skew = rep_edge - ref_edge
 set rep_skew = $&rep_skew
+meas tran clock_fall when v(xdut.clk)=$middle fall=1 td=$trial_edge
+let read = clock_fall + 200e-12
+let stop = read + 10e-12
+set read = $&read
+set stop = $&stop
 
 * SEARCH
 * The replica is bisected against the reference with the guard 3T/16 early, as at the lock. The
