@@ -24,4 +24,4 @@ The pd bench now holds vctrl at the lock of the corner and band edge, taken from
 | ff_hot, 860 MHz | 0.1546 | 70.78 | 0.012 |
 | ff_hot, 960 MHz | 0.3071 | 63.27 | 0.005 |
 
-From `signoff sim signoff/phasetree.toml pd --corner CORNER --at flo_mhz=F` on commit a876f60. The carry stays an order below the 0.3 ps row at every lock.
+From `signoff sim signoff/phasetree.toml pd --corner CORNER --at flo_mhz=F` on commit 6260632. The carry stays an order below the 0.3 ps row at every lock.

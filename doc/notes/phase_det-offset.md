@@ -34,7 +34,7 @@ The latch pairs of all three StrongARMs are now LVT devices (nfet_01v8_lvt 1 um 
 
 What is left at ss_cold comes from the stage behind each copy. Behind a lag tap, the copy output crosses mid-level as the tree stage's does, but its edge is slower. When the replica and reference copies cross mid-level together, the replica's is about 4 ps ahead at 10 % of the swing and 0.7 ps behind at 90 %. Any gate that takes this edge responds on its upper part. The ramp inverter therefore sees the replica 0.41 ps later than the tree stage's mid-level crossing at ss_cold, and the bench's own load inverter on the tree stage sees 0.35 ps. At tt the term is 0.08 ps, and at ff_hot it is below the bench's resolution.
 
-The term is set by the edge that a lag tap hands to the copy. None of the changes behind the copy that keep the three paths alike moved it by more than 0.05 ps, and the row stays missed at ss_cold. These attempts were run on the offset search at ss_cold, with the LVT latch pairs unless noted (figures in ps):
+The term is set by the edge that a lag tap hands to the copy. None of the changes behind the copy that keep the three paths alike moved it by more than 0.05 ps, and the row stayed missed at ss_cold on that bench. These attempts were run on the earlier bench's offset search at ss_cold and 960 MHz, with vctrl at a quarter of vdd and the LVT latch pairs unless noted (figures in ps):
 
 | Change | ss_cold | tt | ff_hot |
 |---|---|---|---|
@@ -60,50 +60,59 @@ The pd and pd_offset benches first started each trial from an operating point, w
 
 The first way of setting the earlier decision moved the reference edge before the trial by a quarter period or more, to where the replica's and guard's edges gave the wanted states. The two balances then lay 0.25 to 0.28 ps apart at tt and 0.95 to 1.37 ps apart at ss_cold. Moving the replica's earlier edge by a quarter period instead, with the reference on its period, gave the opposite sign at ss_cold and 960 MHz (0.07 ps after high, 1.58 ps after low). Most of the difference was therefore the history of the edges, which reaches the ramps through the tap stages and the ramp buffers, and not the latch. In the IP every edge keeps its period, and the phase moves by a few picoseconds from one trial to the next.
 
-The offset search now nudges the replica's edge before the trial 16 ps early or late of balance and leaves every other edge on its period. The sweep keeps the moved reference edge, because its trials lie at least 8 ps of replica phase from balance. At ss_cold and 960 MHz the two balances stay 0.43 to 0.47 ps apart whatever the nudge, so this part is the detector's own memory:
+The offset search now places the replica's edge before the trial 16 ps ahead of or behind the reference's and leaves every other edge on its period. The sweep keeps the moved reference edge, because its trials lie at least 8 ps of replica phase from balance.
 
-| Nudge, ss_cold, 960 MHz | after high (ps) | after low (ps) |
+## Reading a late decision
+
+With the earlier edge nudged, ss_cold at 960 MHz still read two balances 0.43 to 0.47 ps apart, whatever the nudge:
+
+| Nudge, ss_cold, 960 MHz, read at 0.95 period | after high (ps) | after low (ps) |
 |---|---|---|
 | 10 ps | 0.146 | -0.301 |
-| 16 ps (bench) | 0.154 | -0.313 |
+| 16 ps | 0.154 | -0.313 |
 | 24 ps | 0.133 | -0.299 |
 
-This is the window of unresolved decisions described above. Near balance the StrongARM does not resolve within the half period at ss_cold and 960 MHz, so the held decision stands over about 0.45 ps. At 860 MHz the half period is 61 ps longer and the window closes to 0.03 ps. A copy of the cell with 2 um LVT latch pairs, run with the moved reference edge, widened the gap at ss_cold and 960 MHz from 1.37 to 1.76 ps and was not kept.
+At ss_cold the StrongARM clock rises about 0.37 ns after the reference edge reaches the bench's tap stage and falls 0.88 ns after it at 960 MHz. A decision near balance resolves late in that half period, and its way through the isolation inverter, the NOR latch and the output inverter takes more than the 110 ps that were left before the read at 0.95 period. The latch therefore still showed the earlier decision. Each trial is now read 200 ps after the clock that its reference edge raised has fallen again, taken from the timing reference run, and the two balances agree within 0.035 ps at every point. A read at 0.85 period, tried to save CPU time, read +0.10 ps after high at ss_cold and 860 MHz for the same reason.
+
+Two changes to the cell were tried while the read came too early, with the earlier edges moved by a quarter period or more or nudged as above. They addressed a window that the late read had made, and neither was kept:
+
+- 2 um LVT latch pairs widened the gap at ss_cold and 960 MHz from 1.37 to 1.76 ps (earlier reference edge moved).
+- LVT input pairs in all three StrongARMs (nfet_01v8_lvt, 4 um by 0.3 um as before), which conduct earlier on the ramps, narrowed it from 0.47 to 0.18 ps (nudge, -0.104 ps after high, -0.282 ps after low) and left ss_cold at 860 MHz, tt and ff_hot within 0.02 ps. The sweep stayed without a wrong decision at all six points, but the pd_offset sigma rose from 1.047 to 1.183 ps at 960 MHz and from 1.050 to 1.194 ps at 860 MHz, which the mismatch_rms row would pay.
+
+These ran on scratch configurations that swap in the modified cell, on the decks of commits 6eba571 and a876f60.
 
 ## Fixed skew on the reference path
 
-The last attempt of the table above, the drain of a 0.42 um nfet on the reference ramp inverter's output (ref_fall), was run again on the present bench at every corner and band edge. It moves the balance by about +0.3 ps at ff_hot, +0.4 ps at tt and +0.6 ps at ss_cold, so it overshoots at tt (0.349 ps) and at ss_cold and 960 MHz (0.735 ps), and it was not kept.
+The last attempt of the table above, the drain of a 0.42 um nfet on the reference ramp inverter's output (ref_fall), was run again on the present bench at every corner and band edge. It moves the balance by about +0.3 ps at ff_hot, +0.4 ps at tt and +0.6 ps at ss_cold, so it overshoots at tt and 960 MHz (0.334 ps), and it was not kept. The present cell holds the row without it.
 
-| Figure (ps) | tt 860 | tt 960 | ss_cold 860 | ss_cold 960 | ff_hot 860 | ff_hot 960 |
+| Balance (ps) | tt 860 | tt 960 | ss_cold 860 | ss_cold 960 | ff_hot 860 | ff_hot 960 |
 |---|---|---|---|---|---|---|
-| after high, present cell | -0.102 | -0.062 | -0.304 | 0.154 | -0.019 | 0.007 |
-| after low, present cell | -0.086 | -0.056 | -0.338 | -0.313 | 0.004 | -0.005 |
-| after high, with the drain | 0.295 | 0.338 | 0.257 | 0.735 | 0.289 | 0.286 |
-| after low, with the drain | 0.315 | 0.349 | 0.254 | 0.296 | 0.283 | 0.303 |
+| after high, present cell | -0.092 | -0.072 | -0.323 | -0.248 | -0.009 | -0.003 |
+| after low, present cell | -0.086 | -0.066 | -0.328 | -0.281 | -0.006 | -0.005 |
+| after high, with the drain | 0.309 | 0.327 | 0.247 | 0.328 | 0.289 | 0.295 |
+| after low, with the drain | 0.315 | 0.334 | 0.244 | 0.306 | 0.293 | 0.303 |
 
-The attempt's rows come from a scratch configuration that swaps in the modified cell and runs the pd bench's offset search alone, on the deck of commit a876f60, whose search took nine trials (0.03 ps). The present cell's rows are that commit's pd runs.
-
-## Input pairs as LVT devices
-
-The window at ss_cold and 960 MHz opens because the StrongARM input pairs conduct only once the ramps pass their threshold, late in the half period. A copy of the cell with all six input devices as nfet_01v8_lvt (4 um by 0.3 um, as before) narrowed it from 0.47 to 0.18 ps (-0.104 ps after high, -0.282 ps after low) and left ss_cold at 860 MHz, tt and ff_hot within 0.02 ps of the present cell. The sweep stayed without a wrong decision at all six points. The pd_offset sigma rose from 1.047 to 1.183 ps at 960 MHz and from 1.050 to 1.194 ps at 860 MHz, which the mismatch_rms row would pay, while the row that the change helps already holds at ss_cold and 960 MHz. It was not kept. These runs used a scratch configuration that swaps in the modified cell, on the deck of commit a876f60.
+The attempt's rows come from a scratch configuration that swaps in the modified cell and runs the pd bench's offset search alone, on the deck of commit 6260632.
 
 ## Results
 
 | Figure | tt 860 | tt 960 | ss_cold 860 | ss_cold 960 | ff_hot 860 | ff_hot 960 |
 |---|---|---|---|---|---|---|
 | lock vctrl (V) | 0.3413 | 0.4468 | 0.5154 | 0.6011 | 0.1546 | 0.3071 |
-| offset_abs_ps (row 0.33) | 0.102 | 0.062 | **0.338** | 0.313 | 0.019 | 0.007 |
+| offset_abs_ps (row 0.33) | 0.092 | 0.072 | 0.328 | 0.281 | 0.009 | 0.005 |
 | carry_diff_ps | 0.005 | 0.004 | 0.032 | 0.033 | 0.012 | 0.005 |
-| wrong_decisions over the sweep's trials | 0 of 66 | 0 of 60 | 0 of 66 | 0 of 60 | 0 of 66 | 0 of 60 |
+| wrong_decisions | 0 of 66 | 0 of 60 | 0 of 66 | 0 of 60 | 0 of 66 | 0 of 60 |
 | wrap_reads_large | 1 | 1 | 1 | 1 | 1 | 1 |
 | latency_ns | 0.347 | 0.348 | 0.492 | 0.503 | 0.277 | 0.277 |
 | idd_ua | 1525 | 1694 | 1314 | 1424 | 1729 | 1924 |
 | idd_stopped_ua | 745 | 832 | 687 | 771 | 902 | 1007 |
-| CPU time | 162 s | 138 s | 158 s | 133 s | 160 s | 141 s |
+| CPU time | 164 s | 150 s | 167 s | 149 s | 162 s | 142 s |
 
-Each sweep trial counts twice, once after each earlier state, and no earlier decision missed its state. The offset is taken between the replica and the reference as a tree stage sees them, so it holds the detector's own offset and the slew that the copies carry unlike a tree stage. Each search is resolved to 0.03 ps, so the miss at ss_cold and 860 MHz is within one step of the row. The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER --at flo_mhz=F` on commit a876f60.
+Each sweep trial counts twice, once after each earlier state, and no earlier decision missed its state. The offset is taken between the replica and the reference as a tree stage sees them, so it holds the detector's own offset and the slew that the copies carry unlike a tree stage. The search resolves it to 0.004 ps. The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER --at flo_mhz=F` on commit 6260632.
 
-Over eight mismatch samples at tt the pd_offset sigma is 1.047 ps at 960 MHz and 1.050 ps at 860 MHz (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8 --at flo_mhz=F`, commit a876f60, 31 and 34 s of CPU a sample). The two earlier states give balances within 0.025 ps of each other in every sample.
+The row holds at every corner and band edge, but at ss_cold and 860 MHz only by 0.002 ps. That balance is the carry past the input copies described above, and the same search with nine trials (0.03 ps) read it as 0.338 ps. Any change to stage_lead, stage_lag or the detector's loads must rerun this bench at ss_cold and 860 MHz.
+
+Over eight mismatch samples at tt the pd_offset sigma is 1.047 ps at 960 MHz and 1.050 ps at 860 MHz (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8 --at flo_mhz=F`, commit 6260632, 32 and 33 s of CPU a sample). The balance at the detector's inputs averages -4.7 ps, the lag stage's slower edge, and the two earlier states agree within 0.025 ps in every sample.
 
 The figures below were read on the earlier bench, from .ic starts, at a quarter of vdd and 960 MHz alone.
 
