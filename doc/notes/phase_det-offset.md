@@ -28,7 +28,7 @@ With the final 70 fF ramps the same bench read -0.141, -0.141 and -0.047 ps at t
 
 At ss_cold (1.62 V, -40 C) the StrongARM's latch pair sits close to both thresholds once the ramps are high. Near balance, set and reset hovered at about 0.8 V and their difference grew with a time constant of about 130 ps, so the pair had not resolved when the clock fell, and the holding latch kept its previous decision. The bench starts the early latch low, so it read one edge of that window. With standard devices the offset search gave -0.61 ps with the latch starting low and -0.29 ps with it starting high.
 
-The latch pairs of all three StrongARMs are now LVT devices (nfet_01v8_lvt 1 um by 0.15 um, pfet_01v8_lvt 1 um by 0.35 um). Both starting states, set by .ic, then end on the same trial at every corner (-0.44, -0.066 and 0.009 ps at ss_cold, tt and ff_hot, from a seven-step search on a copy of the bench). A start from .ic does not show what a real earlier decision leaves behind, which the next section takes up.
+The latch pairs of all three StrongARMs are now LVT devices (nfet_01v8_lvt 1 um by 0.15 um, pfet_01v8_lvt 1 um by 0.35 um). Both starting states, set by .ic, then end on the same trial at every corner (-0.44, -0.066 and 0.009 ps at ss_cold, tt and ff_hot, from a seven-step search on a copy of the bench). A start from .ic does not show what a real earlier decision leaves behind (decisions after an earlier decision, below).
 
 ## Carry past the input copies
 
