@@ -58,7 +58,7 @@ The reference of one tree stage is itself a choice. We put a second tree stage b
 
 The pd and pd_offset benches first started each trial from an operating point, with the latches set by .ic. They now hold vctrl at the lock of each corner and band edge, run at 860 and 960 MHz, and take every decision after one that the detector made itself in the cycle before. Each offset search runs twice, once after a decision that left pd_early high and once after one that left it low, and the bench checks the latch before every trial. The row's figure is the larger of the two balances, so a decision that depends on the earlier one counts against it.
 
-The first way of setting the earlier decision moved the reference edge before the trial by a quarter period or more, to where the replica's and guard's edges gave the wanted states. The two balances then lay 0.25 to 0.28 ps apart at tt and 0.95 to 1.37 ps apart at ss_cold. Moving the replica's earlier edge by a quarter period instead, with the reference on its period, gave the opposite sign at ss_cold and 960 MHz (0.07 ps after high, 1.58 ps after low). Most of the difference was therefore the history of the edges, which reaches the ramps through the tap stages and the ramp buffers, and not the latch. In the IP every edge keeps its period, and the phase moves by a few picoseconds from one trial to the next.
+The first way of setting the earlier decision moved the reference edge before the trial by a quarter period or more, to where the replica's and guard's edges gave the wanted states. The two balances then lay 0.25 to 0.28 ps apart at tt and 0.95 to 1.37 ps apart at ss_cold. Moving the replica's earlier edge by a quarter period instead, with the reference on its period, gave the opposite sign at ss_cold and 960 MHz (0.07 ps after high, 1.58 ps after low). Most of the difference was therefore the history of the edges, which reaches the ramps through the tap stages and the ramp buffers, and not the latch. These runs read the latch 0.95 period after the trial's edge, which the next section shows to be too early at ss_cold, so their ss_cold figures hold a late read as well. In the IP every edge keeps its period, and the phase moves by a few picoseconds from one trial to the next.
 
 The offset search now places the replica's edge before the trial 16 ps ahead of or behind the reference's and leaves every other edge on its period. The sweep keeps the moved reference edge, because its trials lie at least 8 ps of replica phase from balance.
 
@@ -72,7 +72,7 @@ With the earlier edge nudged, ss_cold at 960 MHz still read two balances 0.43 to
 | 16 ps | 0.154 | -0.313 |
 | 24 ps | 0.133 | -0.299 |
 
-At ss_cold the StrongARM clock rises about 0.37 ns after the reference edge reaches the bench's tap stage and falls 0.88 ns after it at 960 MHz. A decision near balance resolves late in that half period, and its way through the isolation inverter, the NOR latch and the output inverter takes more than the 110 ps that were left before the read at 0.95 period. The latch therefore still showed the earlier decision. Each trial is now read 200 ps after the clock that its reference edge raised has fallen again, taken from the timing reference run, and the two balances agree within 0.035 ps at every point. A read at 0.85 period, tried to save CPU time, read +0.10 ps after high at ss_cold and 860 MHz for the same reason.
+At ss_cold the StrongARM clock rises about 0.37 ns after the bench's reference edge and falls 0.88 ns after it at 960 MHz. A decision near balance resolves late in that half period, and its way through the isolation inverter, the NOR latch and the output inverter takes more than the 110 ps that were left before the read at 0.95 period. The latch therefore still showed the earlier decision. Each trial is now read 200 ps after the clock that its reference edge raised has fallen again, taken from the timing reference run, and the two balances agree within 0.035 ps at every point. A read at 0.85 period, tried to save CPU time, read +0.10 ps after high at ss_cold and 860 MHz for the same reason.
 
 Two changes to the cell were tried while the read came too early, with the earlier edges moved by a quarter period or more or nudged as above. They addressed a window that the late read had made, and neither was kept:
 
