@@ -100,9 +100,10 @@ save v(vdd) v(ref) v(rep) v(tree_ref) v(tree_rep) v(xdut.ref_copy) v(xdut.rep_co
 + v(pd_early) v(pd_guard) v(xdut.clk) vdetector#branch vcopies#branch
 
 * Every trial decides on the reference edge at two periods. It is read 200 ps after the StrongARM
-* clock that this edge raised has fallen again, when the held decision is final. Each trial runs once after the decision before it left pd_early
-* high and once after it left it low, and the bench checks that it did. The offset search and the
-* sweep set that earlier decision in two ways, described with each.
+* clock that this edge raised has fallen again, when the held decision is final. Each trial runs
+* once after the decision before it left pd_early high and once after it left it low, and the
+* bench checks that it did. The offset search and the sweep set that earlier decision in two
+* ways, described with each.
 let period = lo_period
 let trial_edge = 2 * period
 let stop = 3.1 * period
