@@ -2,6 +2,8 @@ lo_rx feedback loop gain by Tian's method
 
 vdd vdd 0 {vdd}
 vdd_load vdd_load 0 {vdd}
+vtrim trim 0 {0.25*vdd}
+rtrim trim vctrl 50
 
 * LO PORTS AT BIAS
 vp source_p 0 dc 0
@@ -16,24 +18,9 @@ xdut lo_p lo_n out_p out_n vdd 0 lo_rx
 * unstable point.
 .nodeset v(xdut.a2_p)=0 v(xdut.a2_n)={vdd}
 
-* TREE INPUT LOAD
-* Two tree-stage input inverters (Wn 2.6u, Wp 5.2u) on each output, each driving a copy of itself.
-xload_n1 load_p1 out_p 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xload_p1 load_p1 out_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xload_n2 load_p2 out_p 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xload_p2 load_p2 out_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xload_n3 load_n1 out_n 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xload_p3 load_n1 out_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xload_n4 load_n2 out_n 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xload_p4 load_n2 out_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xnext_n1 next_p1 load_p1 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnext_p1 next_p1 load_p1 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xnext_n2 next_p2 load_p2 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnext_p2 next_p2 load_p2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xnext_n3 next_n1 load_n1 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnext_p3 next_n1 load_n1 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xnext_n4 next_n2 load_n2 0 0 sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78
-xnext_p4 next_n2 load_n2 vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
+* INPUT STAGE AND FIRST TREE PAIR
+.include benches/rx_load.spice
+xload out_p out_n in_p in_n vctrl vdd_load 0 rx_load
 
 * INJECTION AT THE FEEDBACK RESISTOR
 * The loop is broken in series with the resistive path of xrf_p, at its gate end.

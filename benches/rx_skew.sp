@@ -1,4 +1,4 @@
-Receiver P/N skew and bias settling, loaded by the first tree stages
+Receiver P/N skew and bias settling, loaded by the input stage and the first tree pair
 
 .param flo = 960e6
 .csparam flo = {flo}
@@ -17,41 +17,43 @@ rn source_n lo_n 50
 
 xdut lo_p lo_n out_p out_n vdd 0 lo_rx
 
-* FIRST TREE STAGES
-* The receiver drives the first lead and lag stages, as in the tree. Their outputs take two
-* stage inputs each (5.2u / 10.4u).
-xlead out_p out_n lead_p lead_n vctrl vdd_load 0 stage_lead
-xlag out_p out_n lag_p lag_n vctrl vdd_load 0 stage_lag
-xn_load1 load1 lead_p 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load1 load1 lead_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load2 load2 lead_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load2 load2 lead_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load3 load3 lag_p 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load3 load3 lag_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load4 load4 lag_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load4 load4 lag_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+* INPUT STAGE AND FIRST TREE PAIR
+* As in the IP, the receiver drives the input stage, and the tree sees the skew at its outputs.
+.include benches/rx_load.spice
+xload out_p out_n in_p in_n vctrl vdd_load 0 rx_load
 
 .control
 set num_threads=1
-save v(vdd) v(out_p) v(out_n) v(xdut.g_p) v(xdut.g_n) i(vdd)
+save v(vdd) v(out_p) v(out_n) v(in_p) v(in_n) v(xdut.g_p) v(xdut.g_n) i(vdd)
 tran 2p 120n
 let period = 1/flo
 let half = v(vdd)[0]/2
 let stop = time[length(time) - 1]
 
 * P/N SKEW
-* Rising edge of out_n less half a period after the rising edge of out_p, averaged over the
+* Rising edge of in_n less half a period after the rising edge of in_p, averaged over the
 * last eight periods. The self-bias has settled by then (see bias_settle_ns).
 let first = stop - 9*period
 let skew_sum = 0
 let k = 1
 repeat 8
-  meas tran p_edge when v(out_p)=$&half rise=$&k td=$&first
-  meas tran n_edge when v(out_n)=$&half rise=1 td=$&p_edge
+  meas tran p_edge when v(in_p)=$&half rise=$&k td=$&first
+  meas tran n_edge when v(in_n)=$&half rise=1 td=$&p_edge
   let skew_sum = skew_sum + n_edge - p_edge - period/2
   let k = k + 1
 end
 let skew_ps = 1e12*skew_sum/8
+
+* SKEW AT THE RECEIVER OUTPUTS
+let skew_sum = 0
+let k = 1
+repeat 8
+  meas tran rx_p_edge when v(out_p)=$&half rise=$&k td=$&first
+  meas tran rx_n_edge when v(out_n)=$&half rise=1 td=$&rx_p_edge
+  let skew_sum = skew_sum + rx_n_edge - rx_p_edge - period/2
+  let k = k + 1
+end
+let rx_skew_ps = 1e12*skew_sum/8
 
 * DUTY CYCLE AND EDGES
 meas tran p_up when v(out_p)=$&half rise=1 td=$&first
@@ -99,6 +101,7 @@ meas tran idd_avg avg i(vdd) from=$&window_start to=$&stop
 let idd_ua = -1e6*idd_avg
 
 echo "skew_ps = $&skew_ps"
+echo "rx_skew_ps = $&rx_skew_ps"
 echo "duty_error_pct = $&duty_error"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"

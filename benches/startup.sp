@@ -17,14 +17,17 @@ vdd_load vdd_load 0 pwl(0 0 {tsupply} {vdd})
 vtrim trim 0 pwl(0 0 {tsupply} {0.25*vdd})
 rtrim trim vctrl 50
 
+* RECEIVER LOADS
+* Each receiver drives an input stage and the tree's first pair behind it, as in the IP.
+.include benches/rx_load.spice
+
 * CASE 1: LO RUNNING FROM THE START
 vp source_p 0 dc 0 sin(0 0.3 {flo})
 vn source_n 0 dc 0 sin(0 -0.3 {flo})
 rp source_p lo_p 50
 rn source_n lo_n 50
 xdut lo_p lo_n out_p out_n vdd 0 lo_rx
-xlead out_p out_n lead_p lead_n vctrl vdd_load 0 stage_lead
-xlag out_p out_n lag_p lag_n vctrl vdd_load 0 stage_lag
+xload out_p out_n in_p in_n vctrl vdd_load 0 rx_load
 
 * CASE 2: LO ARRIVING 200 NS AFTER THE SUPPLY
 vp_late late_source_p 0 dc 0 sin(0 0.3 {flo} {tlate})
@@ -32,27 +35,7 @@ vn_late late_source_n 0 dc 0 sin(0 -0.3 {flo} {tlate})
 rp_late late_source_p late_lo_p 50
 rn_late late_source_n late_lo_n 50
 xdut_late late_lo_p late_lo_n late_out_p late_out_n vdd_late 0 lo_rx
-xlead_late late_out_p late_out_n late_lead_p late_lead_n vctrl vdd_load 0 stage_lead
-xlag_late late_out_p late_out_n late_lag_p late_lag_n vctrl vdd_load 0 stage_lag
-
-* STAGE LOADS
-* Each first-stage output takes two stage inputs (5.2u / 10.4u), as in the tree.
-xn_load1 load1 lead_p 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load1 load1 lead_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load2 load2 lead_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load2 load2 lead_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load3 load3 lag_p 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load3 load3 lag_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load4 load4 lag_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load4 load4 lag_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load5 load5 late_lead_p 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load5 load5 late_lead_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load6 load6 late_lead_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load6 load6 late_lead_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load7 load7 late_lag_p 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load7 load7 late_lag_p vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
-xn_load8 load8 late_lag_n 0 0 sky130_fd_pr__nfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 pd=10.98 ps=10.98
-xp_load8 load8 late_lag_n vdd_load vdd_load sky130_fd_pr__pfet_01v8 w=10.4 l=0.15 ad=3.016 as=3.016 pd=21.38 ps=21.38
+xload_late late_out_p late_out_n late_in_p late_in_n vctrl vdd_load 0 rx_load
 
 .control
 set num_threads=1
