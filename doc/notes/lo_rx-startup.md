@@ -4,7 +4,7 @@
 
 The first startup testbench ramped the supply over 1 us and counted LO periods without full swing after the ramp, clamped at zero. The receiver swung fully from about 1.13 V, so the figure read zero and a bias far from its trip point would still have passed.
 
-The startup testbench now steps vdd from 0 in 10 ns and runs two receivers in one transient, each loaded by the tree's first lead and lag stages. One has the LO from the start, and the other gets it 200 ns after the supply is valid. Each LO period is a window that passes when both outputs reach within 10 % of each rail and the window means of g_p and g_n are within 20 mV of their means over the last window. settle_ns runs from the moment both supply and LO are valid to the end of the last failing window, without a floor at zero, and is the worse of settle_running_ns and settle_late_ns.
+The startup testbench now steps vdd from 0 in 10 ns and runs two receivers in one transient, each driving an input stage and the tree's first lead and lag stages behind it, as in the IP. One has the LO from the start, and the other gets it 200 ns after the supply is valid. Each LO period is a window that passes when both outputs reach within 10 % of each rail and the window means of g_p and g_n are within 20 mV of their means over the last window. settle_ns runs from the moment both supply and LO are valid to the end of the last failing window, without a floor at zero, and is the worse of settle_running_ns and settle_late_ns.
 
 ## Bias time constant
 
@@ -36,3 +36,19 @@ The first column was run with the first cut's inverter sizes. The phase margin o
 | ss, res and cap low | 4.6 (4.6, 1.1) | 10.8, 8.4 ns | 73.3 degrees |
 
 The figures come from `signoff sim signoff/phasetree.toml BENCH --corner CORNER`, with `--at vdd=...` or `--at temp=...` for the crossings and a scratch configuration with the two passive corners. The startup testbench takes 75 to 105 CPU seconds per corner and rx_loop about 2.
+
+The corner table above was measured with the tree's first lead and lag stages on the receiver's outputs. With the input stage in between (commit 9d6de1b) the receiver draws 717, 383 and 2165 uA at tt, ss_cold and ff_hot, and settle_ns and the 1 mV times at the three corners are unchanged to 0.1 ns.
+
+## Larger first inverter
+
+The receiver with the larger first inverter and 2.15 pF coupling capacitors (receiver skew note) keeps the 21 kohm feedback resistor, so its bias moves four times slower.
+
+| Corner | settle_ns (running, late LO) | bias within 1 mV (running, late LO) | phase margin | current |
+|---|---|---|---|---|
+| tt | 49.3 (49.3, 9.4) | 112.7, 59.4 ns | 75.3 degrees | 976 uA |
+| ss_cold | 32.6 (32.6, 0.1) | 58.6, 24.0 ns | 71.9 degrees | 700 uA |
+| ff_hot | 41.0 (41.0, 0.1) | 86.7, 38.6 ns | 87.8 degrees | 2045 uA |
+
+rx_startup holds with half its limit to spare, so the datasheet's reset of 100 ns after the supply and the LO are valid stands. After a supply step at tt the bias stays more than 1 mV from its final value until 113 ns after the supply is valid. In top, which starts from an operating point, the larger cell gave the same codes and steps with rst_n released after 25 ns as after 100 ns (receiver skew note), so the search tolerates a bias that is still moving over its first bits.
+
+The figures come from `signoff sim signoff/phasetree.toml startup --corner tt,ss_cold,ff_hot` and the same for rx_loop, on commit 9d6de1b for the 16u / 24u cell and on a scratch copy of the larger cell.
