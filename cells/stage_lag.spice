@@ -5,9 +5,9 @@
 * for every stage and calibrates out, and little of the others' ripple on the trunk.
 * 1u x 6u: about 2 kohm
 xfilter_r vctrl local vss sky130_fd_pr__res_high_po w=1 l=6
-* 6.5u x 6.5u: about 90 fF, a corner near 0.6 GHz with the varactors; the capacitor must stay well
+* 5.5u x 5.5u: about 65 fF, a corner near 0.7 GHz with the varactors; the capacitor must stay well
 * above the varactors' own, or they act in series with it and lose their tuning
-xfilter_c local vss sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5
+xfilter_c local vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 
 * P SIDE
 * 2.6u: path mismatch budget

@@ -385,8 +385,8 @@ def zone(cell, devices, lag):
                 cell.square(VIA3, x, y, 0.2)
         # top plate to the local node through a metal-3 island, 1.2 um clear of the plate
         island = snap(plate[2] + 1.5)
-        cell.box(MET4, capm[2] - 0.6, -3.3, island + 0.3, -2.7)
-        cell.box(MET4, island - 0.3, -LOCAL - 0.3, island + 0.3, -2.7)
+        cell.box(MET4, capm[2] - 0.6, capm[1] + 0.2, island + 0.3, capm[1] + 0.8)
+        cell.box(MET4, island - 0.3, -LOCAL - 0.3, island + 0.3, capm[1] + 0.8)
         cell.square(VIA3, island, -LOCAL, 0.2)
         cell.box(MET3, island - 0.25, -LOCAL - 0.25, island + 0.25, -LOCAL + 0.25)
         via2(cell, island, -LOCAL)

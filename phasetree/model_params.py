@@ -22,7 +22,7 @@ def simulate(runs):
     the figures that are read afterwards, not by the exit code.
     """
     started = [(folder, subprocess.Popen(
-        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(folder)],
+        ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", "flo_mhz=960", "--out", str(folder)],
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)) for bench, corner, folder in runs]
     for folder, process in started:
         output, _ = process.communicate()
