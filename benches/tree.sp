@@ -6,12 +6,12 @@ Steps of the phase tree at a calibration lock, vctrl from trim_dac
 .csparam supply = {vdd}
 
 * LOCK SEARCH START
-* Codes near each corner's lock and the step's slope in ps per code there. The bench
-* corrects the code from its own steps, so these only save runs.
+* Codes near each corner's lock on the drawn tree and the step's slope in ps per code there. The
+* bench corrects the code from its own steps, so these only save runs.
 .param fast = {vdd > 1.9 ? 1 : 0}
 .param slow = {vdd < 1.7 ? 1 : 0}
 .param low_band = {flo_mhz < 910 ? 1 : 0}
-.param first_code = {slow ? (low_band ? 117 : 64) : (fast ? (low_band ? 430 : 358) : (low_band ? 262 : 196))}
+.param first_code = {slow ? (low_band ? 109 : 55) : (fast ? (low_band ? 320 : 254) : (low_band ? 234 : 181))}
 .csparam first_code = {first_code}
 .csparam slope_ps = {slow ? 0.16 : (fast ? 0.09 : 0.115)}
 .param code = {first_code}
