@@ -259,3 +259,116 @@ run against it and its sign-off run repeated on a clean clone.
      - The budget is set at 860 MHz, and the run ends 15 LO periods after
        the last trial, enough for the window.
      - The CPU time of each top run, recorded in the README.
+
+Review of the drawn tree and of the plan's changes
+--------------------------------------------------
+
+These cases came from a review of the first drawing of the tree in the sign-off
+run, and of the plan's changes that answer it. The last column names the run that
+now covers each; where the fix is not complete, the row stays in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R24
+     - tt, 960 MHz, first drawing: 2.27 pF on the switching nets (stage
+       outputs 19 to 43 fF), 3.9 mA of C·V·f, idd 20.02 mA, edges at half the
+       schematic's rate, and a table of widened runs that held at some
+       corners only.
+     - high
+     - A second drawing: one stage cell for both types with local wiring,
+       placed in columns by depth, no balance table. It carries 0.82 pF
+       (outputs 4.5 to 12.2 fF, inner nodes 6.2 to 7.9 fF) on 15,874 µm²,
+       short of the 0.5 pF, 6 fF and 10,000 µm² targets.
+     - The layout note's net table, ``supply_current``, ``mismatch_rms`` and
+       the tree rows on the extracted tree. Still open in signoff/pending.
+   * - R25
+     - The lead stage carries no varactor, so the varactor ratio is
+       undefined and twin outputs carry different devices.
+     - medium
+     - The lead carries 0.42 x 0.5 µm nfet varactors on its inner node, a
+       ratio of 50 to the lag's 10.4 µm², stated beside the devices.
+     - The stage rows at every corner and crossing (crossings note).
+       ``stage_driver`` is missed for the reason of R34.
+   * - R26
+     - ss_cold, 860 MHz: vctrl's ripple (65 mV) moves the tree's steps by
+       up to 1.5 ps, 8.55 ps of spread against 2.38 ps pinned, top's pattern.
+     - high
+     - The tree bench takes vctrl from trim_dac at each corner's lock, found
+       by the bench itself, at 860 and 960 MHz. The ripple's effect is cut
+       by the lag stages' low-pass (R34).
+     - ``tree_pn_step`` and ``tree_step_spread`` at both band edges, and the
+       vctrl ripple note (trim_dac against pinned).
+   * - R27
+     - rx_skew, rx_loop and startup loaded lo_rx with two first-stage inputs
+       and read the skew at its outputs.
+     - medium
+     - lo_rx drives the input stage and the tree's first pair, and rx_skew
+       reads the skew after the input stage's keepers. The larger receiver
+       was run in top and mismatch.
+     - ``rx_skew``, ``rx_stability``, ``rx_startup``, and the receiver skew
+       note. rx_skew stays open (R33).
+   * - R28
+     - ff, −40 °C, 1.98 V, 860 MHz: the stage reached T/16 by 0.7 ps at the
+       bottom of the span.
+     - medium
+     - The lag's inner varactor grew by the lead's area and 4 %.
+     - Stage bench at the crossing, 79.4 ps against 72.7 ps (crossings note),
+       and the tree bench there (lock at code 373.5).
+   * - R29
+     - Pending gave pd_offset_nominal's best figure as 0.391 ps against a
+       note that read 0.12 ps, and called rx_skew out of reach while a
+       meeting design existed.
+     - medium
+     - Every reason in signoff/pending was rewritten from its note's runs.
+     - signoff/pending, read against the notes at this landing.
+   * - R30
+     - cal_time is a constant of the RTL, and the ladder's settling after the
+       last trial is judged nowhere in top.
+     - low
+     - cal_time stays the last code edge, as the specification words it,
+       and the README and the datasheet say so. dac_settle steps both ways.
+     - ``cal_time``, ``dac_settle``.
+   * - R31
+     - Leaves 1, 2, 3, 5 and 6 drive an open dummy, leaf 0 a lead input and
+       leaves 4 and 7 lag inputs, which draw the least Miller charge.
+     - low
+     - The leaves' dummies are 0.95 times the stage input's width, the
+       level-1 lead chain's 0.94 times, and the taps' outputs take no
+       dummy. Leaf 0 still drives the reference's lead input.
+     - ``tree_step_spread`` at both band edges, and the tree leaf-load note.
+   * - R32
+     - Mirrored subtrees lengthen one polarity's branch runs and skew the
+       N leaves.
+     - high
+     - Every cell is placed by translation. P and N outputs differ by 0.03
+       to 0.14 fF; the dummy rows and columns at the edges are not drawn.
+     - The layout note's net table, ``tree_pn_step``.
+   * - R33
+     - The current table undercounted the plan's own changes.
+     - high
+     - The table is rebuilt from measured figures (README). The larger
+       receiver, which meets rx_skew, costs 0.26 mA and is held back while
+       the supply row is missed.
+     - ``supply_current``.
+   * - R34
+     - The ripple fix could not reach its budget by capacitance, and shared
+       the settling headroom with a cheaper ladder.
+     - high
+     - Each lag stage takes vctrl through 1 x 6 µm of res_high_po onto a
+       5.5 x 5.5 µm MIM. The ladder's resistance falls from 0.65 to
+       0.39 kohm so that the 128-code step still settles both ways. The
+       stage's own kick now depends on its driver, and stage_driver grows.
+     - The vctrl ripple note, ``dac_settle``, ``stage_driver``.
+   * - R35
+     - The lag's output varactor on the lead would undo the driver-term
+       balance.
+     - medium
+     - The lead's varactor sits on its inner node only.
+     - ``stage_driver`` (open, R34).

@@ -13,16 +13,18 @@ The three sign-off corners hold process, supply, temperature and the passives to
 
 ## Delay stage
 
+The stage now carries the lead's inner varactor, the lag's grown varactor and the lag's vctrl low-pass (res_high_po and MIM), so the passives' crossings E and F bear on it. Stage testbench on commit 8d5d40a:
+
 | Figure | Row | A | B | C | D | E | F |
 |---|---|---|---|---|---|---|---|
-| delta_min_ps | ≤ 62 | 35.4 | 53.6 | 41.2 | 28.5 | 32.6 | 50.4 |
-| delta_max_ps | ≥ 76, ≤ 240 | 92.3 | 132.0 | 100.1 | **73.4** | 79.4 | 133.0 |
-| rise_fall_diff_ps | ≤ 2 | 0.70 | 1.03 | 0.59 | 0.41 | 0.18 | 1.57 |
+| delta_min_ps | ≤ 62 | 37.0 | 55.6 | 43.3 | 30.2 | 35.0 | 51.5 |
+| delta_max_ps | ≥ 76, ≤ 240 | 100.2 | 138.6 | 105.4 | 79.4 | 83.5 | 141.2 |
+| rise_fall_diff_ps | ≤ 2 | 1.03 | 1.40 | 0.78 | 0.72 | 0.45 | 1.37 |
 | dead_code_pct | ≤ 1 | 0 | 0 | 0 | 0 | 0 | 0 |
-| slope_ratio | ≤ 1.3 | 1.21 | 1.12 | 1.13 | 1.22 | 1.13 | 1.25 |
-| driver_diff_ps | ≤ 0.3 | **0.36** | 0.25 | **0.31** | 0.24 | 0.25 | **0.44** |
+| slope_ratio | ≤ 1.3 | 1.10 | 1.08 | 1.10 | 1.11 | 1.09 | 1.16 |
+| driver_diff_ps | ≤ 0.3 | **0.84** | **0.81** | **0.62** | **0.70** | 0.19 | **2.15** |
 
-At D the bottom of the trim span gives 73.4 ps, still above T/16 at 860 MHz (72.7 ps), so a lock exists there with 0.7 ps to spare, but the row's 76 ps is missed. About 4 % more inner varactor area would restore it, at roughly 10 uA more per lag stage. Both misses are listed in signoff/pending. The stage carries no resistor or capacitor, so E and F repeat ff_hot and ss_cold apart from the testbench's decoupling capacitor.
+At D the bottom of the trim span now gives 79.4 ps, 6.7 ps above T/16 at 860 MHz (72.7 ps), against 73.4 ps before the lag's varactor grew. The tree testbench at D and 860 MHz, on the extracted second drawing, locks at code 373.5 (vctrl 0.267 V) and reads a spread of 2.99 ps on 21 mV of ripple. The driver term misses at every crossing but E, largest at the bottom of the span, for the reason given in the vctrl ripple note. It is listed in signoff/pending.
 
 ## Phase detector
 
@@ -77,6 +79,8 @@ From a scratch configuration that includes signoff/phase_tree.toml and adds the 
 Both rows are unmet at the sign-off corners too (layout note). The P to N figure is worst where the supply is low and the temperature cold, as at ss_cold.
 
 ## Whole circuit
+
+These runs are of the first drawing of the tree. top has not been run at the crossings on the second drawing.
 
 The top testbench ran at every crossing on commit 3b01b1f, with the extracted tree of the sign-off drawing: A to D with `signoff sim signoff/phasetree.toml top --corner ss_cold|ff_hot --at vdd=...|temp=... -j 2`, and E and F from a scratch configuration, not committed, that includes signoff/phasetree.toml and adds the two passive crossings as corners. Each run took 22 to 33 minutes with eight runs at once.
 

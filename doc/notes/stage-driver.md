@@ -76,3 +76,7 @@ The passives move only the decoupling capacitor in this testbench, so those two 
 ## Load on vctrl
 
 The varactors put at most 170 fF per lag stage on vctrl (20.5 um2 at the kit's 8.3 fF/um2 for nfet_01v8). That is 2.04 pF for the twelve lag stages of the tree, 2.38 pF with the replica and guard, and nothing for the lead stages and the lead copies in out_buf and phase_det. The first cut put about 2.6 pF on vctrl, counting the small varactors of the lead stages and lead copies.
+
+## With the lead varactor and the lag low-pass
+
+The lead stage now carries 0.42 x 0.5 um varactors on its inner node, the lag's inner varactor grew to 3.47 x 3 um, and the lag takes vctrl through its own low-pass (vctrl ripple note). The stage testbench on commit 8d5d40a reads driver_diff_ps 0.73 at tt, 1.79 at ss_cold and 0.26 at ff_hot. Without the low-pass the same stage read 0.66 ps at ss_cold, and without the lead varactor but with the low-pass 1.36 ps, so the low-pass is the cause. The stage's own varactor charge now lands on a local node of about 65 fF, and how much of it moves during the edge depends on how fast the inner node moves, which depends on the driver. The term is largest at the bottom of the span and stays within ±0.2 ps between 0.38 and 0.56 V, where the nominal corners lock. A larger local capacitor shrinks it (1.06 ps with 10 x 10 um) but slows vctrl's settling past dac_settle, and the output varactor only shifts the curve (vctrl ripple note). The row stays in signoff/pending.
