@@ -16,13 +16,13 @@ One cell outline serves both stage types. The P side is drawn in the upper half 
 
 The signal runs on one metal-1 track per half, from in on the left edge through the inner node to out on the right edge, so a chain is made by abutment. Each keeper takes its gate from the other half. The two crossings of a pair rise on metal 2 either side of the gate contact, one for P and one for N, and cross each other once.
 
-The inner varactors sit between the two sections in a zone clear of both wells. In the lag the units are placed A B B A from the top: one P unit of 1.735 x 3 um above the centre, the two N units joined into one device across the centre, and the second P unit below it. The lower P unit takes mid_p on a metal-2 riser, and mid_n has a riser of the same length beside it, so that both inner nodes carry the same wire. The lead has its P unit of 0.42 x 0.5 um in the upper A place and its N unit in the middle, inside the same contacts, risers and source and drain columns as the lag, so that only the gates differ. The lag's output varactors (0.42 x 1 um) sit after the output keeper, and the lead carries the same poly and li1 there without the device, so that both types load their outputs alike. The lag's vctrl low-pass follows: the res_high_po (1 x 6 um, slotted contacts as the kit's generator draws them) runs from the vctrl rail at the top edge to the local node at the bottom, and the 7 x 7 um MIM lies over the cell on metal 3 and metal 4, its bottom plate on vss. The lead has the same metal-3 plate, so that every signal under it sees the same metal above. The cell is 12.935 x 12.72 um.
+The inner varactors sit between the two sections in a zone clear of both wells. In the lag the units are placed A B B A from the top: one P unit of 1.735 x 3 um above the centre, the two N units joined into one device across the centre, and the second P unit below it. The lower P unit takes mid_p on a metal-2 riser, and mid_n has a riser of the same length beside it, so that both inner nodes carry the same wire. The lead has its P unit of 0.42 x 0.5 um in the upper A place and its N unit in the middle, inside the same contacts, risers and source and drain columns as the lag, so that only the gates differ. The lag's output varactors (0.42 x 1 um) sit after the output keeper, and the lead carries the same poly and li1 there without the device, so that both types load their outputs alike. The lag's vctrl low-pass follows: the res_high_po (1 x 6 um, slotted contacts as the kit's generator draws them) runs from the vctrl rail at the top edge to the local node at the bottom, and the MIM (5.5 x 5.5 um) lies over the cell on metal 3 and metal 4, its bottom plate on vss. The lead has the same metal-3 plate, so that every signal under it sees the same metal above. The cell is 12.935 x 12.72 um.
 
 ## Floorplan
 
 The tree is placed in columns by depth, each cell by translation only: the input stage, four columns of level 1, two of level 2, the leaves and the taps. In leaf rows, the input stage sits at row 3.5, the level-1 chains at 1.5 and 5.5, the level-2 chains at 0.5, 2.5, 4.5 and 6.5 and the leaves at 0 to 7, so every branch point lies midway between its two children. The replica sits beside leaf 7, the guard beside leaf 4 and the reference beside leaf 0. Empty places hold a filler with the rails and the substrate tap.
 
-Between two columns lies a gap of 3.2 um. A chain link runs on its track straight across the gap. A branch link crosses the gap on its track at the parent and at each child and joins them on a metal-3 riser, P at 0.4 um and N at 2.6 um into the gap, far apart because twins switch in opposition. Where the schematic has a dummy input, a tree_input is drawn in the gap on the driving stage's track, so every stage output drives two inputs. Each leaf rises to a metal-3 run over the tap column to the right edge, where out_buf and phase_det take it, and every leaf riser reaches past its twin's track to a jog toward the tap column. Only the reference row connects the jogs, with P and N swapped as the schematic asks, so that every leaf carries the same run.
+Between two columns lies a gap of 3.2 um. A chain link runs on its track straight across the gap. A branch link crosses the gap on its track at the parent and at each child and joins them on a metal-3 riser, P at 0.4 um and N at 2.6 um into the gap, far apart because twins switch in opposition. Where the schematic has a dummy input, it is drawn in the gap on the driving stage's track at the schematic's width, so every stage output drives two inputs. The taps' outputs take none. Each leaf rises to a metal-3 run over the tap column to the right edge, where out_buf and phase_det take it, and every leaf riser reaches past its twin's track to a jog toward the tap column. Only the reference row connects the jogs, with P and N swapped as the schematic asks, so that every leaf carries the same run.
 
 The columns before the leaves sit half a row off, and their vss and vdd rails with them, so the two groups of columns have rails at different heights. The gap before the leaves carries no rails. Metal-3 straps at the left edge join the rails of the first group, straps at the right edge those of the second, and metal-4 bars above the tree join the two sides.
 
@@ -30,87 +30,90 @@ The tree measures 151.8 x 104.6 um (15,874 um2).
 
 ## Results
 
-The figures below are from commit 72bad96. The extraction is `signoff run signoff/phase_tree.toml --only drc,lvs,pex`, which passes DRC (KLayout deck and Magic's rules) and matches in LVS. A net's wire is the sum of its capacitors in build/signoff/phase_tree/netlists/phase_tree.spice, each coupling capacitor counted on both of its nets, as `make wire-table` prints it.
+The figures below are from `.ci/run` in a fresh clone of commit 12f726e, whose `signoff run signoff/phase_tree.toml` passes DRC (KLayout deck and Magic's rules), matches in LVS, holds both tree rows at every corner and band edge and catches both planted faults (SIGNOFF PASS). A net's wire is the sum of its capacitors in the extracted netlist, each coupling capacitor counted on both of its nets, as `make wire-table` prints it.
 
 | Net | P side (fF) | N side (fF) | P less N (fF) |
 |---|---|---|---|
 | branch00_1_p / branch00_1_n | 6.05 | 6.14 | -0.08 |
-| branch00_2_p / branch00_2_n | 8.18 | 8.32 | -0.14 |
-| branch01_1_p / branch01_1_n | 6.36 | 6.47 | -0.11 |
-| branch01_2_p / branch01_2_n | 8.54 | 8.65 | -0.11 |
-| branch0_1_p / branch0_1_n | 6.05 | 6.14 | -0.08 |
-| branch0_2_p / branch0_2_n | 6.05 | 6.14 | -0.08 |
-| branch0_3_p / branch0_3_n | 6.05 | 6.14 | -0.08 |
+| branch00_2_p / branch00_2_n | 8.17 | 8.32 | -0.14 |
+| branch01_1_p / branch01_1_n | 6.35 | 6.47 | -0.12 |
+| branch01_2_p / branch01_2_n | 8.53 | 8.64 | -0.11 |
+| branch0_1_p / branch0_1_n | 6.05 | 6.13 | -0.08 |
+| branch0_2_p / branch0_2_n | 6.05 | 6.13 | -0.08 |
+| branch0_3_p / branch0_3_n | 6.05 | 6.13 | -0.08 |
 | branch0_4_p / branch0_4_n | 9.56 | 9.69 | -0.13 |
 | branch10_1_p / branch10_1_n | 6.05 | 6.14 | -0.08 |
-| branch10_2_p / branch10_2_n | 8.18 | 8.32 | -0.14 |
-| branch11_1_p / branch11_1_n | 6.36 | 6.47 | -0.11 |
-| branch11_2_p / branch11_2_n | 8.55 | 8.65 | -0.09 |
-| branch1_1_p / branch1_1_n | 6.36 | 6.47 | -0.11 |
-| branch1_2_p / branch1_2_n | 6.36 | 6.47 | -0.11 |
-| branch1_3_p / branch1_3_n | 6.36 | 6.47 | -0.11 |
-| branch1_4_p / branch1_4_n | 9.91 | 10.01 | -0.10 |
-| grd / grd_n | 5.60 | 5.70 | -0.10 |
-| leaf_p0 / leaf_n0 | 9.19 | 9.23 | -0.03 |
-| leaf_p1 / leaf_n1 | 9.07 | 9.17 | -0.10 |
-| leaf_p2 / leaf_n2 | 8.74 | 8.83 | -0.09 |
-| leaf_p3 / leaf_n3 | 9.08 | 9.16 | -0.07 |
-| leaf_p4 / leaf_n4 | 9.10 | 9.22 | -0.12 |
-| leaf_p5 / leaf_n5 | 9.07 | 9.17 | -0.11 |
-| leaf_p6 / leaf_n6 | 8.76 | 8.83 | -0.08 |
-| leaf_p7 / leaf_n7 | 9.49 | 9.55 | -0.06 |
-| ref / ref_n | 5.30 | 5.38 | -0.07 |
-| rep / rep_n | 5.61 | 5.70 | -0.09 |
+| branch10_2_p / branch10_2_n | 8.17 | 8.31 | -0.14 |
+| branch11_1_p / branch11_1_n | 6.35 | 6.46 | -0.12 |
+| branch11_2_p / branch11_2_n | 8.54 | 8.64 | -0.10 |
+| branch1_1_p / branch1_1_n | 6.35 | 6.47 | -0.12 |
+| branch1_2_p / branch1_2_n | 6.35 | 6.47 | -0.12 |
+| branch1_3_p / branch1_3_n | 6.35 | 6.47 | -0.12 |
+| branch1_4_p / branch1_4_n | 9.90 | 10.00 | -0.10 |
+| grd / grd_n | 4.82 | 4.92 | -0.10 |
+| leaf_p0 / leaf_n0 | 9.17 | 9.20 | -0.03 |
+| leaf_p1 / leaf_n1 | 9.05 | 9.15 | -0.10 |
+| leaf_p2 / leaf_n2 | 8.73 | 8.82 | -0.09 |
+| leaf_p3 / leaf_n3 | 9.06 | 9.14 | -0.08 |
+| leaf_p4 / leaf_n4 | 9.07 | 9.19 | -0.12 |
+| leaf_p5 / leaf_n5 | 9.05 | 9.15 | -0.11 |
+| leaf_p6 / leaf_n6 | 8.74 | 8.82 | -0.08 |
+| leaf_p7 / leaf_n7 | 9.45 | 9.50 | -0.06 |
+| ref / ref_n | 4.54 | 4.61 | -0.07 |
+| rep / rep_n | 4.83 | 4.92 | -0.10 |
 | root_p / root_n | 12.08 | 12.21 | -0.13 |
 
 | Inner nodes | Count | Smallest (fF) | Mean (fF) | Largest (fF) |
 |---|---|---|---|---|
 | stage_lead, mid_p and mid_n | 28 | 6.21 | 6.33 | 6.48 |
-| stage_lag, mid_p and mid_n | 28 | 7.63 | 7.74 | 7.94 |
+| stage_lag, mid_p and mid_n | 28 | 7.63 | 7.73 | 7.93 |
 
-The 56 stage outputs carry 435 fF (5.30 to 12.21 fF) and the 56 inner nodes 394 fF, so the switching nets carry 829 fF in all. The drawn drain of each inverter is 0.182 um2 on the nfet and 0.364 um2 on the pfet, below the schematic's 0.754 and 1.508 um2; the schematic's ad, as, pd and ps were left as they are.
+Outputs 56 nets, 429.7 fF (4.54 to 12.21 fF); inner nodes 56 nets, 393.5 fF; switching nets 823.2 fF. The drawn drain of each inverter is 0.182 um2 on the nfet and 0.364 um2 on the pfet, below the schematic's 0.754 and 1.508 um2; the schematic's ad, as, pd and ps were left as they are. The taps' outputs carry the least, since they take no dummy input.
 
-The tree bench runs on the extracted tree with `signoff sim signoff/phase_tree.toml tree --corner C --at flo_mhz=F`, and on the schematic with `--schematic` added. It finds the lock through trim_dac and reads the sixteen steps at the output buffers.
+The tree bench finds the lock through trim_dac and reads the sixteen steps at the output buffers, the eighth of each side through the detector's copies. Extracted tree, same run:
 
-| Corner, LO | Lock code | vctrl (V) | Ripple (mV) | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) | Schematic spread |
-|---|---|---|---|---|---|---|
-| tt, 960 MHz | 182.5 | 0.578 | 14.8 | 0.19 ps | 5.05 ps | 4.60 ps (code 224.5) |
-| tt, 860 MHz | 236.5 | 0.483 | 13.8 | 0.23 ps | 5.24 ps | not run |
-| ss_cold, 960 MHz | 57.5 | 0.719 | 5.7 | 0.35 ps | 5.60 ps | not run |
-| ss_cold, 860 MHz | 109.5 | 0.637 | 6.5 | 0.33 ps | 6.08 ps | 6.01 ps (code 163.5) |
-| ff_hot, 960 MHz | 256.5 | 0.492 | 21.9 | 0.18 ps | 3.79 ps | not run |
-| ff_hot, 860 MHz | 323.5 | 0.363 | 15.4 | 0.19 ps | 3.92 ps | 3.20 ps (code 390.5) |
+| Corner, LO | Lock code | vctrl (V) | Ripple (mV) | tree_pn_step (max 0.72 ps) | tree_step_spread (max 2.9 ps) |
+|---|---|---|---|---|---|
+| tt, 960 MHz | 179.5 | 0.584 | 18.2 | 0.15 ps | 2.42 ps |
+| tt, 860 MHz | 232.5 | 0.491 | 16.9 | 0.19 ps | 2.65 ps |
+| ss_cold, 960 MHz | 57.5 | 0.720 | 7.1 | 0.3 ps | 2.48 ps |
+| ss_cold, 860 MHz | 109.5 | 0.638 | 7.7 | 0.28 ps | 2.54 ps |
+| ff_hot, 960 MHz | 252.5 | 0.501 | 24.8 | 0.15 ps | 1.9 ps |
+| ff_hot, 860 MHz | 318.5 | 0.373 | 18.5 | 0.14 ps | 2.08 ps |
 
 The sixteen steps in ps, P side first and then N side, each in phase order with the wrap step last:
 
 | Corner, LO | Side | 0-1 | 1-2 | 2-3 | 3-4 | 4-5 | 5-6 | 6-7 | wrap |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 960 MHz | P | 66.80 | 63.92 | 65.97 | 61.84 | 66.89 | 63.66 | 64.91 | 66.48 |
-| tt, 960 MHz | N | 66.61 | 63.92 | 65.85 | 61.87 | 66.78 | 63.68 | 64.85 | 66.34 |
-| tt, 860 MHz | P | 74.50 | 71.56 | 73.58 | 69.38 | 74.62 | 71.17 | 72.62 | 74.13 |
-| tt, 860 MHz | N | 74.27 | 71.60 | 73.47 | 69.42 | 74.49 | 71.22 | 72.51 | 73.95 |
-| ss_cold, 960 MHz | P | 66.80 | 63.84 | 66.34 | 61.52 | 67.03 | 64.27 | 64.64 | 66.55 |
-| ss_cold, 960 MHz | N | 66.59 | 63.66 | 66.09 | 61.43 | 66.68 | 64.13 | 64.70 | 66.26 |
-| ss_cold, 860 MHz | P | 74.52 | 71.17 | 74.00 | 68.69 | 74.66 | 71.55 | 72.31 | 74.30 |
-| ss_cold, 860 MHz | N | 74.20 | 71.04 | 73.67 | 68.58 | 74.37 | 71.39 | 72.30 | 73.99 |
-| ff_hot, 960 MHz | P | 66.40 | 64.22 | 65.73 | 62.72 | 66.48 | 63.97 | 64.98 | 66.22 |
-| ff_hot, 960 MHz | N | 66.22 | 64.23 | 65.63 | 62.69 | 66.40 | 63.94 | 64.90 | 66.07 |
-| ff_hot, 860 MHz | P | 74.14 | 71.76 | 73.37 | 70.29 | 74.20 | 71.51 | 72.64 | 73.87 |
-| ff_hot, 860 MHz | N | 73.95 | 71.78 | 73.28 | 70.28 | 74.08 | 71.52 | 72.56 | 73.76 |
+| tt, 960 MHz | P | 65.86 | 63.82 | 65.66 | 65.22 | 65.98 | 63.56 | 65.35 | 65.24 |
+| tt, 960 MHz | N | 65.71 | 63.87 | 65.57 | 65.30 | 65.91 | 63.61 | 65.32 | 65.14 |
+| tt, 860 MHz | P | 73.52 | 71.45 | 73.25 | 72.66 | 73.68 | 71.03 | 72.99 | 72.80 |
+| tt, 860 MHz | N | 73.33 | 71.53 | 73.18 | 72.76 | 73.59 | 71.13 | 72.93 | 72.67 |
+| ss_cold, 960 MHz | P | 65.34 | 63.56 | 65.79 | 65.88 | 65.56 | 63.94 | 65.12 | 65.33 |
+| ss_cold, 960 MHz | N | 65.15 | 63.40 | 65.54 | 65.85 | 65.30 | 63.81 | 65.20 | 65.03 |
+| ss_cold, 860 MHz | P | 73.20 | 71.04 | 73.50 | 73.20 | 73.40 | 71.26 | 72.92 | 73.00 |
+| ss_cold, 860 MHz | N | 72.93 | 70.96 | 73.22 | 73.16 | 73.14 | 71.18 | 72.88 | 72.74 |
+| ff_hot, 960 MHz | P | 65.70 | 64.18 | 65.49 | 65.57 | 65.78 | 63.88 | 65.38 | 65.21 |
+| ff_hot, 960 MHz | N | 65.55 | 64.22 | 65.42 | 65.59 | 65.71 | 63.91 | 65.32 | 65.08 |
+| ff_hot, 860 MHz | P | 73.29 | 71.68 | 73.02 | 73.04 | 73.38 | 71.30 | 72.96 | 72.67 |
+| ff_hot, 860 MHz | N | 73.15 | 71.70 | 72.97 | 73.05 | 73.32 | 71.31 | 72.92 | 72.58 |
 
-tree_pn_step holds at all six points. tree_step_spread is missed, and the schematic misses it by as much: the level-1 step (3-4) is 3 to 4 ps short and the leaf steps (0-1, 2-3, 4-5) are long on the schematic too, so most of the spread is the schematic's. The drawing adds 0.45 ps at tt and 960 MHz, 0.07 ps at ss_cold and 860 MHz and 0.72 ps at ff_hot and 860 MHz. The schematic runs at tt and ss_cold are from commit 05f04e9 and the one at ff_hot from 1c306a5, whose schematic is the same.
+Both rows hold at all six points. The level-2 steps (1-2 and 5-6) are the shortest, 1.5 to 2 ps below the others, because the leaves carry their buffer's input and the run toward the buffers, more than a level-2 output carries, and a lag stage's step grows with its load (tree leaf-load note). On commit 72bad96, with every dummy of one width and a dummy on each tap output, the same bench read 3.79 to 6.08 ps of spread, and the schematic as much, so the spread was the schematic's; the dummy widths of the tree leaf-load note took it below the row.
 
 ## Unmet targets
 
 The drawing meets DRC and LVS, keeps every cell in one orientation, keeps the drawn junctions below the schematic's, and holds P and N together closely enough for tree_pn_step. It misses these targets of the drawn core:
 
-- The switching nets carry 829 fF against 500 fF, and the inner nodes 6.2 to 7.9 fF against 2 fF. The signal track of each half runs the length of the cell, the drains of each inverter join across the gap, and each inner node also carries its keeper's crossing and the varactor zone's contacts and risers.
-- The stage outputs carry 5.30 to 12.21 fF against 6 fF and within 1 fF of each other. A chain link carries 6.05 fF (lead) to 6.36 fF (lag). A branch link adds about 1.8 fF for each leaf row its riser spans, so the root (four rows) carries 12.1 fF, the last level-1 outputs 9.6 to 10.0 fF and the last level-2 outputs 8.2 to 8.7 fF. The leaves carry 8.7 to 9.6 fF with their run over the tap column. Drawing every output out to the root's wire would break the 6 fF limit and the total, so the shorter links were left short.
+- The switching nets carry 823 fF against 500 fF, and the inner nodes 6.2 to 7.9 fF against 2 fF. The signal track of each half runs the length of the cell, the drains of each inverter join across the gap, and each inner node also carries its keeper's crossing and the varactor zone's contacts and risers.
+- The stage outputs carry 4.54 to 12.21 fF against 6 fF and within 1 fF of each other. A chain link carries 6.05 fF (lead) to 6.36 fF (lag). A branch link adds about 1.8 fF for each leaf row its riser spans, so the root (four rows) carries 12.1 fF, the last level-1 outputs 9.6 to 10.0 fF and the last level-2 outputs 8.2 to 8.7 fF. The leaves carry 8.7 to 9.6 fF with their run over the tap column. Drawing every output out to the root's wire would break the 6 fF limit and the total, so the shorter links were left short.
 - Each stage's N output carries 0.03 to 0.14 fF more than its P output, against 0.1 fF. Most of it is the output keepers' crossing: the riser of out_p passes over the keeper's gate and drain, that of out_n over field, and drawing them the other way round moves 0.09 fF to the P side instead.
 - The lag's inner nodes carry 1.4 fF more than the lead's, from the lag's wider gates and the contacts beside them.
 - The tree measures 15,874 um2 against 10,000 um2. The cell is 12.9 x 12.7 um, set by the resistor (10.2 um with its contacts) and the varactor zone, and each gap between columns is 3.2 um.
 - No dummy row or dummy column is drawn at the edges, so the P halves of the top row and the N halves of the bottom row face no cell. No decoupling or added vctrl capacitance is drawn in the empty places.
-- The planted fault of the first drawing (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um past the right edge) adds 11.8 fF to leaf_p3 and is not caught by tree_pn_step: at tt and 960 MHz the row reads 0.20 ps with it and 0.19 ps without it, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together, and steps 2-3 and 3-4 move by 9 ps on both sides. tree_step_spread catches it (22.01 ps against 5.05 ps), but that row misses without the fault too. A second planted fault (tests/faults/inner_twin.patch) leaves out the lag's mid_n riser, so that the lag's mid_p carries 1.26 fF more than its mid_n. At ss_cold and 860 MHz tree_pn_step reads 1.01 ps with it against 0.33 ps without it, so the row catches it. Both runs are on commit 72bad96 with the patch applied to a copy. The same riser left out of both stage types gave 0.41 ps on commit 1c306a5, which the row does not catch.
+
+## Planted faults
+
+The planted fault of the first drawing (tests/faults/leaf_detour.patch, leaf_p3 run on 150 um past the right edge) adds 11.8 fF to leaf_p3 and is not seen by tree_pn_step, because the leaf stage's keepers and out_buf pull the P and N edges of a leaf together and both sides' steps move alike. It is caught by tree_step_spread instead, which holds without it. A second planted fault (tests/faults/inner_twin.patch) leaves out the lag's mid_n riser, so that the lag's mid_p carries 1.26 fF more than its mid_n, and tree_pn_step catches it. Both were caught in the sign-off run of 12f726e.
 
 ## First drawing
 
@@ -129,3 +132,5 @@ The first drawing was a strip of 370.8 x 53.9 um with every device in one finger
 - Metal-4 bars joining the two strap groups over the top half of the last row put 1.15 fF on leaf_p7. They now run above the tree.
 - The keepers' nfets sat at the rail and their pfets at the opposite rail, so their drain strips crossed both device rows. With every device against the gap the inner nodes carry 0.55 fF less and the outputs 0.35 fF less.
 - Each leaf's run over the tap column started at its own riser, so the P leaves carried 2.2 um more metal 3 and about 0.2 fF more than the N leaves. Both runs now start at the P riser.
+- With the low-pass capacitor cut from 7 x 7 to 5.5 x 5.5 um, the metal-4 strap to the MIM's top plate stayed at the old plate's edge, off the new plate and 0.15 um from it, which DRC and LVS found. The strap is now placed from the plate's own edge.
+- A dummy 1.06 times the stage input's width did not fit the gap between columns and broke the diffusion and tap rules. The lead chain's dummies were narrowed instead, which evens the two chains the same way (tree leaf-load note).
