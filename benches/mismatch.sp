@@ -66,8 +66,9 @@ let middle = supply/2
 set high = $&supply
 
 * SCHEDULE
-* The receiver gets 15 LO periods, and its bias (tau near 11 ns) settles on through the early bits,
-* whose margins are wide. Bit b then has 5 + b LO periods, enough for vctrl to come
+* The receiver gets 15 LO periods, and its bias settles on through the early bits, whose margins
+* are wide. At tt it comes within 1 mV about 54 ns after the operating point, and 96 periods here
+* gave the same search. Bit b then has 5 + b LO periods, enough for vctrl to come
 * within an eighth of an LSB of its step and for the detector to take two reference edges.
 * After the half-LSB section turns on, 8 periods settle and 8 more are measured.
 let lead_in = 15

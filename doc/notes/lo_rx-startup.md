@@ -41,7 +41,7 @@ The corner table above was measured with the tree's first lead and lag stages on
 
 ## Larger first inverter
 
-The receiver with the larger first inverter and 2.15 pF coupling capacitors (receiver skew note) keeps the 21 kohm feedback resistor, so its bias moves four times slower.
+The receiver now has the larger first inverter and 2.15 pF coupling capacitors (receiver skew note). It keeps the 21 kohm feedback resistor, so its bias moves four times slower.
 
 | Corner | settle_ns (running, late LO) | bias within 1 mV (running, late LO) | phase margin | current |
 |---|---|---|---|---|
