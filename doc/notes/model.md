@@ -29,15 +29,17 @@ Both stage runs decouple vctrl with the same 11 pF MIM. The fit runs with the st
 
 ## Results
 
-From `signoff sim signoff/phasetree.toml model --corner CORNER` on commit 48fc250, schematics with the extracted tree on vctrl for the AC run. Each run took 4.0 to 4.3 CPU minutes with three runs in parallel.
+From `signoff sim signoff/phasetree.toml model --corner CORNER --at flo_mhz=960`, as `make model-params` runs it, on commit 8d5d40a (the lead varactor, the grown lag varactor and the lag's vctrl low-pass), schematics with the extracted tree on vctrl for the AC run. The sign-off run of 12f726e read the same three figures.
 
 | Corner | step_diff_max_deg | Worst code, model / transistors | Δ at code 0 and 511 | LSB | τ |
 |---|---|---|---|---|---|
-| tt | 0.094 | 303, 70.82 / 70.55 ps | 38.3, 97.0 ps | 1.759 mV | 1.34 ns |
-| ss_cold | 0.141 | 179, 71.20 / 70.79 ps | 50.3, 132.7 ps | 1.586 mV | 1.52 ns |
-| ff_hot | 0.134 | 266, 56.11 / 55.72 ps | 32.4, 79.1 ps | 1.931 mV | 1.15 ns |
+| tt | 0.166 | 54, 45.90 / 45.42 ps | 40.0, 103.3 ps | 1.760 mV | 1.28 ns |
+| ss_cold | 0.106 | 275, 95.72 / 96.03 ps | 51.8, 143.1 ps | 1.587 mV | 1.49 ns |
+| ff_hot | 0.136 | 421, 76.21 / 75.82 ps | 35.1, 83.0 ps | 1.932 mV | 1.07 ns |
 
-The model reads longer than the transistors by 0.15 ps on average at tt and ss_cold and 0.32 ps at ff_hot, with a ripple of about ±0.1 ps over some 64 codes (doc/plots/model_steps.png). The cause of that bias is not established. The comparison's 10 ps step cap moved its step by 0.04 ps against 5 ps in a check at tt over 20 codes, which is too little to explain it. The lag-after-lag term reads −0.25 to +0.39 ps over the span at ss_cold, as in the stage testbench.
+On commit 48fc250, before those changes, the same bench read 0.094°, 0.141° and 0.134°.
+
+On commit 48fc250 the model read longer than the transistors by 0.15 ps on average at tt and ss_cold and 0.32 ps at ff_hot, with a ripple of about ±0.1 ps over some 64 codes. The present runs were not broken down this way (doc/plots/model_steps.png shows them). The cause of that bias is not established. The comparison's 10 ps step cap moved its step by 0.04 ps against 5 ps in a check at tt over 20 codes, which is too little to explain it. The lag-after-lag term now reads −1.7 to +0.3 ps over the span at ss_cold, as in the stage testbench (vctrl ripple note).
 
 τ is read with every stage at rest, one node of each side high. The switching load that the dac testbench applies gives a slower settling (dac_settle), so the model's vctrl settles somewhat faster than the IP's.
 
