@@ -21,66 +21,66 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
 
 ## Results
 
-The figures come from `.ci/run` in a fresh clone of commit 22d838a with an empty HOME, that is `make test`, then `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. The commits after it change only documents and the pending list, except 48fc250, which loads the model bench's first stage as in its fit. A third `.ci/run`, in a fresh clone of 48fc250, changed the model_agreement row alone, and that row is from it. It took 31 minutes (1874 s). Top, mismatch and jitter simulate the extracted tree (capacitance only) with every other block from its schematic, the block rows and the model bench come from the schematics, and the fsm and flow rows from the RTL. signoff's own table says "on the schematic" for every analog row, because some blocks in each run are schematics. `.ci/run` took 50 minutes on 8 cores while other simulations shared the machine, and both configurations ended SIGNOFF OPEN. A second run in a fresh clone of commit 3f62b01, whose inputs differ only in documents, the pending list, a plot generator and CI's tool check, gave every figure again and took 41 minutes (2452 s) with the machine to itself. Everything unmet, with its reason, is in `signoff/pending`.
+The figures come from `.ci/run` in a fresh clone of commit 5ffc0b7 with an empty HOME, that is `make test`, then `signoff run signoff/phase_tree.toml` and `signoff run signoff/phasetree.toml`. The commits after it change only documents and the pending list. Top, mismatch and jitter simulate the extracted tree of the second drawing (capacitance only) with every other block from its schematic, the block rows and the model bench come from the schematics, and the fsm and flow rows from the RTL. signoff's own table says "on the schematic" for every analog row, because some blocks in each run are schematics. The drawn tree's own configuration ended SIGNOFF PASS and the whole circuit's SIGNOFF OPEN. Everything unmet, with its reason, is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | View | Status |
 |---|---|---|---|---|---|---|
-| step_error, 860 / 960 MHz | ≤ 1.0° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | extracted tree | missed at ss_cold, 860 MHz |
-| function, 860 / 960 MHz | ≤ 11.25° | 0.35° / 0.26° | 1.43° / 0.77° | 0.26° / 0.22° | extracted tree | met |
-| function_typical, 960 MHz | ≤ 11.25° | 0.26° | | | extracted tree | met |
-| cal_time, 860 / 960 MHz | ≤ 200 LO cycles | 180.4 / 180.5 | 180.5 / 180.5 | 180.4 / 180.4 | extracted tree | met |
-| duty, 960 MHz | ≤ 3 % | 0.10 % | 1.03 % | 0.15 % | extracted tree | met |
-| supply_current, 960 MHz | ≤ 16 mA | 20.02 mA | | | extracted tree | missed |
-| mismatch_rms, eight samples | ≤ 1.5° | 0.68° to 2.01° | | | extracted tree | missed in four samples |
-| mismatch_rms_stretch | ≤ 0.5° | 0.68° to 2.01° | | | extracted tree | stretch, not met |
-| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.204 / 0.198 ps | 0.194 / 0.188 ps | | extracted tree | met |
-| rx_stability | ≥ 60° | 88.2° | 76.1° | 95.7° | schematic | met |
-| rx_startup | ≤ 100 ns | 9.8 ns | 9.8 ns | 6.6 ns | schematic | met |
-| model_agreement, 960 MHz | ≤ 0.5° | 0.094° | 0.141° | 0.134° | schematic and model | met |
+| step_error, 860 / 960 MHz | ≤ 1.0° | 0.51° / 0.54° | 0.83° / 1.02° | 0.43° / 0.46° | extracted tree | missed at ss_cold, 960 MHz |
+| function, 860 / 960 MHz | ≤ 11.25° | 0.51° / 0.54° | 0.83° / 1.02° | 0.43° / 0.46° | extracted tree | met |
+| function_typical, 960 MHz | ≤ 11.25° | 0.54° | | | extracted tree | met |
+| cal_time, 860 / 960 MHz | ≤ 200 LO cycles | 180.4 / 180.5 | 180.5 / 180.6 | 180.4 / 180.5 | extracted tree | met |
+| duty, 960 MHz | ≤ 3 % | 0.14 % | 1.18 % | 0.25 % | extracted tree | met |
+| supply_current, 960 MHz | ≤ 16 mA | 16.62 mA | | | extracted tree | missed |
+| mismatch_rms, eight samples | ≤ 1.5° | 0.91° to 1.51° | | | extracted tree | missed in one sample (1.513°) |
+| mismatch_rms_stretch | ≤ 0.5° | 0.91° to 1.51° | | | extracted tree | stretch, not met |
+| jitter, 860 / 960 MHz | ≤ 0.4 ps | 0.181 / 0.176 ps | 0.137 / 0.132 ps | | extracted tree | met |
+| rx_stability | ≥ 60° | 75.3° | 71.9° | 87.8° | schematic | met |
+| rx_startup | ≤ 100 ns | 49.3 ns | 32.6 ns | 41.0 ns | schematic | met |
+| model_agreement, 960 MHz | ≤ 0.5° | 0.166° | 0.106° | 0.136° | schematic and model | met |
 | fsm_bench, fsm_reset | 0 | 0 failures, 0 unknowns | | | RTL and model | met |
 | flow_violations | 0 | 0 | | | routed cal_fsm | met |
 | flow_setup_slack, flow_hold_slack | ≥ 0 | 3.71 ns, 0.12 ns | | | routed cal_fsm, slow and fast Liberty | met |
 
-cal_time is the last code edge after the release of rst_n, as the specification words it, so it depends only on the FSM's schedule and the bridges' delays. The ladder's settling after each trial is held by dac_settle, which steps the code both ways, and top reads its figures from 8 LO cycles after cal_done. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 20.15 mA.
+cal_time is the last code edge after the release of rst_n, as the specification words it, so it depends only on the FSM's schedule and the bridges' delays. The ladder's settling after each trial is held by dac_settle, which steps the code both ways, and top reads its figures from 8 LO cycles after cal_done. supply_current is the current of phasetree_analog alone, which top measures. cal_fsm draws 0.13 mA more at tt (226 µW at 1.8 V with cal_clk at 120 MHz, from the flow's power report), so the whole IP draws 16.75 mA.
 
-On the schematic tree (sign-off run of ded8a61) step_error read 0.43° to 0.92° at every corner, supply_current 14.29 mA and mismatch_rms 0.72° to 1.39°. The figures of the drawn tree in the table are from its first drawing, whose wire (2.24 pF on its switching nets) takes the supply current over its limit and slows the edges, which raises the mismatch figure. The tree is now drawn again as one stage cell with local wiring, placed in columns by depth, and its switching nets carry 0.83 pF. top, mismatch and jitter have not been run on the second drawing yet (phase tree layout note).
+The worst step at every corner is the wrap from ph_n7 to ph_p0, which reads 22.71° to 23.51° while the other wrap reads 22.15° to 22.32°. The N half of the drawn tree runs 0.7 to 2.4 ps ahead of the P half less half a period (tree bench, extracted), where the schematic tree holds it within 0.1 ps, so a skew shared by the N leaves lands on that step. tree_pn_step compares steps and does not see it. The cause in the drawing is not found yet.
 
-The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, and LVS matches. On its extracted netlist (commit 72bad96) the tree bench, locked through trim_dac, reads the P to N step difference at 0.18 to 0.35 ps at tt, ss_cold and ff_hot, at 860 and 960 MHz, against 0.72 ps. The spread of the sixteen steps reads 3.79 to 6.08 ps against 2.9 ps, and the schematic reads 4.60 and 6.01 ps at tt and 960 MHz and at ss_cold and 860 MHz, so the spread is the schematic's. A stage_lead between the receiver and the tree gives the tree's first lag stage a tree stage's edge (tree input driver note).
+The drawn tree (signoff/phase_tree.toml) has no DRC error in KLayout's deck or Magic's rules, LVS matches, and its two rows hold at every corner and band edge, the tree bench locking through trim_dac: the P to N step difference 0.14 to 0.30 ps against 0.72 ps and the spread of the sixteen steps 1.90 to 2.65 ps against 2.9 ps. Its switching nets carry 0.82 pF, against 2.27 pF on the first drawing (phase tree layout note).
 
-The project's block rows all hold at every corner except stage_driver (0.42 ps at ss_cold against 0.3), pd_offset_nominal (0.45 ps at ss_cold against 0.33) and rx_skew (sigma 1.41 ps against 0.7).
+The project's block rows hold at every corner, and the detector's and buffer's at both band edges, except stage_driver (1.79 ps at ss_cold and 0.73 ps at tt against 0.3), pd_offset_nominal (0.41 ps at ss_cold and 860 MHz against 0.33) and rx_skew (sigma 0.91 ps against 0.7). dac_settle reads 12.5 ns at ss_cold against 13.6 with the code stepped both ways, and the vctrl ripple at the lock is 6 to 25 mV on the tree bench. pd_offset's sigma rose from 1.05 ps to 1.89 ps (limit 3.5) with the present stages, and the cause is not found yet.
 
-Every planted fault was caught: dac_filter_decimal by dac_settle (17.7 ns against 13.6), dac_legs_swapped by model_agreement (1.24° to 2.27° in the run of 48fc250), guard_inverted by fsm_bench (177 failures), and leaf_detour by tree_pn_step.
+Every planted fault was caught: dac_filter_decimal by dac_settle, dac_legs_swapped by model_agreement, guard_inverted by fsm_bench, inner_twin by tree_pn_step and leaf_detour by tree_step_spread.
 
-In the run of 48fc250 the top runs took 16.1 to 19.2 minutes and the mismatch samples 5.2 to 9.6, the later ones with fewer runs beside them. In the run of 3f62b01, with all 8 cores loaded by the sign-off alone, each top run took 20.4 to 21.3 minutes at 960 MHz and 22.8 to 24.1 at 860 MHz against the 28 budgeted, and a mismatch sample 9.8 to 10.6 minutes against 12. In the run of 22d838a, which shared the machine, they took 23.8 to 28.1 and 11.6 to 12.3 minutes, a model bench run 3.9 to 4.3 and a jitter run 3.9 to 4.3.
+`.ci/run` took 49 minutes (2930 s) on 8 cores, against the 40 minutes aimed at, and exited 0. A run of 12f726e, with the smaller receiver, took 45.5 minutes (2728 s). In the run of 5ffc0b7 each top run took 19.9 to 24.3 minutes (ss_cold 19.9 and 21.6, tt 21.0 and 23.1, ff_hot 22.8 and 24.3, at 960 and 860 MHz), a mismatch sample 8.3 to 10.3 minutes, and the drawn tree's configuration, with its two layout faults, 9 minutes. The run times are wall times of single-thread runs with all 8 cores loaded.
 
 ### Open items
 
 signoff/pending holds every item below with its figure and reason, and CI prints it.
 
-- step_error misses at ss_cold and 860 MHz (1.43°) and at the crossing with the passives low (1.46°). The review of the drawn tree traced the ss_cold case to vctrl's ripple (R26), and the crossing shows the same steps.
-- supply_current (20.02 mA) and mismatch_rms (four samples of eight over 1.5°) miss because of the drawn tree's wire, and the tree's own step spread misses at tt and ss_cold.
-- stage_driver and pd_offset_nominal miss at ss_cold, and rx_skew misses its sigma, each with its attempts in its design note.
-- The stage testbench misses stage_delta_max and stage_driver at some crossings of the specification's ranges.
-- CI took 31 minutes in the run of 48fc250 but 41 and 50 in the two before it, against the 40 budgeted, set by the top and mismatch runs on the extracted tree.
-
-The second drawing of the tree, a stage cell with local wiring placed in columns by depth, and a low-pass from vctrl's trunk to each lag stage are the planned cures for the first two.
+- supply_current reads 16.62 mA against 16. The second drawing took it down from 20.02 mA, and the cuts tried since are in the supply current note.
+- step_error misses at ss_cold and 960 MHz (1.02°) and mismatch_rms in one sample of eight (1.51°), both mostly on the wrap from ph_n7 to ph_p0, where the drawn tree's N half runs early.
+- stage_driver misses at ss_cold and tt, pd_offset_nominal at ss_cold and rx_skew at tt, each with its attempts in its design note.
+- The stage testbench misses stage_driver at the crossings of the specification's ranges, and top has not been run at the crossings on the second drawing.
+- The drawing misses the plan's wire and area targets (0.82 pF against 0.5 pF, outputs up to 12.2 fF against 6 fF, 15,874 µm² against 10,000 µm²).
 
 ### Supply current by block
 
-Measured at tt and 960 MHz in each block's own testbench on its schematic, each block on its own supply and loaded by its next stage. The stage figures are the largest over the trim span (vctrl = 0). The tree's wire is not in the block figures, and it accounts for most of the difference to the whole circuit.
+Measured at tt and 960 MHz in each block's own testbench on its schematic, each block on its own supply and loaded by its next stage, in the sign-off run of 12f726e (the receiver from its note). The stage figures are the largest over the trim span (vctrl = 0).
 
 | Block | Current | Testbench |
 |---|---|---|
-| lo_rx | 0.75 mA | startup |
-| 14 lead stages (12 in the tree, the reference and the tree's input stage) | 14 × 0.197 = 2.76 mA | stage |
-| 14 lag stages (12 in the tree, the replica and the guard) | 14 × 0.454 = 6.35 mA | stage |
-| phase_det after calibration (1.72 mA during it) | 0.87 mA | pd |
-| out_buf ×8, both sides into 30 fF | 8 × 0.470 = 3.76 mA | buf |
-| trim_dac, mean over the codes | 0.56 mA | dac_static |
-| sum | 15.05 mA | |
-| whole circuit after calibration, extracted tree | 20.02 mA | top |
+| lo_rx, larger cell | 0.98 mA | receiver skew note |
+| 14 lead stages (12 in the tree, the reference and the input stage) | 14 × 0.203 = 2.84 mA | stage |
+| 14 lag stages (12 in the tree, the replica and the guard) | 14 × 0.468 = 6.55 mA | stage |
+| phase_det after calibration (1.71 mA during it) | 0.84 mA | pd |
+| out_buf ×8, both sides into 30 fF | 8 × 0.474 = 3.79 mA | buf |
+| trim_dac, mean over the codes | 0.93 mA | dac_static |
+| sum | 15.93 mA | |
+| whole circuit after calibration, extracted tree | 16.62 mA | top |
 | cal_fsm, tt Liberty, cal_clk 120 MHz | 0.13 mA | flow's power report |
-| whole IP with cal_fsm | 20.15 mA | |
+| whole IP with cal_fsm | 16.75 mA | |
+
+The supply current note gives the cost of each change and the cuts tried.
 
 ## Sign-off
 

@@ -1,11 +1,11 @@
 # Phasetree: self-calibrating 16-phase LO generator, 860 to 960 MHz, SKY130
 
-Phasetree takes one differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart, each output driving a mixer-switch gate. A three-level binary tree of matched pseudo-differential delay stages splits the phase. At each node a lead chain and a lag chain of equal length differ only in their nfet varactors, so the lag chain trails by a unit step Δ that one control voltage, vctrl, trims. After every reset a successive-approximation search sets vctrl so that eight unit steps equal half an LO period. The IP has no inductor.
+Phasetree takes one differential LO between 860 and 960 MHz and gives eight differential outputs whose sixteen rising edges are 22.5° apart, each output driving a mixer-switch gate. A three-level binary tree of matched pseudo-differential delay stages splits the phase. At each node a lead chain and a lag chain of equal length differ only in the area of their nfet varactors, so the lag chain trails by a unit step Δ that one control voltage, vctrl, trims. After every reset a successive-approximation search sets vctrl so that eight unit steps equal half an LO period. The IP has no inductor.
 
 ```
-lo_p,lo_n -> lo_rx -> input stage -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
-                                     replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
-                                     vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk, rst_n
+lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
+                       replica, guard, reference -> phase_det -> pd_early, pd_guard -> cal_fsm
+                       vctrl <- trim_dac <- code[8:0], half <- cal_fsm <- cal_clk, rst_n
 ```
 
 The analog part, phasetree_analog, is transistor-level SPICE on the kit's devices. cal_fsm is synthesisable SystemVerilog on sky130_fd_sc_hd.
@@ -55,7 +55,7 @@ The release-to-final-code range is that of the fsm testbench over the release's 
 
 ## Electrical characteristics
 
-Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 22d838a (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml), a second run on commit 3f62b01 gave every figure again, and a third on 48fc250 changed only the model row, which is taken from it. The view column says what was simulated: the extracted tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
+Over the three corners of the table below: typical is tt, and min and max are over tt, ss_cold and ff_hot. The figures come from `.ci/run` in a fresh clone of commit 5ffc0b7 (`signoff run` on signoff/phasetree.toml and signoff/phase_tree.toml). The view column says what was simulated: the extracted second drawing of the tree (capacitance only) with every other block from its schematic, the schematics alone, or the model.
 
 | Corner | Process | vdd | Temperature | Resistors, capacitors |
 |---|---|---|---|---|
@@ -65,28 +65,28 @@ Over the three corners of the table below: typical is tt, and min and max are ov
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | View |
 |---|---|---|---|---|---|---|---|
-| Worst step error after calibration | no mismatch, 960 MHz | 0.22 | 0.26 | 0.77 | ° | 1.0 | extracted tree |
-| Worst step error after calibration | no mismatch, 860 MHz | 0.26 | 0.35 | 1.43 | ° | 1.0 | extracted tree |
-| Rms step error from mismatch | tt, 960 MHz, eight fixed-seed samples | 0.68 | | 2.01 | ° | 1.5 | extracted tree |
-| Calibration time | reset release to final code, 860 and 960 MHz | 180.4 | 180.5 | 180.5 | LO cycles | 200 | extracted tree |
-| Duty-cycle error | worst output, 960 MHz | 0.10 | 0.10 | 1.03 | % | 3 | extracted tree |
-| Supply current, phasetree_analog | after calibration, 960 MHz | 16.39 | 20.02 | 25.72 | mA | 16 at tt | extracted tree |
+| Worst step error after calibration | no mismatch, 960 MHz | 0.46 | 0.54 | 1.02 | ° | 1.0 | extracted tree |
+| Worst step error after calibration | no mismatch, 860 MHz | 0.43 | 0.51 | 0.83 | ° | 1.0 | extracted tree |
+| Rms step error from mismatch | tt, 960 MHz, eight fixed-seed samples | 0.91 | | 1.51 | ° | 1.5 | extracted tree |
+| Calibration time | reset release to final code, 860 and 960 MHz | 180.4 | 180.5 | 180.6 | LO cycles | 200 | extracted tree |
+| Duty-cycle error | worst output, 960 MHz | 0.14 | 0.14 | 1.18 | % | 3 | extracted tree |
+| Supply current, phasetree_analog | after calibration, 960 MHz | 13.39 | 16.62 | 21.34 | mA | 16 at tt | extracted tree |
 | Supply current, cal_fsm | tt, cal_clk 120 MHz | | 0.13 | | mA | | flow, tt Liberty |
-| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, 860 MHz | 0.194 | 0.204 | 0.204 | ps rms | 0.4 | extracted tree, tt and ss_cold |
-| Added jitter, worst output | as above, 960 MHz | 0.188 | 0.198 | 0.198 | ps rms | 0.4 | extracted tree, tt and ss_cold |
-| Unit step at code 0 | top of the trim span, vctrl near vdd/2 | 32.5 | 38.3 | 50.4 | ps | below 62 | schematic |
-| Unit step at code 511 | bottom of the trim span, vctrl near 0 | 79.1 | 96.8 | 132.9 | ps | above 76 | schematic |
-| Model against transistors | largest unit-step difference over the 512 codes, 960 MHz, run of 48fc250 | 0.094 | 0.094 | 0.141 | ° | 0.5 | schematic and model |
-| trim_dac settling | ½ LSB after a 128-code step, switching varactor load | 7.0 | 8.1 | 8.1 | ns | 13.6 | schematic |
-| trim_dac DNL | | | 0.002 | | LSB | 0.5 | schematic |
-| Receiver loop phase margin | | 76.1 | 88.2 | 95.7 | ° | 60 | schematic |
-| Receiver start-up | from valid supply and LO | 6.6 | 9.8 | 9.8 | ns | 100 | schematic |
-| Drawn tree, P to N step difference | mid-span vctrl, at the output buffers, 960 MHz | 0.16 | 0.16 | 0.55 | ps | 0.72 | extracted tree |
-| Drawn tree, spread of the sixteen steps | as above | 2.21 | 3.06 | 3.49 | ps | 2.9 | extracted tree |
+| Added jitter, worst output | 1 kHz to 100 MHz, .noise estimate, 860 MHz | 0.137 | 0.181 | 0.181 | ps rms | 0.4 | extracted tree, tt and ss_cold |
+| Added jitter, worst output | as above, 960 MHz | 0.132 | 0.176 | 0.176 | ps rms | 0.4 | extracted tree, tt and ss_cold |
+| Unit step at code 0 | top of the trim span | 35.1 | 40.2 | 51.8 | ps | below 62 | schematic |
+| Unit step at code 511 | bottom of the trim span, vctrl near 0 | 83.4 | 103.4 | 143.3 | ps | above 76 | schematic |
+| Model against transistors | largest unit-step difference over the 512 codes, 960 MHz | 0.106 | 0.166 | 0.166 | ° | 0.5 | schematic and model |
+| trim_dac settling | ½ LSB after a 128-code step up or down, switching varactor load | 9.4 | 10.7 | 12.5 | ns | 13.6 | extracted tree on vctrl |
+| trim_dac DNL | | | 0.002 | 0.011 | LSB | 0.5 | schematic |
+| Receiver loop phase margin | | 71.9 | 75.3 | 87.8 | ° | 60 | schematic |
+| Receiver start-up | from valid supply and LO | 32.6 | 49.3 | 49.3 | ns | 100 | schematic |
+| Drawn tree, P to N step difference | at the lock through trim_dac, output buffers, 860 and 960 MHz | 0.14 | 0.15 | 0.30 | ps | 0.72 | extracted tree |
+| Drawn tree, spread of the sixteen steps | as above | 1.90 | 2.42 | 2.65 | ps | 2.9 | extracted tree |
 
-The supply-current row of the specification is judged on phasetree_analog alone, the figure that top measures. With cal_fsm's 0.13 mA from the flow's power report the IP draws 20.15 mA at tt.
+The supply-current row of the specification is judged on phasetree_analog alone, the figure that top measures. With cal_fsm's 0.13 mA from the flow's power report the IP draws 16.75 mA at tt.
 
-Four figures miss their limit, and signoff/pending gives each reason: the step error at ss_cold and 860 MHz, the mismatch figure in four of eight samples, the supply current, and the drawn tree's step spread at tt and ss_cold. The first three follow from the wire of the first tree drawing, 2.24 pF on its switching nets. The tree is now drawn again with 0.83 pF, and top, mismatch and jitter have not been run on that drawing yet. The step spread is the schematic's, which misses by as much (phase tree layout note). On the schematic tree (sign-off run of ded8a61) the step error read 0.43° to 0.92° at every corner, the supply current 14.29 mA and the mismatch figure 0.72° to 1.39°.
+Three rows of the specification miss their limit, and signoff/pending gives each reason: the supply current, the step error at ss_cold and 960 MHz, and the mismatch figure in one sample of eight. The worst step at every corner is the wrap from ph_n7 to ph_p0, because the drawn tree's N half runs 0.7 to 2.4 ps early against the P half. The second drawing took the supply current from 20.02 to 16.62 mA and the mismatch figure from 0.68 to 2.01° to 0.91 to 1.51° (supply current note, phase tree layout note).
 
 ## cal_fsm
 
@@ -108,8 +108,8 @@ model/phasetree_model.sv models trim_dac, the stages, the tree and the phase det
 
 | Plot | Content | Generator |
 |---|---|---|
-| doc/plots/model_steps.png | unit step against code at the three corners, transistors and model | phasetree.model_plot (`make model-plot`), from `signoff sim` runs of the model bench on commit 48fc250 |
-| doc/plots/calibration.png | the calibration search, tt, 960 MHz | `make plots`, from the top run of the sign-off run on commit 22d838a |
+| doc/plots/model_steps.png | unit step against code at the three corners, transistors and model | phasetree.model_plot (`make model-plot`), from the model bench runs that `make model-params` made on commit 8d5d40a |
+| doc/plots/calibration.png | the calibration search, tt, 960 MHz | `make plots`, from the top run of the sign-off run on commit 5ffc0b7 |
 | doc/plots/steps.png | the sixteen steps after calibration, tt, 960 MHz | as above |
 | doc/plots/mismatch.png | the eight mismatch samples, tt, 960 MHz | as above, from the run's spec/values.csv |
 | doc/plots/layout.png | the drawn tree | `make layout-plot` |

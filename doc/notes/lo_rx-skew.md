@@ -116,7 +116,7 @@ The larger cell settles its bias within 1 mV about 54 ns after an operating poin
 
 The larger cell leaves every top figure within 0.04° and the mismatch samples within 0.09°, and it adds 0.26 mA to a supply row that is already missed. A P/N skew s lands mostly on the ph_n7 to ph_p0 step, as 15/8 of s (mismatch testbench settling note). The 16u / 24u cell puts about 0.72° there at one sigma and the larger cell 0.35°, which on one step of sixteen moves the rms by a few hundredths of a degree against the 0.7 to 2.0° that the tree's wire sets.
 
-The larger cell is now the one in use, and it meets the row. The longer reset is not needed. With the unchanged top and mismatch testbenches (rst_n released after three cal_clk periods, the first trial after 15 LO periods), the larger cell gave the same search and every step within 0.01° at tt and 960 MHz in top and in mismatch samples 1 and 2. tt is the corner where its bias settles slowest.
+The larger cell is now the one in use. The longer reset is not needed. With the unchanged top and mismatch testbenches (rst_n released after three cal_clk periods, the first trial after 15 LO periods), the larger cell gave the same search and every step within 0.01° at tt and 960 MHz in top and in mismatch samples 1 and 2. tt is the corner where its bias settles slowest.
 
 | Run, larger cell | CPU time, longer reset | CPU time, unchanged testbench |
 |---|---|---|
@@ -127,3 +127,7 @@ The larger cell is now the one in use, and it meets the row. The longer reset is
 | mismatch, one sample, tt | 684 s (mean of 8) | 370 s (mean of 2) |
 
 The longer reset would add about 9 % to a top run and nearly double a mismatch sample, against a CI budget that is already short. The CPU times were taken with `/usr/bin/time` around each command while other simulations shared the machine, so they may read high. The runs came from `signoff sim signoff/phasetree.toml top --corner C --at flo_mhz=F -j 1` and `signoff sim signoff/phasetree.toml mismatch --corner tt --at flo_mhz=960 -j 2` on scratch copies of commit 9d6de1b with the larger cell, and for the unchanged testbenches `--samples 2 -j 1`.
+
+## With the present stages
+
+The figures above were taken with the stages of 5e64382. With the lead stage's inner varactor and the lag's vctrl low-pass, the sign-off run of 12f726e read rx_skew at sigma 1.415 ps with the 16u / 24u cell, and that of 5ffc0b7 0.909 ps with the larger cell, against 0.7 ps. The input stage, a stage_lead, now passes on more of the receiver's mismatch at its keepers. In the same runs the larger cell moved step_error at ss_cold and 960 MHz from 1.042° to 1.017°, the worst mismatch sample from 1.549° to 1.513°, and the supply current from 16.36 to 16.62 mA. The row stays in signoff/pending.
