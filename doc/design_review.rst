@@ -310,10 +310,10 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
        and read the skew at its outputs.
      - medium
      - lo_rx drives the input stage and the tree's first pair, and rx_skew
-       reads the skew after the input stage's keepers. The larger receiver
-       was run in top and mismatch.
+       reads the skew after the input stage's keepers. The larger receiver,
+       run in top and mismatch with the present reset, is in use.
      - ``rx_skew``, ``rx_stability``, ``rx_startup``, and the receiver skew
-       note. rx_skew stays open (R33).
+       note. rx_skew stays open at 0.91 ps.
    * - R28
      - ff, −40 °C, 1.98 V, 860 MHz: the stage reached T/16 by 0.7 ps at the
        bottom of the span.
@@ -349,13 +349,15 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
      - high
      - Every cell is placed by translation. P and N outputs differ by 0.03
        to 0.14 fF; the dummy rows and columns at the edges are not drawn.
-     - The layout note's net table, ``tree_pn_step``.
+       The N half still runs 0.7 to 2.4 ps early on the extracted tree.
+     - The layout note's net table, ``tree_pn_step``, and the wrap step in
+       ``step_error``. Still open in signoff/pending.
    * - R33
      - The current table undercounted the plan's own changes.
      - high
-     - The table is rebuilt from measured figures (README). The larger
-       receiver, which meets rx_skew, costs 0.26 mA and is held back while
-       the supply row is missed.
+     - The table is rebuilt from measured block figures (README and the
+       supply current note), with each change costed. The larger receiver
+       costs 0.26 mA.
      - ``supply_current``.
    * - R34
      - The ripple fix could not reach its budget by capacitance, and shared

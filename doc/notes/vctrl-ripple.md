@@ -1,6 +1,6 @@
 # vctrl ripple and the lag stages' low-pass
 
-Every lag stage now takes vctrl through a low-pass of its own: a res_high_po of 1 x 3 um (about 1.2 kohm) from the trunk to a local node, and a cap_mim_m3_1 of 7 x 7 um (about 100 fF) from the local node to vss. The stage's varactors hang on the local node. trim_dac's output resistance fell from 0.65 to 0.43 kohm to pay for the added capacitance in settling.
+Every lag stage now takes vctrl through a low-pass of its own: a res_high_po of 1 x 6 um (about 2 kohm) from the trunk to a local node, and a cap_mim_m3_1 of 5.5 x 5.5 um (about 65 fF) from the local node to vss. The stage's varactors hang on the local node. trim_dac's output resistance fell from 0.65 to 0.39 kohm to pay for the added capacitance in settling. The resistor's size is the one the stage cell's layout holds (a shorter one put its contact on the cell's vss rail).
 
 ## Cause
 
@@ -18,7 +18,7 @@ The tree bench finds the lock through trim_dac at the lock's own frequency, then
 | low-pass 1 x 6 um, 7 x 7 um, ladder 0.65 kohm | 15.9 | 6.01 ps | 6.01 ps | 0.03 ps |
 | low-pass 1 x 3 um, 7 x 7 um, ladder 0.43 kohm | 18.5 | 6.13 ps | not run | 0.09 ps against the row above |
 
-The low-pass takes the ripple's effect from about 1 ps to below 0.1 ps. The spread that is left is systematic and is the same pinned (tree leaf loads note).
+The low-pass takes the ripple's effect from about 1 ps to below 0.1 ps. The spread that is left is systematic and is the same pinned (tree leaf-load note). The kept sizes (1 x 6 um and 5.5 x 5.5 um, ladder 0.39 kohm) were not run against a pinned vctrl. On the extracted tree the ripple at the six locks reads 7.1 to 24.8 mV peak to peak (sign-off run of 5ffc0b7), against 34 to 65 mV on the first drawing.
 
 ## Settling
 
@@ -34,9 +34,13 @@ The capacitors add to what the ladder charges. The dac bench steps the code from
 | low-pass 1 x 6 um, 6 x 6 um | 0.49 kohm | 13.28 / 11.20 ns | 1.65 ns | 19.6 / 32.6 mV |
 | low-pass 1 x 6 um, 7 x 7 um | 0.49 kohm | 14.32 / 12.76 ns | 1.93 ns | 16.3 / 28.9 mV |
 | low-pass 1 x 6 um, 7 x 7 um | 0.43 kohm | 13.80 / 11.46 ns | 1.61 ns | 16.3 / 28.8 mV |
-| low-pass 1 x 3 um, 7 x 7 um (kept) | 0.43 kohm | 12.76 / 10.42 ns | 1.44 ns | 20.9 / 33.6 mV |
+| low-pass 1 x 3 um, 7 x 7 um | 0.43 kohm | 12.76 / 10.42 ns | 1.44 ns | 20.9 / 33.6 mV |
+| low-pass 1 x 6 um, 6.5 x 6.5 um | 0.39 kohm | 12.24 / 9.90 ns | 1.27 ns | 20.0 / 29.6 mV |
+| low-pass 1 x 6 um, 5.5 x 5.5 um | 0.39 kohm | 11.20 / 8.33 ns | 1.05 ns | 23.6 / 33.7 mV |
 
-The step up, toward the low vctrl where more varactor charge is active, is the slower one. The varactors' effective capacitance at the settling point is near 1.4 pF, not the 2.3 pF of their full gate area, so the capacitance that settling leaves room for was smaller than first estimated. The local capacitor cannot shrink much below 100 fF, because it then sits in series with the stage's own varactors during an edge and takes part of their tuning. The ladder's unit resistor was therefore shortened from 30.75 to 19.86 um, with every switch widened by the same factor so that each switch stays the same share of its leg. dac_static reads 0.008 LSB of DNL and a half-LSB step of 0.502 LSB at ss_cold on the new ladder. The ladder draws about half as much current again.
+On the extracted tree the same steps take longer: 14.32 / 11.98 ns with 6.5 x 6.5 um at 0.43 kohm, 13.80 / 10.94 ns with 6.5 x 6.5 um at 0.39 kohm, and 12.50 / 9.64 ns with the kept 5.5 x 5.5 um at 0.39 kohm (`signoff sim signoff/phasetree.toml dac --corner ss_cold` on 782e54c and 8d5d40a). The sign-off run of 5ffc0b7 reads dac_settle 10.7, 12.5 and 9.4 ns at tt, ss_cold and ff_hot.
+
+The step up, toward the low vctrl where more varactor charge is active, is the slower one. The varactors' effective capacitance at the settling point is near 1.4 pF, not the 2.3 pF of their full gate area, so the capacitance that settling leaves room for was smaller than first estimated. The local capacitor cannot shrink much below 100 fF, because it then sits in series with the stage's own varactors during an edge and takes part of their tuning. The ladder's unit resistor was therefore shortened from 30.75 to 17.93 um, with every switch widened by the same factor so that each switch stays the same share of its leg. The sign-off run of 5ffc0b7 reads at most 0.011 LSB of DNL and a half-LSB step of 0.500 to 0.502 LSB. The ladder's mean current rose from 0.56 to 0.93 mA at tt (supply current note).
 
 ## Cost in the driver term
 
@@ -52,6 +56,7 @@ Each stage's own kick on its local node depends on the edge that drives it, so t
 | low-pass 1 x 6 um, 5 x 5 um | −1.72 to +0.28 | 1.91 ps |
 | low-pass 1 x 6 um, 7 x 7 um, output varactor 0.42 x 2 um | −0.84 to +0.42 | 0.92 ps |
 | low-pass 1 x 6 um, 7 x 7 um, output varactor 0.42 x 3 um | −0.32 to +0.89 | 0.94 ps |
-| as kept (1 x 3 um, 7 x 7 um) | −1.59 to +0.29 | 1.70 ps |
+| low-pass 1 x 3 um, 7 x 7 um | −1.59 to +0.29 | 1.70 ps |
+| as kept (1 x 6 um, 5.5 x 5.5 um), sign-off run of 5ffc0b7 | | 1.79 ps |
 
-The output varactor shifts the whole curve and cannot flatten it. The difference is largest at the bottom of the span, far from the nominal corners' locks (vctrl 0.38 to 0.56 V), where it stays within ±0.2 ps at ss_cold. At tt the kept stage reads 0.61 ps, at ff_hot 0.18 ps and at ff, −40 °C, 1.98 V 0.58 ps. stage_driver stays listed in signoff/pending.
+The output varactor shifts the whole curve and cannot flatten it. The difference is largest at the bottom of the span, far from the nominal corners' locks (vctrl 0.38 to 0.56 V), where it stays within ±0.2 ps at ss_cold. In the same sign-off run the kept stage reads 0.73 ps at tt and 0.26 ps at ff_hot, and at the crossings 0.62 to 2.15 ps but 0.19 ps at E (crossings note). stage_driver stays listed in signoff/pending.
