@@ -89,7 +89,7 @@ The supply current note gives the cost of each change and the cuts tried.
 Two commands cover the work:
 
 ```
-make signoff    # draws the tree, then the whole sign-off of both configurations, about 40 minutes on 8 cores
+make signoff    # draws the tree, then the whole sign-off of both configurations, about 50 minutes on 8 cores
 make test       # builds the FSM, runs its testbench around the model and the measurement unit tests
 ```
 
