@@ -19,7 +19,7 @@ xp2p out_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=5.2 l=0.15 ad=1.508 as=1.508 
 
 * The step is made on the inner node. The output stays loaded almost as in the
 * lead stage, so the next stage sees nearly the same edge whichever type drives it.
-* 10.4 um2: the 9.8 um2 that spans 62 to 76 ps at every corner, grown by the lead's varactor
+* 10.4 um2: the 9.8 um2 that spans 62 to 76 ps at every corner, grown by the lead stage's varactor
 * and 4 % more, so the span still reaches T/16 at 860 MHz at the fast, cold, high-supply crossing
 * 3u long: less overlap for the area, which flattens the driver term across the span
 xv1p local mid_p local vss sky130_fd_pr__nfet_01v8 w=3.47 l=3 ad=1.0063 as=1.0063 pd=7.52 ps=7.52

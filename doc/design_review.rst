@@ -292,7 +292,7 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
      - The lead stage carries no varactor, so the varactor ratio is
        undefined and twin outputs carry different devices.
      - medium
-     - The lead carries 0.42 x 0.5 µm nfet varactors on its inner node, a
+     - The lead stage carries 0.42 x 0.5 µm nfet varactors on its inner node, a
        ratio of 50 to the lag's 10.4 µm², stated beside the devices.
      - The stage rows at every corner and crossing (crossings note).
        ``stage_driver`` is missed for the reason of R34.
@@ -318,7 +318,7 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
      - ff, −40 °C, 1.98 V, 860 MHz: the stage reached T/16 by 0.7 ps at the
        bottom of the span.
      - medium
-     - The lag's inner varactor grew by the lead's area and 4 %.
+     - The lag's inner varactor grew by the lead stage's area and 4 %.
      - Stage bench at the crossing, 79.4 ps against 72.7 ps (crossings note),
        and the tree bench there (lock at code 373.5).
    * - R29
@@ -369,7 +369,7 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
        stage's own kick now depends on its driver, and stage_driver grows.
      - The vctrl ripple note, ``dac_settle``, ``stage_driver``.
    * - R35
-     - The lag's output varactor on the lead would undo the driver-term
+     - The lag's output varactor on the lead stage would undo the driver-term
        balance.
      - medium
      - The lead's varactor sits on its inner node only.

@@ -1,6 +1,6 @@
 # Phasetree
 
-Phasetree is a self-calibrating 16-phase LO generator for an 860 to 960 MHz phased-array receiver, built as transistor-level IP on the SKY130 PDK. One differential LO goes in and eight differential outputs come out, with their sixteen rising edges 22.5° apart. A three-level binary tree of matched delay stages splits the phase. At each node a lead chain and a lag chain differ only in the area of the nfet varactors on their inner nodes, 10.4 µm² a side in the lag and 0.21 µm² in the lead, and one control voltage trims the difference, the unit step. After reset a successive-approximation loop sets that voltage so that eight unit steps equal half an LO period.
+Phasetree is a self-calibrating 16-phase LO generator for an 860 to 960 MHz phased-array receiver, built as transistor-level IP on the SKY130 PDK. One differential LO goes in and eight differential outputs come out, with their sixteen rising edges 22.5° apart. A three-level binary tree of matched delay stages splits the phase. At each node a lead chain and a lag chain differ only in the area of the nfet varactors on their inner nodes, 10.4 µm² a side in the lag and 0.21 µm² in the lead stage, and one control voltage trims the difference, the unit step. After reset a successive-approximation loop sets that voltage so that eight unit steps equal half an LO period.
 
 ```
 lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
@@ -11,7 +11,7 @@ lo_p,lo_n -> lo_rx -> phase_tree -> out_buf x8 -> ph_p[7:0], ph_n[7:0]
 | Block | What it does |
 |---|---|
 | lo_rx | AC-coupled inverters self-biased by 21 kΩ of res_high_po feedback, then squaring inverters and drivers |
-| stage_lead, stage_lag | one pseudo-differential stage: two inverters a side, keepers between P and N on both nodes and nfet varactors on the inner node; the lag's are 50 times the lead's, it adds a small varactor on its output, and it takes vctrl through a low-pass of its own |
+| stage_lead, stage_lag | one pseudo-differential stage: two inverters a side, keepers between P and N on both nodes and nfet varactors on the inner node; the lag stage's are 50 times the lead stage's, it adds a small varactor on its output, and it takes vctrl through a low-pass of its own |
 | phase_tree | an input stage_lead, 24 stages, the replica (leaf 7), guard (leaf 4) and reference (leaf 0, swapped) stages, and dummy inputs so every stage output sees two loads; drawn by layout/phase_tree.py as one stage cell placed in columns by depth |
 | phase_det | a differential stage_lead on vctrl and a ramp on each of the replica, guard and reference pairs, three StrongARMs in a ring clocked from the reference, NOR latches behind isolating inverters; the ramps and StrongARMs stop once half is set |
 | trim_dac | 9-bit res_high_po ladder of identical units with inverter switches, binary-weighted legs for the four top bits over an R-2R, a half-LSB section and a cap_mim_m3_1 filter, spanning 0 to vdd/2 |
