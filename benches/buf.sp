@@ -35,7 +35,7 @@ xlead drive_p drive_n lead_p lead_n vctrl vdd 0 stage_lead
 xlag drive_p drive_n lag_p lag_n vctrl vdd 0 stage_lag
 
 * BUFFERS ON THE LEAVES
-* The lead leaf's buffer has its own supply for the current figure.
+* The buffer after the lead stage's leaf has its own supply for the current figure.
 xbuffer_lead lead_p lead_n buffer_lead_p buffer_lead_n vctrl vdd_buffer 0 out_buf
 xbuffer_lag lag_p lag_n buffer_lag_p buffer_lag_n vctrl vdd 0 out_buf
 

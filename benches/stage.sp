@@ -36,7 +36,7 @@ xdrive_lag first_p first_n drive_lag_p drive_lag_n vctrl vdd 0 stage_lag
 
 * STAGES UNDER TEST
 * Each driver feeds a lead and a lag stage, as at a branch of the tree. The
-* pair after the lead driver has its own supplies for the current figures.
+* pair after the driving lead stage has its own supplies for the current figures.
 xlead drive_lead_p drive_lead_n lead_p lead_n vctrl vdd_lead 0 stage_lead
 xlag drive_lead_p drive_lead_n lag_p lag_n vctrl vdd_lag 0 stage_lag
 xlead2 drive_lag_p drive_lag_n lead2_p lead2_n vctrl vdd 0 stage_lead

@@ -372,5 +372,5 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
      - The lag's output varactor on the lead stage would undo the driver-term
        balance.
      - medium
-     - The lead's varactor sits on its inner node only.
+     - The lead stage's varactor sits on its inner node only.
      - ``stage_driver`` (open, R34).

@@ -252,7 +252,7 @@ def rails(cell, width):
 
 # STAGE CELL
 def stage_cell(layout, name, devices, lag, resistor):
-    """One stage of either type; the lead's devices come with the lag's sizes, so that both share the lag's wiring."""
+    """One stage of either type; the lead stage's devices come with the lag's sizes, so that both share the lag's wiring."""
     cell = Cell(layout, name)
     rails(cell, WIDTH)
     substrate_taps(cell, 0.0, KEEP1 + PITCH + SIDE)
@@ -304,7 +304,7 @@ def zone(cell, devices, lag):
     centre = snap((ZONE + INV2 - SIDE - WELL_OVER_PDIFF - WELL_TO_NDIFF) / 2)
 
     # A B B A from the top in the lag: the two N units join into one device
-    # across the centre. The lead carries the same contacts, risers and source
+    # across the centre. The lead stage carries the same contacts, risers and source
     # and drain columns around its smaller units, so that only the gates differ.
     unit = snap(devices["lag_v1p"][0] / 2)
     sd = devices["lag_v1p"][1] / 2 + 0.055 + CUT / 2
@@ -357,7 +357,7 @@ def zone(cell, devices, lag):
             half.box(LI, snap(centre + small), middle - 0.085, right, middle + 0.085)
     cell.box(NSDM, KEEP1 + PITCH + SIDE + 0.125, -lower[1] - 0.125, INV2 - SIDE - 0.125, upper[1] + 0.125)
 
-    # source and drain to the local node, or to vctrl in the lead; the left
+    # source and drain to the local node, or to vctrl in the lead stage; the left
     # column joins the right one under the centre rail
     cell.box(LI, left - 0.085, -0.085, right + 0.085, 0.085)
     for sign in (1, -1):
@@ -392,7 +392,7 @@ def zone(cell, devices, lag):
         via2(cell, island, -LOCAL)
 
     # OUTPUT VARACTORS
-    # The lead carries the lag's wiring here without the device, so that both
+    # The lead stage carries the lag's wiring here without the device, so that both
     # types load their outputs with the same metal.
     out_w, out_l = devices["lag_v2p"]
     sd = out_l / 2 + 0.055 + CUT / 2

@@ -13,7 +13,7 @@ The three sign-off corners hold process, supply, temperature and the passives to
 
 ## Delay stage
 
-The stage now carries the lead's inner varactor, the lag's grown varactor and the lag's vctrl low-pass (res_high_po and MIM), so the passives' crossings E and F bear on it. Stage testbench on commit 8d5d40a:
+The stage now carries the lead stage's inner varactor, the lag's grown varactor and the lag's vctrl low-pass (res_high_po and MIM), so the passives' crossings E and F bear on it. Stage testbench on commit 8d5d40a:
 
 | Figure | Row | A | B | C | D | E | F |
 |---|---|---|---|---|---|---|---|

@@ -16,7 +16,7 @@ One cell outline serves both stage types. The P side is drawn in the upper half 
 
 The signal runs on one metal-1 track per half, from in on the left edge through the inner node to out on the right edge, so a chain is made by abutment. Each keeper takes its gate from the other half. The two crossings of a pair rise on metal 2 either side of the gate contact, one for P and one for N, and cross each other once.
 
-The inner varactors sit between the two sections in a zone clear of both wells. In the lag the units are placed A B B A from the top: one P unit of 1.735 x 3 um above the centre, the two N units joined into one device across the centre, and the second P unit below it. The lower P unit takes mid_p on a metal-2 riser, and mid_n has a riser of the same length beside it, so that both inner nodes carry the same wire. The lead has its P unit of 0.42 x 0.5 um in the upper A place and its N unit in the middle, inside the same contacts, risers and source and drain columns as the lag, so that only the gates differ. The lag's output varactors (0.42 x 1 um) sit after the output keeper, and the lead carries the same poly and li1 there without the device, so that both types load their outputs alike. The lag's vctrl low-pass follows: the res_high_po (1 x 6 um, slotted contacts as the kit's generator draws them) runs from the vctrl rail at the top edge to the local node at the bottom, and the MIM (5.5 x 5.5 um) lies over the cell on metal 3 and metal 4, its bottom plate on vss. The lead has the same metal-3 plate, so that every signal under it sees the same metal above. The cell is 12.935 x 12.72 um.
+The inner varactors sit between the two sections in a zone clear of both wells. In the lag the units are placed A B B A from the top: one P unit of 1.735 x 3 um above the centre, the two N units joined into one device across the centre, and the second P unit below it. The lower P unit takes mid_p on a metal-2 riser, and mid_n has a riser of the same length beside it, so that both inner nodes carry the same wire. The lead stage has its P unit of 0.42 x 0.5 um in the upper A place and its N unit in the middle, inside the same contacts, risers and source and drain columns as the lag, so that only the gates differ. The lag's output varactors (0.42 x 1 um) sit after the output keeper, and the lead stage carries the same poly and li1 there without the device, so that both types load their outputs alike. The lag's vctrl low-pass follows: the res_high_po (1 x 6 um, slotted contacts as the kit's generator draws them) runs from the vctrl rail at the top edge to the local node at the bottom, and the MIM (5.5 x 5.5 um) lies over the cell on metal 3 and metal 4, its bottom plate on vss. The lead stage has the same metal-3 plate, so that every signal under it sees the same metal above. The cell is 12.935 x 12.72 um.
 
 ## Floorplan
 
@@ -107,7 +107,7 @@ The drawing meets DRC and LVS, keeps every cell in one orientation, keeps the dr
 - The switching nets carry 823 fF against 500 fF, and the inner nodes 6.2 to 7.9 fF against 2 fF. The signal track of each half runs the length of the cell, the drains of each inverter join across the gap, and each inner node also carries its keeper's crossing and the varactor zone's contacts and risers.
 - The stage outputs carry 4.54 to 12.21 fF against 6 fF and within 1 fF of each other. A chain link carries 6.05 fF (lead) to 6.36 fF (lag). A branch link adds about 1.8 fF for each leaf row its riser spans, so the root (four rows) carries 12.1 fF, the last level-1 outputs 9.6 to 10.0 fF and the last level-2 outputs 8.2 to 8.7 fF. The leaves carry 8.7 to 9.6 fF with their run over the tap column. Drawing every output out to the root's wire would break the 6 fF limit and the total, so the shorter links were left short.
 - Each stage's N output carries 0.03 to 0.14 fF more than its P output, against 0.1 fF. Most of it is the output keepers' crossing: the riser of out_p passes over the keeper's gate and drain, that of out_n over field, and drawing them the other way round moves 0.09 fF to the P side instead.
-- The lag's inner nodes carry 1.4 fF more than the lead's, from the lag's wider gates and the contacts beside them.
+- The lag's inner nodes carry 1.4 fF more than the lead stage's, from the lag's wider gates and the contacts beside them.
 - The tree measures 15,874 um2 against 10,000 um2. The cell is 12.9 x 12.7 um, set by the resistor (10.2 um with its contacts) and the varactor zone, and each gap between columns is 3.2 um.
 - No dummy row or dummy column is drawn at the edges, so the P halves of the top row and the N halves of the bottom row face no cell. No decoupling or added vctrl capacitance is drawn in the empty places.
 
@@ -124,11 +124,11 @@ The first drawing was a strip of 370.8 x 53.9 um with every device in one finger
 - The inner node did not reach the output inverter's gate, because the track stopped short of its contact. LVS found it, and the track now ends on the contact.
 - Each row had rails of its own, and only the labelled ones reached the ports. Straps at both ends of the tree now join them.
 - At tt and 960 MHz the tree bench could not read the N-side reference copy: with this drawing's delay the first P edge falls late in the period, and the copy crossed after the 12-period run ended. The bench now runs 13 periods.
-- The lag's outputs carried 0.73 fF more than the lead's, from the output varactors' poly and contacts. The lead now carries the same wiring without the device, which leaves 0.31 fF.
+- The lag's outputs carried 0.73 fF more than the lead stage's, from the output varactors' poly and contacts. The lead stage now carries the same wiring without the device, which leaves 0.31 fF.
 - The P and N risers of a branch ran 0.7 um apart, and the root carried 5.4 fF of coupling to its twin (14.3 fF in all). With the risers 2.2 um apart the root carries 12.5 fF.
 - Only one polarity of each leaf had a jog toward the reference, so the P leaves carried 0.28 fF more than the N leaves. Both jogs now span the gap in every leaf row, which leaves 0.10 to 0.18 fF.
 - The lower P varactor's riser put 1.5 fF more on the lag's mid_p than on mid_n. At ss_cold and 860 MHz the N-side steps read about 0.7 ps longer than the P-side steps and tree_pn_step 0.97 ps (commit 6ec28eb). A riser of the same length on mid_n brought it to 0.55 ps (commit 05f04e9).
-- The lag's inner nodes then carried 3 fF more than the lead's, and at ss_cold and 960 MHz the bench locked at code 6.5 of 511 (commit 05f04e9), at the end of the trim range. The lead's varactor zone now carries the lag's contacts, risers and columns, and the lock is at code 57.5.
+- The lag's inner nodes then carried 3 fF more than the lead stage's, and at ss_cold and 960 MHz the bench locked at code 6.5 of 511 (commit 05f04e9), at the end of the trim range. The lead stage's varactor zone now carries the lag's contacts, risers and columns, and the lock is at code 57.5.
 - Metal-4 bars joining the two strap groups over the top half of the last row put 1.15 fF on leaf_p7. They now run above the tree.
 - The keepers' nfets sat at the rail and their pfets at the opposite rail, so their drain strips crossed both device rows. With every device against the gap the inner nodes carry 0.55 fF less and the outputs 0.35 fF less.
 - Each leaf's run over the tap column started at its own riser, so the P leaves carried 2.2 um more metal 3 and about 0.2 fF more than the N leaves. Both runs now start at the P riser.

@@ -14,4 +14,4 @@ The footed ramp pull-down is 10.5 um over a 42 um foot, about the strength of th
 
 The figures come from `signoff sim signoff/phasetree.toml pd --corner CORNER` (idd_ua and idd_stopped_ua). pd_offset over eight samples at tt gives a sigma of 0.96 ps (`signoff sim signoff/phasetree.toml pd_offset --corner tt --samples 8`).
 
-The nominal offset at ss_cold read 0.609 ps against the 0.33 ps row (0.453 ps since the latch pairs became LVT devices, phase_det offset note). It is the same without the feet, and the same with the ramp feet alone or the clock feet alone, so it does not come from the stop. It appeared with the redesigned stage, whose lag output edge differs from the lead's, and it was 0.141 ps with the first-cut stage.
+The nominal offset at ss_cold read 0.609 ps against the 0.33 ps row (0.453 ps since the latch pairs became LVT devices, phase_det offset note). It is the same without the feet, and the same with the ramp feet alone or the clock feet alone, so it does not come from the stop. It appeared with the redesigned stage, whose lag output edge differs from the lead stage's, and it was 0.141 ps with the first-cut stage.

@@ -19,7 +19,7 @@ Rising and falling steps stay within the row, although only the falling inner no
 
 ## Testbench
 
-The stage testbench drives one lead stage and one lag stage from a common stage. Each driver feeds a lead and a lag stage, as at a branch of the tree. Every stage output carries two stage inputs, and the step is read two stages downstream. driver_diff_ps is the largest difference, over the sweep and over both edges, between the step after the lag driver and the step after the lead driver.
+The stage testbench drives one lead stage and one lag stage from a common stage. Each driver feeds a lead and a lag stage, as at a branch of the tree. Every stage output carries two stage inputs, and the step is read two stages downstream. driver_diff_ps is the largest difference, over the sweep and over both edges, between the step after the lag driver and the step after the driving lead stage.
 
 The sweep has 65 points over vctrl = 0 to 0.5 vdd (8 codes apart). To stay under 3 CPU minutes, vctrl is moved with `alter` instead of a netlist reset, and each point runs for 1.45 ns only. Both edges are read at the second LO edge, the falling one on the P side and the rising one on the N side, after the first LO edge has set every node as in steady state. Since the stage is symmetric, this pair stands for the two edges of a period. At ss_cold it agrees with a run read in the second period within 0.1 ps, while the first edge after the operating point reads the rising step up to 0.7 ps off.
 
@@ -75,7 +75,7 @@ The passives move only the decoupling capacitor in this testbench, so those two 
 
 ## Load on vctrl
 
-The varactors put at most 170 fF per lag stage on vctrl (20.5 um2 at the kit's 8.3 fF/um2 for nfet_01v8). That is 2.04 pF for the twelve lag stages of the tree, 2.38 pF with the replica and guard, and nothing for the lead stages and the lead copies in out_buf and phase_det. The first cut put about 2.6 pF on vctrl, counting the small varactors of the lead stages and lead copies.
+The varactors put at most 170 fF per lag stage on vctrl (20.5 um2 at the kit's 8.3 fF/um2 for nfet_01v8). That is 2.04 pF for the twelve lag stages of the tree, 2.38 pF with the replica and guard, and nothing for the lead stages and their copies in out_buf and phase_det. The first cut put about 2.6 pF on vctrl, counting the small varactors of the lead stages and lead copies.
 
 ## With the lead varactor and the lag low-pass
 

@@ -47,4 +47,4 @@ With 1.06 times the step_error row was missed at tt and 960 MHz by 0.012°, on t
 
 The drawn tree stays clean in DRC and LVS with these widths.
 
-A lasting fix must cut vctrl's ripple, or make the lag stage's input load match the lead's by construction, so that one width holds at every corner.
+A lasting fix must cut vctrl's ripple, or make the lag stage's input load match the lead stage's by construction, so that one width holds at every corner.
