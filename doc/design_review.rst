@@ -374,3 +374,22 @@ now covers each; where the fix is not complete, the row stays in signoff/pending
      - medium
      - The lead stage's varactor sits on its inner node only.
      - ``stage_driver`` (open, R34).
+
+Review of the operating conditions
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - A code held after temperature or supply moves leaves the step row.
+     - low
+     - The datasheet says the code does not track them and asks for a new
+       reset after either changes.
+     - The datasheet, Operation and timing.

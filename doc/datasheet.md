@@ -38,7 +38,7 @@ Between phasetree_analog and cal_fsm run code[8:0] and half (the trim code and t
 
 While rst_n is low the code is held at 256, half is low and cal_done is low. The receiver needs up to 100 ns after the supply and the LO are valid to deliver full-swing edges (the rx_startup limit), and a search that started earlier would decide its first bits on the detector latches' power-up state. rst_n must therefore stay low until 100 ns after both are valid, and for at least three cal_clk periods.
 
-After the release cal_fsm synchronises rst_n in two flops and decides the nine bits MSB first. Each trial code is applied on one cal_clk edge and judged two edges later, so vctrl has two periods to settle, and bits 8 to 6 get a third period because their steps are the largest. A trial is kept while the replica is early and the guard is not late. After bit 0 the half-LSB section is switched on, which centres the residual at ±½ LSB, and cal_done rises on the 23rd cal_clk edge after the release. The code then holds until the next reset. The detector's ramps and StrongARMs stop once half is set, while its input copies keep switching so that the leaves stay loaded alike.
+After the release cal_fsm synchronises rst_n in two flops and decides the nine bits MSB first. Each trial code is applied on one cal_clk edge and judged two edges later, so vctrl has two periods to settle, and bits 8 to 6 get a third period because their steps are the largest. A trial is kept while the replica is early and the guard is not late. After bit 0 the half-LSB section is switched on, which centres the residual at ±½ LSB, and cal_done rises on the 23rd cal_clk edge after the release. The code then holds until the next reset. The code does not track temperature or supply, so the step figures hold at the conditions of the calibration only, and rst_n must be asserted again after either changes. The detector's ramps and StrongARMs stop once half is set, while its input copies keep switching so that the leaves stay loaded alike.
 
 cal_clk's phase to the LO is free. The detector's latches settle 0.28 to 0.50 ns after each reference edge (pd testbench, over the corners), and they change from one LO cycle to the next only while the trial lies within the detector's noise of the lock, where either decision is right to one LSB. A kit flop resolves such a change in tens of picoseconds against an 8 ns period.
 
