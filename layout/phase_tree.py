@@ -237,6 +237,8 @@ def taps(half, x0, x1, y):
 
 
 def substrate_taps(cell, x0, x1, implant=None):
+    # Unless told otherwise, psdm reaches 0.125 um past both ends of the tap
+    # (psd.5a), also where the tap abuts its neighbour's: any cell may end a row.
     cell.box(TAP, x0, -0.22, x1, 0.22)
     low, high = implant or (x0 - 0.125, x1 + 0.125)
     cell.box(PSDM, low, -0.345, high, 0.345)
@@ -456,7 +458,7 @@ def resistor_cell(layout, length, width):
 def gap_cell(layout, name, devices, load):
     cell = Cell(layout, name)
     rails(cell, GAP)
-    substrate_taps(cell, 0.0, GAP, (0.0, GAP))
+    substrate_taps(cell, 0.0, GAP)
     for sign in (1, -1):
         half = Half(cell, sign)
         if load:
@@ -470,7 +472,7 @@ def gap_cell(layout, name, devices, load):
 def filler_cell(layout, width):
     cell = Cell(layout, "filler_%d" % nm(width))
     rails(cell, width)
-    substrate_taps(cell, 0.0, width, (0.0, width))
+    substrate_taps(cell, 0.0, width)
     return cell
 
 
